@@ -1,0 +1,36 @@
+# patch-rectifier
+
+PYTHON ?= python3
+CONFIG := signoff/patch_rectifier.toml
+STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
+
+.PHONY: all deps tables sim test unit signoff clean
+
+all: tables sim
+
+# Install the Python packages that the scripts import
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+
+# Sizing tables from ngspice sweeps
+tables: deps
+	$(PYTHON) -m sizing.mos_tables --out build/sizing
+	$(PYTHON) -m sizing.active_diode_delay --out build/sizing
+
+# Start-up of both ranges at the typical corner
+sim: deps
+	signoff sim $(CONFIG) startup --corner tt
+	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN)/startup.dat build/startup_tt.png
+
+# Unit tests, then the whole sign-off
+test: unit signoff
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

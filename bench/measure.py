@@ -1,0 +1,195 @@
+"""Figures of the whole-circuit benches, from the waveforms that each deck writes"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+CARRIER_HZ = 13.56e6
+PGOOD_LOW_V = 0.4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    try:
+        table = numpy.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name.replace("v(", "").replace(")", ""): table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, signal, direction):
+    """Times where signal crosses zero upwards (+1) or downwards (-1), linearly interpolated."""
+    above = signal > 0
+    if direction > 0:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def startup_time(time, pgood, vrect):
+    """Time of the last PGOOD rise, or None unless PGOOD was low before it and high after it."""
+    above = pgood - 0.5 * vrect
+    rises = crossings(time, above, +1)
+    if len(rises) == 0:
+        return None
+    rise = rises[-1]
+    before = time < rise - 10e-9
+    after = time > rise + 50e-9
+    if numpy.any(pgood[before] >= PGOOD_LOW_V):
+        return None
+    if not numpy.any(after) or numpy.any(above[after] <= 0):
+        return None
+    return float(rise)
+
+
+def edge_count(time, pgood, vrect):
+    """Rising and falling PGOOD edges, taken at half of VRECT."""
+    above = pgood - 0.5 * vrect
+    return len(crossings(time, above, +1)) + len(crossings(time, above, -1))
+
+
+def release_minimum(time, vout, vrect):
+    """Lowest VOUT after the load switch first brings VOUT to 90% of VRECT, or None."""
+    released = numpy.nonzero(vout >= 0.9 * vrect)[0]
+    if len(released) == 0 or vrect[released[0]] <= 0.5:
+        return None
+    return float(numpy.min(vout[released[0]:]))
+
+
+def stress(waves):
+    """Largest gate-source voltage over the given node pairs (high node, low node or None)."""
+    if not waves:
+        raise MeasureError("no node pairs for the stress figure")
+    peaks = []
+    for high, low in waves:
+        peaks.append(numpy.max(high if low is None else high - low))
+    return float(max(peaks))
+
+
+def cycle_window(time, cycles, carrier_hz=CARRIER_HZ):
+    """Mask of the last whole number of carrier cycles of a run."""
+    start = time[-1] - cycles / carrier_hz
+    if start < time[0]:
+        raise MeasureError("the run is shorter than the averaging window")
+    return time >= start
+
+
+def average(time, signal, mask):
+    """Time average over a masked window (trapezoidal)."""
+    window_time = time[mask]
+    return float(numpy.trapezoid(signal[mask], window_time) / (window_time[-1] - window_time[0]))
+
+
+def efficiency(time, vin, iin, vout, iout, cycles):
+    """Output power over input power, in percent, over the last whole carrier cycles."""
+    mask = cycle_window(time, cycles)
+    power_in = average(time, vin * iin, mask)
+    power_out = average(time, vout * iout, mask)
+    if power_in <= 0:
+        raise MeasureError("no input power")
+    return 100.0 * power_out / power_in
+
+
+def fall_delay(time, pgood, vrect, removal):
+    """Time from RF removal to the first PGOOD fall after it, or None."""
+    falls = crossings(time, pgood - 0.5 * vrect, -1)
+    falls = falls[falls > removal]
+    if len(falls) == 0:
+        return None
+    return float(falls[0] - removal)
+
+
+def report(name, value, scale=1.0):
+    if value is None:
+        print(f"note: {name} not printed, its condition was not met")
+        return
+    print(f"{name} = {value * scale:.6g}")
+
+
+def bench_startup(folder):
+    waves = load(folder / "startup.dat")
+    time = waves["time"]
+    for range_name in ("low", "high"):
+        rise = startup_time(time, waves[f"pgood_{range_name}"], waves[f"vrect_{range_name}"])
+        report(f"startup_{range_name}_us", rise, 1e6)
+    pairs = []
+    for range_name in ("low", "high"):
+        vrect = waves[f"vrect_{range_name}"]
+        for node in ("rf1", "rf2"):
+            pairs.append((waves[f"{node}_{range_name}"], None))
+            pairs.append((vrect, waves[f"{node}_{range_name}"]))
+        pairs.append((vrect, None))
+    report("stress_v", stress(pairs))
+
+
+def bench_power_up(folder):
+    waves = load(folder / "power_up.dat")
+    time = waves["time"]
+    report("vout_min_v", release_minimum(time, waves["vout"], waves["vrect"]))
+    report("pgood_edges", edge_count(time, waves["pgood"], waves["vrect"]))
+
+
+REMOVAL_S = 12e-6
+
+
+def bench_rf_removal(folder):
+    waves = load(folder / "rf_removal.dat")
+    report("pgood_fall_us", fall_delay(waves["time"], waves["pgood"], waves["vrect"], REMOVAL_S), 1e6)
+
+
+def bench_limit(folder):
+    peaks, pairs = [], []
+    for run in ("onset0", "onset90", "restart"):
+        waves = load(folder / f"limit_{run}.dat")
+        peaks.append(float(numpy.max(waves["vrect"])))
+        for node in ("rf1", "rf2"):
+            pairs.append((waves[node], None))
+            pairs.append((waves["vrect"], waves[node]))
+    report("vrect_max_v", max(peaks))
+    report("stress_v", stress(pairs))
+
+
+BENCHES = {
+    "startup": bench_startup,
+    "power_up": bench_power_up,
+    "rf_removal": bench_rf_removal,
+    "limit": bench_limit,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"measure.py: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

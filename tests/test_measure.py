@@ -1,0 +1,128 @@
+"""Tests of the whole-circuit bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TIME = numpy.linspace(0, 10e-6, 20001)
+
+
+def step(at, low=0.0, high=2.0):
+    return numpy.where(TIME >= at, high, low)
+
+
+def test_crossings_of_a_sine_in_both_directions():
+    wave = numpy.cos(2 * numpy.pi * 1e6 * TIME)
+    rising = measure.crossings(TIME, wave, +1)
+    falling = measure.crossings(TIME, wave, -1)
+    assert rising[:2] == pytest.approx([0.75e-6, 1.75e-6], abs=1e-9)
+    assert falling[:2] == pytest.approx([0.25e-6, 1.25e-6], abs=1e-9)
+
+
+def test_startup_time_of_a_clean_rise():
+    vrect = numpy.full_like(TIME, 1.8)
+    pgood = step(3e-6, 0.0, 1.8)
+    assert measure.startup_time(TIME, pgood, vrect) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_startup_time_rejects_an_early_glitch():
+    vrect = numpy.full_like(TIME, 1.8)
+    pgood = step(3e-6, 0.0, 1.8)
+    pgood[(TIME > 1e-6) & (TIME < 1.2e-6)] = 0.6
+    assert measure.startup_time(TIME, pgood, vrect) is None
+
+
+def test_startup_time_rejects_a_later_fall():
+    vrect = numpy.full_like(TIME, 1.8)
+    pgood = step(3e-6, 0.0, 1.8) - step(8e-6, 0.0, 1.8)
+    assert measure.startup_time(TIME, pgood, vrect) is None
+
+
+def test_startup_time_without_a_rise():
+    vrect = numpy.full_like(TIME, 1.8)
+    assert measure.startup_time(TIME, numpy.zeros_like(TIME), vrect) is None
+
+
+def test_edge_count_of_three_pulses():
+    vrect = numpy.full_like(TIME, 2.0)
+    pgood = sum(step(start) - step(start + 1e-6) for start in (1e-6, 4e-6, 7e-6))
+    assert measure.edge_count(TIME, pgood, vrect) == 6
+
+
+def test_release_minimum_after_a_dip():
+    vrect = numpy.full_like(TIME, 2.4)
+    vout = numpy.clip((TIME - 5e-6) / 1e-6, 0, 1) * 2.4
+    vout[(TIME > 7e-6) & (TIME < 7.5e-6)] = 1.7
+    assert measure.release_minimum(TIME, vout, vrect) == pytest.approx(1.7)
+
+
+def test_release_minimum_without_release():
+    vrect = numpy.full_like(TIME, 2.4)
+    assert measure.release_minimum(TIME, numpy.zeros_like(TIME), vrect) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_picks_the_largest_pair_in_either_order(order):
+    high = numpy.full_like(TIME, 3.4)
+    low = numpy.full_like(TIME, 2.0)
+    pairs = [(high, None), (high + 0.3, -low * 0.0 + 0.1), (low, None)][::order]
+    assert measure.stress(pairs) == pytest.approx(3.6)
+
+
+def test_stress_needs_pairs():
+    with pytest.raises(measure.MeasureError):
+        measure.stress([])
+
+
+def test_efficiency_of_known_powers():
+    time = numpy.linspace(0, 2e-6, 200001)
+    phase = 2 * numpy.pi * measure.CARRIER_HZ * time
+    vin = 3.0 * numpy.sin(phase)
+    iin = 4e-3 * numpy.sin(phase)
+    vout = numpy.full_like(time, 2.4)
+    iout = numpy.full_like(time, 2e-3)
+    # 6 mW in at unity power factor, 4.8 mW out
+    assert measure.efficiency(time, vin, iin, vout, iout, 20) == pytest.approx(80.0, rel=1e-3)
+
+
+def test_efficiency_window_longer_than_the_run():
+    time = numpy.linspace(0, 0.5e-6, 1001)
+    ones = numpy.ones_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(time, ones, ones, ones, ones, 20)
+
+
+def test_fall_delay_after_removal():
+    vrect = numpy.full_like(TIME, 2.0)
+    pgood = step(1e-6) - step(6.5e-6)
+    assert measure.fall_delay(TIME, pgood, vrect, 5e-6) == pytest.approx(1.5e-6, abs=2e-9)
+
+
+def test_load_reads_a_written_file(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(vrect) v(pgood)\n 0 0 0\n 1e-9 0.5 0.1\n 2e-9 1.0 0.2\n")
+    waves = measure.load(path)
+    assert list(waves) == ["time", "vrect", "pgood"]
+    assert waves["vrect"][2] == pytest.approx(1.0)
+
+
+def test_load_rejects_a_garbled_file():
+    with pytest.raises(measure.MeasureError):
+        measure.load(CASES / "garbled_waveform.dat")
+
+
+def test_load_rejects_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "absent.dat")
+
+
+def test_bench_fails_without_its_waveform(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup"]) == 1
+    assert "startup" in capsys.readouterr().err
