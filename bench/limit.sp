@@ -2,6 +2,10 @@ Limiter at 5 V peak from onset and on restart
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
+* Relax the relative tolerance for the whole circuit
+* At 1e-4 a 12 us run takes about 1.5 times as long. At 1e-3 the power-up run stopped on a time step too small.
+.option reltol=3e-4
+
 * Source and bench loads, VOUT unloaded
 .param phase=0 onset=10n precharge_current=0
 xsource rf1 rf2 coil_source amplitude=5.0 phase={phase} onset={onset}

@@ -8,6 +8,7 @@ import numpy
 
 CARRIER_HZ = 13.56e6
 PGOOD_LOW_V = 0.4
+MIN_LOGIC_SUPPLY_V = 0.5
 
 
 class MeasureError(Exception):
@@ -63,16 +64,32 @@ def startup_time(time, pgood, vrect):
     return float(rise)
 
 
+def logic_states(pgood, vrect):
+    """PGOOD as 1, 0 or -1 (undecided) against VRECT, with a band between 30% and 70% of VRECT."""
+    state = numpy.full(pgood.shape, -1)
+    powered = vrect > MIN_LOGIC_SUPPLY_V
+    state[powered & (pgood > 0.7 * vrect)] = 1
+    state[powered & (pgood < 0.3 * vrect)] = 0
+    return state
+
+
 def edge_count(time, pgood, vrect):
-    """Rising and falling PGOOD edges, taken at half of VRECT."""
-    above = pgood - 0.5 * vrect
-    return len(crossings(time, above, +1)) + len(crossings(time, above, -1))
+    """Rising and falling PGOOD edges, with hysteresis, counted only while VRECT can carry logic."""
+    last = None
+    edges = 0
+    for state in logic_states(pgood, vrect):
+        if state < 0:
+            continue
+        if last is not None and state != last:
+            edges += 1
+        last = state
+    return edges
 
 
 def release_minimum(time, vout, vrect):
-    """Lowest VOUT after the load switch first brings VOUT to 90% of VRECT, or None."""
-    released = numpy.nonzero(vout >= 0.9 * vrect)[0]
-    if len(released) == 0 or vrect[released[0]] <= 0.5:
+    """Lowest VOUT after the load switch first brings VOUT to 90% of a powered VRECT, or None."""
+    released = numpy.nonzero((vout >= 0.9 * vrect) & (vrect > MIN_LOGIC_SUPPLY_V))[0]
+    if len(released) == 0:
         return None
     return float(numpy.min(vout[released[0]:]))
 

@@ -2,6 +2,10 @@ Power conversion efficiency at 2 mA and VRECT 2.4 V
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
+* Relax the relative tolerance for the whole circuit
+* At 1e-4 a 12 us run takes about 1.5 times as long. At 1e-3 the power-up run stopped on a time step too small.
+.option reltol=3e-4
+
 * Source, input sense and bench loads
 * RANGE is tied to vss, so PGOOD and the active diodes are on at 2.4 V.
 .param amplitude=3.3
@@ -10,19 +14,18 @@ vsense source rf1 0
 xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier
 cstore vrect 0 200p
 rload vrect 0 1.2k
-cdecouple vout 0 100p
 cpgood pgood 0 50f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
-.tran 0.5n 12u 0 0.5n
+.tran 0.5n 5u 0 0.5n
 
 .control
 set num_threads=1
 save v(vrect) v(rf1) v(rf2) i(vsense)
 
 * Seed run and at most three secant steps on the amplitude
-* The window is the last 20 carrier cycles, after the load switch has charged VOUT.
+* The window is the last 20 carrier cycles. VOUT carries no decoupling here, so the load switch release does not disturb it.
 let target = 2.4
 let amplitude_now = 3.3
 let amplitude_last = 0
@@ -34,7 +37,7 @@ while step < 4
   reset
   run
   let vrect_avg = -1
-  meas tran vrect_avg avg v(vrect) from=10.52507u to=12u
+  meas tran vrect_avg avg v(vrect) from=3.52507u to=5u
   if vrect_avg < 0
     let step = 9
   end
@@ -61,8 +64,8 @@ let power_in_inst = (v(rf1) - v(rf2)) * i(vsense)
 let power_out_inst = v(vrect) * v(vrect) / 1.2k
 let power_in = -1
 let power_out = -1
-meas tran power_in avg power_in_inst from=10.52507u to=12u
-meas tran power_out avg power_out_inst from=10.52507u to=12u
+meas tran power_in avg power_in_inst from=3.52507u to=5u
+meas tran power_out avg power_out_inst from=3.52507u to=5u
 if power_in > 0
   if vrect_avg > 0
     let pce = 100 * power_out / power_in

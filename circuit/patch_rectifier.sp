@@ -8,7 +8,7 @@ xad2 rf2 vrect gate2 pgood ib_ad2 vss active_diode
 
 * Bias, limiter, detector and load switch
 xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg vss bias
-xlim vrect vref ib_lim vss limiter
+xlim vrect vrect vref ib_lim vss limiter
 xpg vrect vref range ib_pg pgood vss pgood
 xsw vrect pgood vout vss load_switch
 

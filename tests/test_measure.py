@@ -55,11 +55,25 @@ def test_edge_count_of_three_pulses():
     assert measure.edge_count(TIME, pgood, vrect) == 6
 
 
+def test_edge_count_ignores_noise_before_power():
+    vrect = numpy.clip(TIME / 1e-6, 0, 1) * 2.0
+    pgood = step(2e-6) + 1e-3 * numpy.sin(2 * numpy.pi * 50e6 * TIME) * (TIME < 0.1e-6)
+    assert measure.edge_count(TIME, pgood, vrect) == 1
+
+
 def test_release_minimum_after_a_dip():
     vrect = numpy.full_like(TIME, 2.4)
     vout = numpy.clip((TIME - 5e-6) / 1e-6, 0, 1) * 2.4
     vout[(TIME > 7e-6) & (TIME < 7.5e-6)] = 1.7
     assert measure.release_minimum(TIME, vout, vrect) == pytest.approx(1.7)
+
+
+def test_release_minimum_ignores_the_unpowered_start():
+    vrect = numpy.clip(TIME / 1e-6, 0, 1) * 2.4
+    vout = numpy.clip((TIME - 5e-6) / 1e-6, 0, 1) * 2.3
+    vout[TIME > 8e-6] = 2.2
+    # release at 90% of VRECT on the ramp, 2.16 V
+    assert measure.release_minimum(TIME, vout, vrect) == pytest.approx(2.16, abs=0.005)
 
 
 def test_release_minimum_without_release():

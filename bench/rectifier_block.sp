@@ -1,0 +1,114 @@
+* Rectifier block testbench
+.include ../circuit/rectifier.sp
+.include ../circuit/active_diode.sp
+
+* Source network from rest
+Vs sp rf2 SIN(0 2.2 13.56e6 0 0 0)
+Rc sp s1 20
+Lc s1 s2 4.7u
+Cc s2 rf1 29.31p
+
+* Cells
+xrect rf1 rf2 vr g1 g2 0 rectifier
+Vsense vr vrect 0
+xad1 rf1 vad g1 en ib1 0 active_diode
+xad2 rf2 vad g2 en ib2 0 active_diode
+Vad vrect vad 0
+
+* Storage and load
+Cs vrect 0 200p
+Rl vrect 0 1e12
+Il vrect 0 32u
+
+* Bias stand-in for this block testbench only, the bias block feeds these pins in the full circuit
+Ib1 vrect ib1 0
+Ib2 vrect ib2 0
+
+* Enable at the VRECT level with a 1 ns edge through 10 kohm
+Venc enc 0 PULSE(0 0 1u 1n 1n 1 2)
+Ben enx 0 V = v(vrect) * v(enc)
+Ren enx en 10k
+
+.control
+set num_threads=1
+save v(rf1) v(rf2) v(vrect) v(g1) v(en) i(Vs) i(Vsense) i(Vad)
+
+* Run passive at 2.2 V peak and 32 uA
+echo "run: passive, 2.2 V peak, 32 uA"
+tran 0.2n 6u 0 0.5n
+let vlow = -1
+meas tran vlow avg v(vrect) from=5u to=6u
+let iadoff = -1
+meas tran iadoff avg i(Vad) from=5u to=6u
+if vlow > 0
+  echo "vrect_passive_low_v = $&vlow"
+end
+if iadoff > -1
+  let iadoff_ua = iadoff * 1e6 / 2
+  echo "iad_off_ua = $&iadoff_ua"
+end
+
+* Run passive at 3.0 V peak and 32 uA
+echo "run: passive, 3.0 V peak, 32 uA"
+alter @Vs[sin] = [ 0 3.0 13.56e6 0 0 0 ]
+tran 0.2n 4u 0 0.5n
+let vhigh = -1
+meas tran vhigh avg v(vrect) from=3u to=4u
+if vhigh > 0
+  echo "vrect_passive_high_v = $&vhigh"
+end
+
+* Run active at 3.3 V peak and 1.2 kohm, enabled at 1 us
+echo "run: active, 3.3 V peak, 1.2 kohm"
+alter @Vs[sin] = [ 0 3.3 13.56e6 0 0 0 ]
+alter Il dc = 0
+alter Rl = 1.2k
+alter Ib1 dc = 250n
+alter Ib2 dc = 250n
+alter @Venc[pulse] = [ 0 1 1u 1n 1n 1 2 ]
+tran 0.1n 3.5u 0 0.25n
+let vbefore = -1
+meas tran vbefore avg v(vrect) from=0.8u to=1u
+let vdip = -1
+meas tran vdip min v(vrect) from=1u to=2u
+let vact = -1
+meas tran vact avg v(vrect) from=2.5u to=3.45870u
+let pout = v(vrect) * v(vrect) / 1.2k
+let pin = -(v(rf1) - v(rf2)) * i(Vs)
+let pavgout = -1
+let pavgin = -1
+meas tran pavgout avg pout from=2.5u to=3.45870u
+meas tran pavgin avg pin from=2.5u to=3.45870u
+let iad = -1
+meas tran iad avg i(Vad) from=2.5u to=3.45870u
+let drf = v(rf1) - v(vrect)
+let dgate = v(g1) - v(vrect) + 0.5
+let trf = -1
+let tgate = -1
+meas tran trf when drf=0 fall=1 td=3.2u
+meas tran tgate when dgate=0 rise=1 td=3.2u
+let irev = -1
+meas tran irev min i(Vsense) from=2.5u to=3.45870u
+if vact > 0
+  echo "vrect_active_v = $&vact"
+  echo "vrect_before_enable_v = $&vbefore"
+  echo "vrect_min_after_enable_v = $&vdip"
+end
+if pavgin > 0
+  let pce = 100 * pavgout / pavgin
+  echo "pce_pct = $&pce"
+end
+if trf > 0
+  if tgate > 0
+    let tdel = (tgate - trf) * 1e9
+    echo "turnoff_delay_ns = $&tdel"
+  end
+end
+if iad > -1
+  let iad_ua = iad * 1e6 / 2
+  echo "iad_ua = $&iad_ua"
+end
+let irev_ma = irev * 1e3
+echo "reverse_peak_ma = $&irev_ma"
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases, entered at the end of the table.
+
+The figure column gives the result at the typical corner of the run named in the README's results table, where a bench prints one. A dash means that no bench gives a figure for the case yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure at tt
+   * - 1
+     - At 5 V peak the tank fills the storage within a few carrier cycles and VRECT passes 3.3 V about 80 ns after onset, long before a bias-fed limiter can act.
+     - serious
+     - A bias-free clamp path turns the shunt on within 3 ns and the error amplifier only trims the level. The shunt is sized for 40 mA at ss and -20 C.
+     - limit bench from rest at 0 and 90 degrees and on restart from 2.5 V, every corner
+     - FIG_VRECT_MAX
+   * - 2
+     - The limiter loop was to be checked on a resistive plant. Seen from the shunt, the tank is 11.6 uH in series with the loop resistance, which resonates with 200 pF at 3.3 MHz.
+     - serious
+     - The loop bench feeds the limiter through that series L and R. The clamp gives at least 4 mS of in-cycle conductance from 1 to 30 MHz.
+     - limiter_loop bench at 1 mA and 20 mA sink, every corner
+     - FIG_PM
+   * - 3
+     - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
+     - serious
+     - The budget and the model use the averaged loop with the loop current as a state.
+     - model agreement row (the model is not built yet)
+     - -
+   * - 4
+     - With plain PMOS diodes, passive VRECT at 2.2 V peak and ss -20 C is 1.05 to 1.24 V, below the 1.6 V threshold, so low-range start-up stalls.
+     - serious
+     - Threshold-compensated passive mode. Each switch gate is held one replica drop, less about 120 mV, below VRECT.
+     - rectifier_block bench (passive VRECT at 2.2 V peak, 32 uA), startup bench at every corner
+     - FIG_PASSIVE
+   * - 5
+     - At low VRECT the comparator is too slow, so late turn-off returns more charge than each half cycle delivers.
+     - serious
+     - The delay table gets a second sizing point at the lowest VRECT of the active mode, ss and -20 C. The active diodes run only while PGOOD is high (see case B).
+     - active_diode delay table (make tables), startup bench at slow_cold
+     - FIG_DELAY
+   * - 6
+     - The ripple was budgeted at half its value and the average, not the peak, was regulated.
+     - moderate
+     - The limiter regulates the peak with the clamp's in-cycle conductance. Ripple is budgeted at 39 V/A on 200 pF.
+     - limit bench over a settled window of 5 us, every corner
+     - FIG_VRECT_MAX
+   * - 7
+     - sg13_hv gates are rated for 3.3 V only at L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and rf peaks above VRECT.
+     - moderate
+     - Every device uses at least those lengths. The whole-circuit benches print the largest gate voltage.
+     - stress_v of the startup and limit benches, every corner
+     - FIG_STRESS
+   * - 8
+     - An NMOS-input amplifier cannot pull the shunt gate below about 0.68 V, which leaks about 0.18 mA at ff and 85 C.
+     - moderate
+     - The amplifier's output stage pulls the shunt gate to vss whenever the tap is below VREF.
+     - limiter_block bench (shunt leakage), pce at fast_hot, iq at tt
+     - FIG_LEAK
+   * - 9
+     - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
+     - moderate
+     - The datasheet gives each range's holding amplitude. The load switch releases about 5 us after PGOOD and opens at once when it falls.
+     - load_switch_block bench, power_up bench (PGOOD edges). The two 2.4 V range power_up runs are not built yet.
+     - FIG_LOADSW
+   * - 10
+     - Kit resistors and capacitors as bench loads move by about 10% with the corners, and the iq bench left RANGE open.
+     - moderate
+     - Bench loads are exact ideal elements. The iq bench ties RANGE to vss. The pce bench prints the load current.
+     - pce (iload_ma), iq
+     - FIG_ILOAD
+   * - 11
+     - The CPU estimate was low by 2.5 to 4.5 times.
+     - moderate
+     - A per-bench CPU table, start-up runs stopped at 12 us, a seeded pce search of at most three steps.
+     - CPU times of the CI run in the README
+     - see README
+   * - A
+     - At 5 V peak with VRECT held to 3.3 V, the rf node peaks 0.3 to 0.4 V above VRECT and drives the opposite NMOS gate to about 3.6 V.
+     - serious
+     - FIX_A
+     - stress row of the project's own on the limit bench, every corner
+     - FIG_STRESS
+   * - B
+     - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
+     - serious
+     - The active diodes are enabled by PGOOD itself, so they never drop out while PGOOD is high. Their delay is sized at 1.5 V.
+     - FIX_B_COVER
+     - FIG_B
