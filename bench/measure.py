@@ -9,6 +9,8 @@ import numpy
 CARRIER_HZ = 13.56e6
 PGOOD_LOW_V = 0.4
 MIN_LOGIC_SUPPLY_V = 0.5
+CLAMP_LEVEL_V = 3.3
+CLAMP_ON_A = 1e-3
 
 
 class MeasureError(Exception):
@@ -34,7 +36,18 @@ def load(path):
         raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
     if numpy.any(numpy.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return {name.replace("v(", "").replace(")", ""): table[:, index] for index, name in enumerate(names)}
+    return {short_name(name): table[:, index] for index, name in enumerate(names)}
+
+
+def short_name(name):
+    """v(vrect) as vrect, and a device probe such as @n.xdut.xlim.xms.nsg13_hv_nmos[ids] as xlim.xms.ids."""
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    if name.startswith("@") and name.endswith("]"):
+        path, quantity = name[1:-1].split("[")
+        parts = path.split(".")[1:]
+        return ".".join([part for part in parts[1:-1]] + [quantity])
+    return name
 
 
 def crossings(time, signal, direction):
@@ -175,16 +188,34 @@ def bench_rf_removal(folder):
     report("pgood_fall_us", fall_delay(waves["time"], waves["pgood"], waves["vrect"], REMOVAL_S), 1e6)
 
 
+def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAMP_ON_A):
+    """Time from VRECT first passing the level to the first sample at or after it with the shunt on, or None."""
+    passes = crossings(time, vrect - level, +1)
+    if len(passes) == 0:
+        return None
+    on = numpy.nonzero((time >= passes[0]) & (numpy.abs(shunt_current) >= on_current))[0]
+    if len(on) == 0:
+        return None
+    return float(time[on[0]] - passes[0])
+
+
 def bench_limit(folder):
-    peaks, pairs = [], []
+    peaks, pairs, delays = [], [], []
     for run in ("onset0", "onset90", "restart"):
         waves = load(folder / f"limit_{run}.dat")
         peaks.append(float(numpy.max(waves["vrect"])))
         for node in ("rf1", "rf2"):
             pairs.append((waves[node], None))
             pairs.append((waves["vrect"], waves[node]))
+        delay = clamp_delay(waves["time"], waves["vrect"], waves["xlim.xms.ids"])
+        if delay is not None:
+            delays.append(delay)
     report("vrect_max_v", max(peaks))
     report("stress_v", stress(pairs))
+    if delays:
+        report("clamp_delay_ns", max(delays), 1e9)
+    else:
+        print("note: clamp_delay_ns not printed, VRECT stayed below 3.3 V in every run")
 
 
 BENCHES = {

@@ -2,10 +2,6 @@ Power conversion efficiency at 2 mA and VRECT 2.4 V
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Relax the relative tolerance for the whole circuit
-* At 1e-4 a 12 us run takes about 1.5 times as long. At 1e-3 the power-up run stopped on a time step too small.
-.option reltol=3e-4
-
 * Source, input sense and bench loads
 * RANGE is tied to vss, so PGOOD and the active diodes are on at 2.4 V.
 .param amplitude=3.3

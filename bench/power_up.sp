@@ -2,10 +2,6 @@ Power-up into the load, 1.6 V range
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Relax the relative tolerance for the whole circuit
-* At 1e-4 a 12 us run takes about 1.5 times as long. At 1e-3 the power-up run stopped on a time step too small.
-.option reltol=3e-4
-
 * Source and bench loads
 xsource rf1 rf2 coil_source amplitude=3.0
 xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier

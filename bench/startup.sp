@@ -2,10 +2,6 @@ Start-up from RF onset, both ranges
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Relax the relative tolerance for the whole circuit
-* At 1e-4 a 12 us run takes about 1.5 times as long. At 1e-3 the power-up run stopped on a time step too small.
-.option reltol=3e-4
-
 * Low range at its minimum input
 xsource_low rf1_low rf2_low coil_source amplitude=2.2
 xdut_low rf1_low rf2_low vrect_low vout_low pgood_low 0 vref_low 0 patch_rectifier

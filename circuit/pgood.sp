@@ -54,35 +54,35 @@ XR47 tap47 tap46 vss rhigh w=1u l=37u b=0
 XR48 vrect tap47 vss rhigh w=1u l=37u b=0
 
 * Tail mirror
-XMN1 ibias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 0.65 V at 250 nA, inside the bias output range
-XMN2 tail ibias vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units of XMN1, 500 nA tail for speed on the 10 mV/us ramp
+XMN1 ibias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/4 um at 250 nA: 125 nA/um, gm/ID about 14 at L 4 um (gm/ID table, nmos, tt), about 0.65 V, inside the bias output range
+XMN2 tail ibias vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units of XMN1, 500 nA tail for speed on the 10 mV/us ramp, same 125 nA/um
 
 * Input pair and mirror load
 * VREF sits on the output side, so a comparator short of headroom pulls its output low.
-XMN3 mirror sense tail vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 16 um2: 2.5 mV sigma for the pair, weak inversion
+XMN3 mirror sense tail vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 16 um2: 2.5 mV sigma for the pair, 31 nA/um, weak inversion past the gm/ID 20 row at L 2 um (gm/ID table, nmos, tt)
 XMN4 compare vref tail vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matched to XMN3
-XMP1 mirror mirror vrect vrect sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2 and long: under 1 mV sigma at the input
+XMP1 mirror mirror vrect vrect sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2 and long: under 1 mV sigma at the input, strong inversion, 125 nA/um is gm/ID about 9 already at L 4 um (gm/ID table, pmos, tt)
 XMP2 compare mirror vrect vrect sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMP1
 
 * Output buffer
-XMP3 ready_b compare vrect vrect sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong against XMN5, trip point high
-XMN5 ready_b compare vss vss sg13_hv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: little current with the comparator low near 0.5 V, small load on it
-XMP4 pgood ready_b vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 100 fF load in about 5 ns at 1.6 V
-XMN6 pgood ready_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 fF load in about 5 ns at 1.6 V
+XMP3 ready_b compare vrect vrect sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong against XMN5, trip point high, ratio set by the trip point, not from a table
+XMN5 ready_b compare vss vss sg13_hv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: little current with the comparator low near 0.5 V, small load on it, not from a table
+XMP4 pgood ready_b vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3.6 kohm at Vsg 2.4 V (switch table, pmos, tt), 100 fF load in about 5 ns at 1.6 V
+XMN6 pgood ready_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 kohm at Vgs 2.4 V (switch table, nmos, tt), 100 fF load in about 5 ns at 1.6 V
 
 * Hold PGOOD low at low VRECT
 * While the bias is off, idle rises and clamps the comparator output to vss. The keeper and the capacitor hold ready_b high while VRECT rises faster than the chain can follow.
-XMP5 idle_stack ibias vrect vrect sg13_hv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series: 170 nA at 3.5 V against the 500 nA of XMN7
+XMP5 idle_stack ibias vrect vrect sg13_hv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series: 170 nA at 3.5 V against the 500 nA of XMN7, length off the table
 XMP8 idle ibias idle_stack vrect sg13_hv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ second of the pair
-XMN7 idle ibias vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units of XMN1, sinks up to 500 nA once the bias runs
-XMN8 compare idle vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ overpowers the starved mirror
-XMP6 ready_b pgood vrect vrect sg13_hv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, about a tenth of XMN5
+XMN7 idle ibias vss vss sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units of XMN1, 125 nA/um, sinks up to 500 nA once the bias runs
+XMN8 compare idle vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 5 kohm at Vgs 2.4 V (switch table, nmos, tt), overpowers the starved mirror
+XMP6 ready_b pgood vrect vrect sg13_hv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, about a tenth of XMN5, length off the table
 XC1 vrect idle cap_cmim w=5u l=5u $ about 38 fF
 XC2 vrect ready_b cap_cmim w=5u l=5u $ about 38 fF
 
 * Range select
-XMP7 range_b range vrect vrect sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static strap inverter
-XMN9 range_b range vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static strap inverter
+XMP7 range_b range vrect vrect sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static strap inverter, minimum width
+XMN9 range_b range vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static strap inverter, minimum width
 
 * Tap switches
 * Full transmission gates: a 1.2 V tap at VRECT 1.6 V leaves either device alone in weak inversion.

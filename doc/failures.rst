@@ -57,5 +57,5 @@ Shunt gate could not follow the ripple
 Benches
 -------
 
-Whole-circuit runs too slow at the default tolerance
-   At reltol 1e-4 the start-up deck took over 20 CPU minutes, because the active diodes force steps of about 75 ps. At 1e-3 the same waveforms agree within a few percent and the run is about four times faster, so the whole-circuit decks set reltol 1e-3.
+Whole-circuit runs stopped at a relaxed tolerance
+   At reltol 1e-4 the start-up deck had not finished after 23 CPU minutes with the first active diode, because the active diodes force steps of about 75 ps. At 1e-3, and again at 3e-4, the power-up run stopped on a time step too small within its first microsecond (power_up, tt), while at 1e-4 it ran through. The whole-circuit decks therefore keep the configuration's 1e-4 and pay the CPU time.

@@ -118,6 +118,28 @@ def test_fall_delay_after_removal():
     assert measure.fall_delay(TIME, pgood, vrect, 5e-6) == pytest.approx(1.5e-6, abs=2e-9)
 
 
+def test_clamp_delay_after_the_level():
+    vrect = numpy.clip(TIME / 4e-6, 0, 1) * 4.0
+    shunt = numpy.where(TIME >= 3.3e-6 + 5e-9, 2e-3, 0.0)
+    assert measure.clamp_delay(TIME, vrect, shunt) == pytest.approx(5e-9, abs=0.6e-9)
+
+
+def test_clamp_delay_with_the_shunt_already_on():
+    vrect = numpy.clip(TIME / 4e-6, 0, 1) * 4.0
+    shunt = numpy.where(TIME >= 2e-6, -2e-3, 0.0)
+    assert measure.clamp_delay(TIME, vrect, shunt) == pytest.approx(0.0, abs=0.6e-9)
+
+
+def test_clamp_delay_below_the_level():
+    vrect = numpy.full_like(TIME, 3.1)
+    assert measure.clamp_delay(TIME, vrect, numpy.full_like(TIME, 5e-3)) is None
+
+
+def test_device_probe_names_are_shortened():
+    assert measure.short_name("@n.xdut.xlim.xms.nsg13_hv_nmos[ids]") == "xlim.xms.ids"
+    assert measure.short_name("v(vrect)") == "vrect"
+
+
 def test_load_reads_a_written_file(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text(" time v(vrect) v(pgood)\n 0 0 0\n 1e-9 0.5 0.1\n 2e-9 1.0 0.2\n")
