@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables sim test unit signoff clean
+.PHONY: all deps tables plots sim test unit signoff clean
 
 all: tables sim
 
@@ -17,13 +17,18 @@ tables: deps
 	$(PYTHON) -m sizing.mos_tables --out build/sizing
 	$(PYTHON) -m sizing.active_diode_delay --out build/sizing
 
+# Committed plots of the tables and of the start-up run
+plots: tables sim
+	$(PYTHON) -m sizing.plot_tables --tables build/sizing --out doc
+	cp build/startup_tt.png doc/startup_tt.png
+
 # Start-up of both ranges at the typical corner
 sim: deps
 	signoff sim $(CONFIG) startup --corner tt
 	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN)/startup.dat build/startup_tt.png
 
-# Unit tests, then the whole sign-off
-test: unit signoff
+# Tables, unit tests, then the whole sign-off
+test: tables unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

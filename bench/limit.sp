@@ -24,14 +24,14 @@ set wr_singlescale
 set wr_vecnames
 save v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids]
 
-* Onset at 0 degrees
+* Onset at 0 degrees, with a settled window of 5 us
 run
 wrdata limit_onset0.dat v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids]
 
-* Onset at 90 degrees
+* Onset at 90 degrees, 3 us for the onset peak
 alterparam phase = 90
 reset
-run
+tran 0.1n 3u 0 0.1n
 wrdata limit_onset90.dat v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids]
 
 * Restart with VRECT precharged to 2.5 V
@@ -39,7 +39,7 @@ alterparam phase = 0
 alterparam onset = 150n
 alterparam precharge_current = 5m
 reset
-run
+tran 0.1n 3u 0 0.1n
 wrdata limit_restart.dat v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids]
 .endc
 .end

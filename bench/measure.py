@@ -180,7 +180,7 @@ def bench_power_up(folder):
     report("pgood_edges", edge_count(time, waves["pgood"], waves["vrect"]))
 
 
-REMOVAL_S = 12e-6
+REMOVAL_S = 4e-6
 
 
 def bench_rf_removal(folder):

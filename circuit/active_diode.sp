@@ -32,6 +32,24 @@ XCN n1 vrect cap_cmim w=15u l=15u
 XMPO n1 en vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNO n2 enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Bias ready
+* Keep the driver passive until the reference leg has delivered a fixed charge, because a
+* comparator on a half-charged ibias node reads forward current as reverse and cuts the switch
+* 1/1.5 um: about 350 nA at tt once the bias has settled, a sixth of XMP1, sized by the wait, not from a table
+XMPRD settle n1 vrect vrect sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 7x7 um: 73 fF, passes vrect/2 about 0.2 us after the bias settles (tt)
+XCS settle vss cap_cmim w=7u l=7u
+* minimum 1 um, clears the wait while disabled
+XMNRS settle enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/2 um both: limits the crowbar current while settle ramps, not from a table
+XMP15 settleb settle vrect vrect sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN15 settleb settle vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* minimum 1 um, logic
+XMP16 ready settleb vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN16 ready settleb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP17 readyb ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN17 readyb ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Turn-off decision
 * 4/0.5 um pull-up against a 1.25 uA sink while on: 0.31 uA/um, gm/ID about 14.5 (gm/ID table, pmos, tt)
 * Trips at n2 about vrect - |Vtp|
@@ -77,29 +95,29 @@ XMP12B disarmed armed xc vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p p
 XMN12A disarmed rflow vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN12B disarmed armed vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Detect rf low, NOR of rf and enb
+* Detect rf low, NOR of rf and readyb
 * 0.3/2 um pull-down: trips well below vrect and limits the crowbar current, not from a table
 * Other devices minimum 1 um logic
-XMP13A xd enb vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP13A xd readyb vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP13B rflow rf xd vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN13A rflow rf vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN13B rflow enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN13B rflow readyb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Pull-up predriver, NAND of off and en
+* Pull-up predriver, NAND of off and ready
 * 4 um: 1.9 kohm up and 2 x 0.6 kohm down (switch table, tt), 42 fF of XMP6 gate within 0.2 ns
-* XMP4B minimum, en only
+* XMP4B minimum, ready only
 XMP4A pd off vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP4B pd en vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4B pd ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4A pd off x4 vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN4B x4 en vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN4B x4 ready vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Pull-down predriver, NOR of off and enb
+* Pull-down predriver, NOR of off and readyb
 * 4 um stack up, 3.8 kohm, and 2 um down, 1.2 kohm (switch table, tt), 24 fF of XMN6 gate
-* XMN5B minimum, enb only
-XMP5A x5 enb vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* XMN5B minimum, readyb only
+XMP5A x5 readyb vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP5B nd off x5 vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5A nd off vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN5B nd enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN5B nd readyb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Gate driver
 * 20 um in 5 um fingers: 380 ohm (switch table, pmos, tt), turns off 0.33 pF of switch gate and 30 fF of wire within 0.5 ns
@@ -114,13 +132,13 @@ XMPR gate tap rs vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XRA gate tap vss rhigh w=0.5u l=30u b=2
 * 4 Mohm: sets the replica current
 XRB tap xr vss rhigh w=0.5u l=45u b=29
-* minimum 1 um, replica chain off while disabled
-XMNS xr enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPT rs en vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* minimum 1 um, replica chain off until ready
+XMNS xr readyb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT rs ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Hold the gate against the rf kicks, bottom plate floats once enabled so the driver never sees it
 * 28x28 um: 1.2 pF, about 3.5 times the 0.33 pF switch gate (switch table, pmos, tt)
 XCH gate cb cap_cmim w=28u l=28u
-* 2 um: 1.2 kohm (switch table, nmos, tt), grounds the plate while disabled
-XMNC cb enb vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um: 1.2 kohm (switch table, nmos, tt), grounds the plate until ready
+XMNC cb readyb vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

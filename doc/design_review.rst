@@ -84,12 +84,12 @@ The figure column gives the result at the typical corner of the run named in the
    * - A
      - At 5 V peak with VRECT held to 3.3 V, the rf node peaks 0.3 to 0.4 V above VRECT and drives the opposite NMOS gate to about 3.6 V.
      - serious
-     - FIX_A
-     - stress row of the project's own on the limit bench, every corner
+     - Not fixed yet. The limiter regulates the VRECT peak near 3.1 V instead of 3.3 V, which leaves about 0.2 V for the switch drop. Simulation shows the rf node spiking well above that at each commutation, so the rectifier and its drivers still need a fix.
+     - gate_stress row of the project's own (stress_v of the limit bench at most 3.3 V), every corner, pending
      - FIG_STRESS
    * - B
      - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
      - serious
      - The active diodes are enabled by PGOOD itself, so they never drop out while PGOOD is high. Their delay is sized at 1.5 V.
-     - FIX_B_COVER
+     - startup and power_up benches (PGOOD edges). The loaded run at VRECT 1.6 V is not built yet and is listed as pending.
      - FIG_B

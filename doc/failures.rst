@@ -19,7 +19,25 @@ Comparator common gate kicked by rf
    The rf swing coupled through the input PMOS into the common-gate node and gave a large dynamic offset, a 12.7 ns turn-off delay and 50% efficiency. A 0.34 pF cap_cmim from that node to vrect, a 2 uA reference leg and a high-threshold decision inverter brought the block to 80% efficiency and 7.7 ns (rectifier_block, tt).
 
 Early-trip offset caused chatter
-   A larger input device for more turn-off offset made the switch open while forward current still flowed. rf then jumped by about 1.3 V and the switch closed again several times in one half cycle, and the block drew 66 to 119 uA. The offset was taken back. The turn-off delay (7.7 ns at tt) still misses the 2 ns sizing point.
+   A larger input device for more turn-off offset made the switch open while forward current still flowed. rf then jumped by about 1.3 V and the switch closed again several times in one half cycle, and the block drew 66 to 119 uA. An arm latch now allows one turn-on per half cycle. It is set while rf is low and cleared a few nanoseconds after turn-on.
+
+Comparator node fell slowly
+   The comparator output fell at about 0.1 V/ns because its swing coupled through the pull-down's gate-drain capacitance into the high-impedance mirror gate, which cut the pull-down current exactly while it was needed. A 0.6 pF capacitor on the bias node roughly halved the delay and raised efficiency at tt from about 69% to 86% (rectifier_block).
+
+Mirror ratio across lengths
+   The pull-down at L 0.6 um, mirrored from a diode at L 3 um, gave 7.9 uA where the width ratio promised 12 uA. Its size was set from a DC check instead of the ratio.
+
+Trip inverter switched late
+   An inverter on the comparator node trips at 1.1 to 1.4 V because the hv PMOS threshold is about 0.9 V. A current-sink pull-down while the switch is on, with the strong pull-down only while it is off, replaced it.
+
+Extra pull-down mid-conduction and a minimum on-time
+   Switching in more pull-down current during conduction dropped the comparator node by charge sharing and caused early turn-offs. A forced minimum on-time took about 14 ns at VRECT 1.7 V and let reverse current flow. Both were abandoned.
+
+Comparators enabled before their bias
+   The active diode's 0.6 pF bias-node capacitor needs about 1.7 us to charge from 250 nA, but PGOOD enables the comparators about 0.65 us after RF onset. Until the node settles, the comparator's threshold sits about 0.4 V above VRECT, so it turns the switch off in mid-conduction and the coil current flows through the switch as a MOS diode. rf then sits at VRECT + 2.4 V (5.35 V at 5 V peak, limiter_block, tt).
+
+Rf overshoot at each commutation
+   In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - |Vtp|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.
 
 Bias
 ----
@@ -54,8 +72,23 @@ Detector leakage multiplied into the shunt
 Shunt gate could not follow the ripple
    The first cut could pull the shunt gate down only with the amplifier's 0.25 to 0.5 uA, so the shunt held its gate at the ripple peak and VRECT swung from 1.35 V to 3.5 V with 30 mA of sink at 5 V peak. Its peak was 3.8 V at tt and 4.0 V at slow_cold (limiter_block). The sink current at 5 V peak is about 20 mA at a 3.1 V mean, not the 10 to 13 mA of the plan, so in-cycle conductance well above the 34 mS of 200 pF at 27 MHz is needed.
 
+Mirror drive too weak in the second cut
+   A pair driving a x100 mirror into a 10 kohm gate resistor left the shunt gate at 1.4 V and VRECT averaged 3.7 V at 5 V peak. A x200 mirror into 40 kohm fixed it.
+
+Separate onset clamp fired late or chattered
+   A two-stage amplifier with 5 pF of compensation slewed at 0.05 V/us, so a separate onset comparator had to hold VRECT for tens of microseconds. It either fired near 3.9 V or chattered between 2.3 V and 4.8 V. A single pair with in-cycle gain, a tail capacitor and a slope boost (a capacitor from VRECT into the tail mirror) replaced both.
+
+Resistor tail had no DC strength
+   With 0.5 uA of tail the pair needs about 130 mV of tap overdrive, about 0.35 V of VRECT, before it delivers 20 uA. The slope boost adds tail current while VRECT rises.
+
+Compensated divider mis-ratioed
+   Caps of 0.4 to 0.6 pF lost about 10% of ratio to about 50 fF of rhigh and gate load on the tap. The divider now uses 1.28 pF over 2.0 pF.
+
 Benches
 -------
+
+Restart precharge too fast
+   The limit bench first put 2.5 V on the storage with 50 mA for 10 ns. That edge turned the shunt on through the limiter's coupling capacitor and the storage reached only about 2.1 V. The precharge is now 5 mA for 100 ns.
 
 Whole-circuit runs stopped at a relaxed tolerance
    At reltol 1e-4 the start-up deck had not finished after 23 CPU minutes with the first active diode, because the active diodes force steps of about 75 ps. At 1e-3, and again at 3e-4, the power-up run stopped on a time step too small within its first microsecond (power_up, tt), while at 1e-4 it ran through. The whole-circuit decks therefore keep the configuration's 1e-4 and pay the CPU time.
