@@ -142,12 +142,15 @@ def efficiency(time, vin, iin, vout, iout, cycles):
 
 
 def fall_delay(time, pgood, vrect, removal):
-    """Time from RF removal to the first PGOOD fall after it, or None."""
-    falls = crossings(time, pgood - 0.5 * vrect, -1)
-    falls = falls[falls > removal]
-    if len(falls) == 0:
+    """Time from RF removal until PGOOD is low, below half of VRECT or below the logic-low level, or None."""
+    after = time > removal
+    low = (pgood < 0.5 * vrect) | (pgood < PGOOD_LOW_V)
+    if numpy.any(low[time <= removal][-1:]):
         return None
-    return float(falls[0] - removal)
+    index = numpy.nonzero(after & low)[0]
+    if len(index) == 0:
+        return None
+    return float(time[index[0]] - removal)
 
 
 def report(name, value, scale=1.0):

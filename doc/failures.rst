@@ -34,7 +34,10 @@ Extra pull-down mid-conduction and a minimum on-time
    Switching in more pull-down current during conduction dropped the comparator node by charge sharing and caused early turn-offs. A forced minimum on-time took about 14 ns at VRECT 1.7 V and let reverse current flow. Both were abandoned.
 
 Comparators enabled before their bias
-   The active diode's 0.6 pF bias-node capacitor needs about 1.7 us to charge from 250 nA, but PGOOD enables the comparators about 0.65 us after RF onset. Until the node settles, the comparator's threshold sits about 0.4 V above VRECT, so it turns the switch off in mid-conduction and the coil current flows through the switch as a MOS diode. rf then sits at VRECT + 2.4 V (5.35 V at 5 V peak, limiter_block, tt).
+   The active diode's 0.6 pF bias-node capacitor needs about 1.7 us to charge from 250 nA, but PGOOD enables the comparators about 0.65 us after RF onset. Until the node settles, the comparator's threshold sits about 0.4 V above VRECT, so it turns the switch off in mid-conduction and the coil current flows through the switch as a MOS diode. rf then sits at VRECT + 2.4 V (5.35 V at 5 V peak, limiter_block, tt). The block now stays passive until a copy of its reference-leg current has charged a 73 fF capacitor, which takes about 0.2 us once the bias has settled. The start-up peak of rf fell to 4.16 V and stress_v to 4.59 V (limiter_block, tt). A first detector PMOS at L 4 um, meant as one eighth of the reference leg, gave only 90 nA, so L 1.5 um is used.
+
+Active mode oscillates at ff and 85 C (open)
+   With 2 mA at 3.3 V peak, the active diodes at fast_hot fall into a slow oscillation with a period of about 0.3 us in which VRECT swings between about 1.75 V and 2.43 V. It costs efficiency (61.2% in the whole-circuit pce run) and holds VOUT at 1.50 V in power_up. Its cause is not found yet.
 
 Rf overshoot at each commutation
    In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - |Vtp|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.

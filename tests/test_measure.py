@@ -140,6 +140,19 @@ def test_device_probe_names_are_shortened():
     assert measure.short_name("v(vrect)") == "vrect"
 
 
+def test_fall_delay_when_vrect_collapses_with_pgood():
+    vrect = 2.3 - numpy.clip((TIME - 5e-6) / 0.5e-6, 0, 1) * 2.3
+    pgood = vrect + 0.03
+    # PGOOD stays above half of VRECT and is low once it passes 0.4 V on the way down
+    expected = 5e-6 + (2.3 + 0.03 - 0.4) / 2.3 * 0.5e-6
+    assert measure.fall_delay(TIME, pgood, vrect, 5e-6) == pytest.approx(expected - 5e-6, abs=1e-9)
+
+
+def test_fall_delay_needs_pgood_high_at_removal():
+    vrect = numpy.full_like(TIME, 2.0)
+    assert measure.fall_delay(TIME, numpy.zeros_like(TIME), vrect, 5e-6) is None
+
+
 def test_load_reads_a_written_file(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text(" time v(vrect) v(pgood)\n 0 0 0\n 1e-9 0.5 0.1\n 2e-9 1.0 0.2\n")
