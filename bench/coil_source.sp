@@ -8,3 +8,12 @@ rcoil drive coil 20
 lcoil coil tuned 4.7u
 ctune tuned rf1 29.31p
 .ends coil_source
+
+* The same network with the amplitude lowered at a fixed rate (V/s) from ramp_start on, down to lowest
+.subckt coil_source_ramp rf1 rf2 amplitude=3.0 onset=10n ramp_start=1 rate=0 lowest=0
+bsource drive rf2 v = max({lowest}, {amplitude} - {rate} * max(0, time - {ramp_start}))
++ * sin(2 * pi * 13.56e6 * (time - {onset})) * min(1, max(0, (time - {onset}) / 1n))
+rcoil drive coil 20
+lcoil coil tuned 4.7u
+ctune tuned rf1 29.31p
+.ends coil_source_ramp

@@ -191,6 +191,47 @@ def bench_rf_removal(folder):
     report("pgood_fall_us", fall_delay(waves["time"], waves["pgood"], waves["vrect"], REMOVAL_S), 1e6)
 
 
+RAMP_START_S = 7.5e-6
+
+
+def cycle_means(time, signal, start, carrier_hz=CARRIER_HZ):
+    """End times and means of the whole carrier cycles from start to the end of the run."""
+    period = 1.0 / carrier_hz
+    ends, means = [], []
+    begin = start
+    while begin + period <= time[-1]:
+        mask = (time >= begin) & (time <= begin + period)
+        if numpy.count_nonzero(mask) >= 2:
+            ends.append(begin + period)
+            means.append(average(time, signal, mask))
+        begin += period
+    return numpy.array(ends), numpy.array(means)
+
+
+def hold_minimum(time, pgood, vrect, start):
+    """Lowest cycle mean of VRECT over the cycles from start that end while PGOOD is still high, or None."""
+    low = (pgood < 0.5 * vrect) | (pgood < PGOOD_LOW_V)
+    if numpy.any(low[(time >= start)][:1]):
+        return None
+    falls = numpy.nonzero((time >= start) & low)[0]
+    end = time[falls[0]] if len(falls) else time[-1]
+    ends, means = cycle_means(time, vrect, start)
+    held = ends <= end
+    if not numpy.any(held):
+        return None
+    return float(numpy.min(means[held]))
+
+
+def bench_hold_low(folder):
+    waves = load(folder / "hold_low.dat")
+    time, vout, vrect = waves["time"], waves["vout"], waves["vrect"]
+    at_start = numpy.nonzero(time >= RAMP_START_S)[0]
+    if len(at_start) == 0 or vout[at_start[0]] < 0.9 * vrect[at_start[0]]:
+        print("note: vrect_hold_min_v not printed, the load was not released when the input began to fall")
+        return
+    report("vrect_hold_min_v", hold_minimum(time, waves["pgood"], vrect, RAMP_START_S))
+
+
 def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAMP_ON_A):
     """Time from VRECT first passing the level to the first sample at or after it with the shunt on, or None."""
     passes = crossings(time, vrect - level, +1)
@@ -225,6 +266,7 @@ BENCHES = {
     "startup": bench_startup,
     "power_up": bench_power_up,
     "rf_removal": bench_rf_removal,
+    "hold_low": bench_hold_low,
     "limit": bench_limit,
 }
 

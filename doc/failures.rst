@@ -90,6 +90,12 @@ Compensated divider mis-ratioed
 Benches
 -------
 
+Delay table read the passive mode
+   After the bias-ready wait was added, the active diode stays passive for about 2 us after it is enabled, but the delay table still measured turn-off between 0.5 and 0.8 us. Its figures were erratic (13.5 ns at 2.1 V and 6.1 ns at 2.4 V, tt; make tables in the CI run of commit b84f698). The table runs now last 3.3 us, measure from 3.0 us, and fail if the driver's ready node is low anywhere in the window. Run again this way (the two sizing points of the table deck, run alone), tt at 2.4 V gives 6.0 ns and ss at 1.5 V gives 5.7 ns, so both sizing points are still missed.
+
+Loaded hold run with its load on VRECT
+   The first hold_low deck put its 2 mA straight on VRECT at 1.5 us to save the release delay. At that time the active diodes are still waiting for their bias, the passive mode cannot carry 2 mA, and VRECT fell to 0.78 V and stayed low at 2.8 V peak (hold_low, tt). In the product the load switch waits about 5 us, so the deck now draws its load through the switch and lowers the input only after the release.
+
 Restart precharge too fast
    The limit bench first put 2.5 V on the storage with 50 mA for 10 ns. That edge turned the shunt on through the limiter's coupling capacitor and the storage reached only about 2.1 V. The precharge is now 5 mA for 100 ns.
 

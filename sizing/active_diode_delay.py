@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 VRECT_POINTS = [1.5, 1.8, 2.1, 2.4]
 # Sizing points of the delay: typical at 2.4 V, and the lowest VRECT of the active mode when slow and cold
 SIZING_POINTS = {("tt", 2.4): 2.0, ("ss", 1.5): 4.0}
-RUN_S = 0.8e-6
-WINDOW_START_S = 0.5e-6
+# The driver stays passive until its 0.6 pF bias node has charged from 250 nA (about 1.7 us at tt)
+# and its ready wait has passed, so the window starts well after that
+RUN_S = 3.3e-6
+WINDOW_START_S = 3.0e-6
 WORKERS = 4
 
 
@@ -42,9 +44,9 @@ def deck(corner, vrect):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(rf1) v(vrect) v(gate1)",
+        "save v(rf1) v(vrect) v(gate1) v(xad1.ready)",
         "run",
-        "wrdata delay.dat v(rf1) v(vrect) v(gate1)",
+        "wrdata delay.dat v(rf1) v(vrect) v(gate1) v(xad1.ready)",
         ".endc",
         ".end",
         "",
@@ -74,8 +76,8 @@ def crossing_times(time, signal, direction):
 def load(path):
     lines = Path(path).read_text().splitlines()
     table = numpy.array([[float(field) for field in line.split()] for line in lines[1:]])
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise ValueError(f"{path}: expected time and three waveforms")
+    if table.ndim != 2 or table.shape[1] != 5:
+        raise ValueError(f"{path}: expected time and four waveforms")
     return table.T
 
 
@@ -83,8 +85,10 @@ def delay_row(out, corner, vrect):
     """Run one point in its own folder and return its table row."""
     print(f"delay at {corner}, VRECT {vrect} V", flush=True)
     folder = spice.run(deck(corner, vrect), out / "runs" / f"delay_{corner}_{vrect}", "delay")
-    time, rf, vrect_wave, gate = load(folder / "delay.dat")
+    time, rf, vrect_wave, gate, ready = load(folder / "delay.dat")
     window = time >= WINDOW_START_S
+    if numpy.any(ready[window] < 0.5 * vrect_wave[window]):
+        raise RuntimeError(f"the driver is not ready in the whole window at {corner}, {vrect} V")
     delays = turnoff_delays(time[window], rf[window], vrect_wave[window], gate[window])
     if len(delays) == 0:
         raise RuntimeError(f"no turn-off found at {corner}, {vrect} V")

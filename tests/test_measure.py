@@ -175,3 +175,24 @@ def test_bench_fails_without_its_waveform(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "startup"]) == 1
     assert "startup" in capsys.readouterr().err
+
+
+def test_hold_minimum_follows_a_slow_fall_to_the_threshold():
+    vrect = 1.8 - 0.05e6 * numpy.clip(TIME - 2e-6, 0, None)
+    pgood = numpy.where(vrect > 1.52, vrect, 0.0)
+    held = measure.hold_minimum(TIME, pgood, vrect, 1.6e-6)
+    assert held == pytest.approx(1.52, abs=0.01)
+
+
+def test_hold_minimum_of_a_collapse_is_the_level_before_it():
+    # VRECT falls slowly to 1.65 V at 5 us, then collapses in 20 ns and PGOOD falls at 1.52 V
+    slow = 1.8 - 0.05e6 * numpy.clip(TIME - 2e-6, 0, 3e-6)
+    vrect = numpy.where(TIME < 5e-6, slow, 1.65 - 10e6 * (TIME - 5e-6))
+    pgood = numpy.where(vrect > 1.52, vrect, 0.0)
+    held = measure.hold_minimum(TIME, pgood, vrect, 1.6e-6)
+    assert held == pytest.approx(1.65, abs=0.01)
+
+
+def test_hold_minimum_needs_pgood_high_when_the_load_comes_on():
+    vrect = numpy.full_like(TIME, 1.8)
+    assert measure.hold_minimum(TIME, numpy.zeros_like(TIME), vrect, 1.6e-6) is None
