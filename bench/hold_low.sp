@@ -3,10 +3,11 @@ Loaded hold of the 1.6 V range, 2 mA as VRECT falls towards the falling threshol
 .include coil_source.sp
 
 * Source: 3.0 V peak, as in power_up, brings PGOOD up and carries the release of the load;
-* from 7.5 us, when the load switch has released with margin for a slow delay, the amplitude falls
-* by 0.15 V each microsecond (about 11 mV a carrier cycle), so VRECT passes 1.6 V slowly with the
-* active diodes carrying 2 mA.
-xsource rf1 rf2 coil_source_ramp amplitude=3.0 ramp_start=7.5u rate=1.5e5 lowest=1.8
+* from 8 us the amplitude falls by 0.15 V each microsecond (about 11 mV a carrier cycle), so VRECT
+* passes 1.6 V slowly with the active diodes carrying 2 mA. The load switch releases about 5 us
+* after PGOOD at tt and 7.8 us at slow_cold (load_switch_block), so at slow_cold it releases while
+* the input is already falling; the measurement starts once VOUT has followed VRECT.
+xsource rf1 rf2 coil_source_ramp amplitude=3.0 ramp_start=8u rate=1.5e5 lowest=1.8
 xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier
 cstore vrect 0 200p
 * 2 mA at 1.6 V behind the load switch, with the decoupling of power_up
@@ -16,8 +17,8 @@ cpgood pgood 0 50f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
-* At tt PGOOD falls near 11.5 us; the run stops at 13 us to bound CPU time
-.tran 0.5n 13u 0 0.5n
+* At tt PGOOD falls near 12 us; the run stops at 13.5 us to bound CPU time
+.tran 0.5n 13.5u 0 0.5n
 
 .control
 set num_threads=1

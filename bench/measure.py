@@ -191,7 +191,10 @@ def bench_rf_removal(folder):
     report("pgood_fall_us", fall_delay(waves["time"], waves["pgood"], waves["vrect"], REMOVAL_S), 1e6)
 
 
-RAMP_START_S = 7.5e-6
+# The window of the hold run starts when the input begins to fall, or once VOUT has followed VRECT
+# after the release if that is later (the release delay is about 5 us at tt and 7.8 us at slow_cold)
+RAMP_START_S = 8e-6
+RELEASED_FRACTION = 0.95
 
 
 def cycle_means(time, signal, start, carrier_hz=CARRIER_HZ):
@@ -225,11 +228,12 @@ def hold_minimum(time, pgood, vrect, start):
 def bench_hold_low(folder):
     waves = load(folder / "hold_low.dat")
     time, vout, vrect = waves["time"], waves["vout"], waves["vrect"]
-    at_start = numpy.nonzero(time >= RAMP_START_S)[0]
-    if len(at_start) == 0 or vout[at_start[0]] < 0.9 * vrect[at_start[0]]:
-        print("note: vrect_hold_min_v not printed, the load was not released when the input began to fall")
+    released = numpy.nonzero((vout >= RELEASED_FRACTION * vrect) & (vrect > MIN_LOGIC_SUPPLY_V))[0]
+    if len(released) == 0:
+        print("note: vrect_hold_min_v not printed, the load switch did not release")
         return
-    report("vrect_hold_min_v", hold_minimum(time, waves["pgood"], vrect, RAMP_START_S))
+    start = max(RAMP_START_S, float(time[released[0]]))
+    report("vrect_hold_min_v", hold_minimum(time, waves["pgood"], vrect, start))
 
 
 def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAMP_ON_A):

@@ -18,11 +18,15 @@ Vad vrect vad 0
 * Storage and load
 Cs vrect 0 200p
 Rl vrect 0 1e12
-Il vrect 0 32u
+* 32 uA once VRECT passes 0.1 V, so the unpowered operating point at time zero is not driven negative
+Bl vrect 0 i = {il} * min(1, max(0, v(vrect) / 0.1))
+.param il=32u
 
 * Bias stand-in for this block testbench only, the bias block feeds these pins in the full circuit
-Ib1 vrect ib1 0
-Ib2 vrect ib2 0
+* They follow VRECT up to 0.5 V for the same reason
+Bb1 vrect ib1 i = {ib} * min(1, max(0, v(vrect) / 0.5))
+Bb2 vrect ib2 i = {ib} * min(1, max(0, v(vrect) / 0.5))
+.param ib=0
 
 * Enable at the VRECT level with a 1 ns edge through 10 kohm
 Venc enc 0 PULSE(0 0 1u 1n 1n 1 2)
@@ -60,35 +64,38 @@ end
 
 * Run active at 3.3 V peak and 1.2 kohm, enabled at 1 us
 echo "run: active, 3.3 V peak, 1.2 kohm"
+* reset rebuilds the circuit with the new parameters, so it comes before the alters
+alterparam il = 0
+alterparam ib = 250n
+reset
 alter @Vs[sin] = [ 0 3.3 13.56e6 0 0 0 ]
-alter Il dc = 0
 alter Rl = 1.2k
-alter Ib1 dc = 250n
-alter Ib2 dc = 250n
 alter @Venc[pulse] = [ 0 1 1u 1n 1n 1 2 ]
-tran 0.1n 3.5u 0 0.25n
+* The driver waits about 2 us after its enable for its bias node (0.6 pF from 250 nA) and its
+* ready delay, so the active figures are taken from 4.5 us on
+tran 0.1n 5.5u 0 0.25n
 let vbefore = -1
 meas tran vbefore avg v(vrect) from=0.8u to=1u
 let vdip = -1
 meas tran vdip min v(vrect) from=1u to=2u
 let vact = -1
-meas tran vact avg v(vrect) from=2.5u to=3.45870u
+meas tran vact avg v(vrect) from=4.5u to=5.45870u
 let pout = v(vrect) * v(vrect) / 1.2k
 let pin = -(v(rf1) - v(rf2)) * i(Vs)
 let pavgout = -1
 let pavgin = -1
-meas tran pavgout avg pout from=2.5u to=3.45870u
-meas tran pavgin avg pin from=2.5u to=3.45870u
+meas tran pavgout avg pout from=4.5u to=5.45870u
+meas tran pavgin avg pin from=4.5u to=5.45870u
 let iad = -1
-meas tran iad avg i(Vad) from=2.5u to=3.45870u
+meas tran iad avg i(Vad) from=4.5u to=5.45870u
 let drf = v(rf1) - v(vrect)
 let dgate = v(g1) - v(vrect) + 0.5
 let trf = -1
 let tgate = -1
-meas tran trf when drf=0 fall=1 td=3.2u
-meas tran tgate when dgate=0 rise=1 td=3.2u
+meas tran trf when drf=0 fall=1 td=5.2u
+meas tran tgate when dgate=0 rise=1 td=5.2u
 let irev = -1
-meas tran irev min i(Vsense) from=2.5u to=3.45870u
+meas tran irev min i(Vsense) from=4.5u to=5.45870u
 if vact > 0
   echo "vrect_active_v = $&vact"
   echo "vrect_before_enable_v = $&vbefore"

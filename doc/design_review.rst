@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases, entered at the end of the table.
 
-The figure column gives the result at the typical corner of the run named in the README's results table, where a bench prints one. A dash means that no bench gives a figure for the case yet.
+The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one. A dash means that no bench gives a figure for the case yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The figure column gives the result at the typical corner of the run named in the
      - serious
      - A bias-free clamp path turns the shunt on within 3 ns and the error amplifier only trims the level. The shunt is sized for 40 mA at ss and -20 C.
      - limit bench from rest at 0 and 90 degrees and on restart from 2.5 V, every corner
-     - FIG_VRECT_MAX
+     - vrect_max_v 3.22 V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
    * - 2
      - The limiter loop was to be checked on a resistive plant. Seen from the shunt, the tank is 11.6 uH in series with the loop resistance, which resonates with 200 pF at 3.3 MHz.
      - serious
      - The loop bench feeds the limiter through that series L and R. The clamp gives at least 4 mS of in-cycle conductance from 1 to 30 MHz.
      - limiter_loop bench at 1 mA and 20 mA sink, every corner
-     - FIG_PM
+     - margin 60.7 deg at 20 mA, 75.5 deg at 1 mA (limiter_loop)
    * - 3
      - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
      - serious
@@ -38,43 +38,43 @@ The figure column gives the result at the typical corner of the run named in the
      - serious
      - Threshold-compensated passive mode. Each switch gate is held one replica drop, less about 120 mV, below VRECT.
      - rectifier_block bench (passive VRECT at 2.2 V peak, 32 uA), startup bench at every corner
-     - FIG_PASSIVE
+     - 1.80 V at 2.2 V peak, 2.56 V at 3.0 V peak (rectifier_block)
    * - 5
      - At low VRECT the comparator is too slow, so late turn-off returns more charge than each half cycle delivers.
      - serious
      - The delay table gets a second sizing point at the lowest VRECT of the active mode, ss and -20 C. The active diodes run only while PGOOD is high (see case B).
      - active_diode delay table (make tables), startup bench at slow_cold
-     - FIG_DELAY
+     - 6.0 ns at 2.4 V (delay table), against 2 ns, missed
    * - 6
      - The ripple was budgeted at half its value and the average, not the peak, was regulated.
      - moderate
      - The limiter regulates the peak with the clamp's in-cycle conductance. Ripple is budgeted at 39 V/A on 200 pF.
      - limit bench over a settled window of 5 us, every corner
-     - FIG_VRECT_MAX
+     - vrect_max_v 3.22 V (limit)
    * - 7
      - sg13_hv gates are rated for 3.3 V only at L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and rf peaks above VRECT.
      - moderate
      - Every device uses at least those lengths. The whole-circuit benches print the largest gate voltage.
      - stress_v of the startup and limit benches, every corner
-     - FIG_STRESS
+     - stress_v 4.60 V (limit), 3.35 V (startup)
    * - 8
      - An NMOS-input amplifier cannot pull the shunt gate below about 0.68 V, which leaks about 0.18 mA at ff and 85 C.
      - moderate
      - The amplifier's output stage pulls the shunt gate to vss whenever the tap is below VREF.
      - limiter_block bench (shunt leakage), pce at fast_hot, iq at tt
-     - FIG_LEAK
+     - 2.7 pA (limiter_block, shunt_leak_ua)
    * - 9
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
      - The datasheet gives each range's holding amplitude. The load switch releases about 5 us after PGOOD and opens at once when it falls.
      - load_switch_block bench, power_up bench (PGOOD edges). The two 2.4 V range power_up runs are not built yet.
-     - FIG_LOADSW
+     - release 5.0 us, drop 19 mV at 2 mA (load_switch_block)
    * - 10
      - Kit resistors and capacitors as bench loads move by about 10% with the corners, and the iq bench left RANGE open.
      - moderate
      - Bench loads are exact ideal elements. The iq bench ties RANGE to vss. The pce bench prints the load current.
      - pce (iload_ma), iq
-     - FIG_ILOAD
+     - 2.00 mA (pce), iq 4.08 uA (iq)
    * - 11
      - The CPU estimate was low by 2.5 to 4.5 times.
      - moderate
@@ -86,10 +86,10 @@ The figure column gives the result at the typical corner of the run named in the
      - serious
      - Not fixed yet. The limiter regulates the VRECT peak near 3.1 V instead of 3.3 V, which leaves about 0.2 V for the switch drop. Simulation shows the rf node spiking well above that at each commutation, so the rectifier and its drivers still need a fix.
      - gate_stress row of the project's own (stress_v of the limit bench at most 3.3 V), every corner, pending
-     - FIG_STRESS
+     - stress_v 4.60 V against 3.3 V, missed (limit)
    * - B
      - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
      - serious
      - The active diodes are enabled by PGOOD itself, so they never drop out while PGOOD is high. Their delay is sized at 1.5 V.
-     - startup and power_up benches (PGOOD edges). The loaded run at VRECT 1.6 V is not built yet and is listed as pending.
-     - FIG_B
+     - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.5 V is the table's second sizing point (5.7 ns at ss and -20 C against 4 ns, missed and listed).
+     - lowest held VRECT 1.49 V, against at most 1.6 V (hold_low)

@@ -93,6 +93,9 @@ Benches
 Delay table read the passive mode
    After the bias-ready wait was added, the active diode stays passive for about 2 us after it is enabled, but the delay table still measured turn-off between 0.5 and 0.8 us. Its figures were erratic (13.5 ns at 2.1 V and 6.1 ns at 2.4 V, tt; make tables in the CI run of commit b84f698). The table runs now last 3.3 us, measure from 3.0 us, and fail if the driver's ready node is low anywhere in the window. Run again this way (the two sizing points of the table deck, run alone), tt at 2.4 V gives 6.0 ns and ss at 1.5 V gives 5.7 ns, so both sizing points are still missed.
 
+Rectifier block bench from an unpowered start
+   The rectifier_block deck drew its 32 uA load and its 250 nA bias stand-ins from ideal DC sources while VRECT was still zero, so the operating point at time zero drove every node about 0.8 V negative and, at slow_cold, converged only through ngspice's transient fallback (CI run of commit b84f698). The load and the stand-ins now follow VRECT up to 0.1 V and 0.5 V, and the operating point converges directly (rectifier_block, slow_cold). The deck's active window also still sat inside the driver's bias wait after that wait was added; it now starts at 4.5 us.
+
 Loaded hold run with its load on VRECT
    The first hold_low deck put its 2 mA straight on VRECT at 1.5 us to save the release delay. At that time the active diodes are still waiting for their bias, the passive mode cannot carry 2 mA, and VRECT fell to 0.78 V and stayed low at 2.8 V peak (hold_low, tt). In the product the load switch waits about 5 us, so the deck now draws its load through the switch and lowers the input only after the release.
 

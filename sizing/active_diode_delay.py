@@ -16,7 +16,8 @@ SIZING_POINTS = {("tt", 2.4): 2.0, ("ss", 1.5): 4.0}
 # and its ready wait has passed, so the window starts well after that
 RUN_S = 3.3e-6
 WINDOW_START_S = 3.0e-6
-WORKERS = 4
+# 12 points in two rounds, one ngspice thread each
+WORKERS = 6
 
 
 def deck(corner, vrect):

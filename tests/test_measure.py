@@ -196,3 +196,26 @@ def test_hold_minimum_of_a_collapse_is_the_level_before_it():
 def test_hold_minimum_needs_pgood_high_when_the_load_comes_on():
     vrect = numpy.full_like(TIME, 1.8)
     assert measure.hold_minimum(TIME, numpy.zeros_like(TIME), vrect, 1.6e-6) is None
+
+
+def write_hold(path, vrect, vout, pgood):
+    rows = "\n".join(f" {t:.6e} {a:.6f} {b:.6f} {c:.6f}" for t, a, b, c in zip(TIME, vrect, vout, pgood))
+    (path / "hold_low.dat").write_text(" time v(vrect) v(vout) v(pgood)\n" + rows + "\n")
+
+
+def test_hold_bench_prints_no_figure_without_a_release(tmp_path, capsys):
+    vrect = numpy.full_like(TIME, 1.9)
+    write_hold(tmp_path, vrect, numpy.zeros_like(TIME), vrect)
+    measure.bench_hold_low(tmp_path)
+    assert "vrect_hold_min_v =" not in capsys.readouterr().out
+
+
+def test_hold_bench_starts_its_window_at_the_ramp(tmp_path, capsys):
+    # Released at 6 us; VRECT is 1.5 V before the ramp start and falls slowly from 1.9 V after it
+    vrect = numpy.where(TIME < measure.RAMP_START_S, 1.5, 1.9 - 0.05e6 * numpy.clip(TIME - measure.RAMP_START_S, 0, None))
+    vout = numpy.where(TIME > 6e-6, vrect, 0.0)
+    write_hold(tmp_path, vrect, vout, vrect)
+    measure.bench_hold_low(tmp_path)
+    out = capsys.readouterr().out
+    held = float(out.split("vrect_hold_min_v =")[1].split()[0])
+    assert held == pytest.approx(1.9 - 0.05e6 * (10e-6 - measure.RAMP_START_S), abs=0.01)

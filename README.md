@@ -22,9 +22,38 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rhigh, rppd and c
 
 ## Results
 
-The table is filled in from the last whole sign-off run. Every figure is from the schematic netlist (junction areas and estimated wire loads, no layout yet) at the typical corner (tt, 27 C), from the bench named.
+Each row of the specification and of the project's own configuration (own), its figure at the typical corner (tt, 27 C), the bench that prints it and whether it is met. The last column gives the range over the three corners (tt; slow_cold: ss, -20 C; fast_hot: ff, 85 C).
 
-RESULTS_TABLE
+| Row | Figure at tt | Limit | Bench | Status at tt | Other corners |
+|---|---|---|---|---|---|
+| startup_low | 0.664 us | at most 10 us | startup | met | met (0.585 to 0.787 us) |
+| startup_high | 0.659 us | at most 10 us | startup | met | met (0.659 to 0.751 us) |
+| function_typical | 1.935 V | at least 1.6 V | power_up | met | tt alone |
+| function | 1.935 V | at least 1.6 V | power_up | met | missed at fast_hot (1.49 V), pending |
+| pce | 86.2 % | at least 65 % | pce | met | missed at fast_hot (61.9 %), pending |
+| pce_typical_stretch | 86.2 % | at least 75 % (stretch) | pce | met | tt alone |
+| rise_low | 1.607 V | 1.536 to 1.664 V | pgood | met on the schematic; the extracted layout is not built | met |
+| rise_high | 2.407 V | 2.304 to 2.496 V | pgood | met on the schematic | met |
+| rise_low_mismatch | 20 samples a corner | 1.536 to 1.664 V | pgood | met on the schematic | met, 60 samples from 1.600 to 1.617 V |
+| rise_high_mismatch | 20 samples a corner | 2.304 to 2.496 V | pgood | met on the schematic | met, 60 samples from 2.397 to 2.420 V |
+| hysteresis_low | 94.0 mV | 50 to 150 mV | pgood | met on the schematic | met (89.1 to 96.9 mV) |
+| hysteresis_high | 110.6 mV | 50 to 150 mV | pgood | met on the schematic | met (108.5 to 112.8 mV) |
+| vrect_max | 3.216 V | at most 3.5 V | limit | met | met (3.056 to 3.245 V) |
+| limiter_stability | 60.7 deg | at least 45 deg | limiter_loop | met | met (57.2 to 63.0 deg) |
+| iq | 4.08 uA | at most 10 uA | iq | met | tt alone |
+| bias_start | 0.234 us | at most 1 us | bias_startup | met | met (0.225 to 0.244 us) |
+| model_agreement | none | at most 15 % | model | not measured: the model is not built | pending |
+| pgood_fall_stretch | 0.393 us | at most 2 us (stretch) | rf_removal | met | met (0.368 to 0.536 us) |
+| passive_low (own) | 1.804 V | at least 1.7 V | rectifier_block | met | met (1.793 to 1.808 V) |
+| passive_high (own) | 2.559 V | at least 2.5 V | rectifier_block | met | met (2.551 to 2.559 V) |
+| gate_stress (own) | 4.60 V | at most 3.3 V | limit | missed | missed (up to 4.73 V at slow_cold), pending |
+| shunt_leakage (own) | 2.7e-6 uA | at most 20 uA | limiter_block | met | met |
+| load_switch_drop (own) | 19.0 mV | at most 50 mV | load_switch_block | met | met (18.4 to 21.4 mV) |
+| hold_low (own) | 1.489 V | at most 1.6 V | hold_low | met | HOLD_OTHER |
+
+Figures printed beside the rows, at tt: stress_v 3.35 V in the startup bench; clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges 1 in power_up; iload_ma 2.00 in pce; release delay 5.0 us and open delay 7.7 ns in load_switch_block; active-diode turn-off delay 6.0 ns at VRECT 2.4 V against the 2 ns sizing point (delay table of `make tables`, missed and pending).
+
+Source of each figure: the CI run (`.ci/run` with an empty HOME on a clean clone, then `signoff run` whole) of commit b84f698, except hold_low (`signoff sim signoff/patch_rectifier.toml hold_low --corner tt` on the commit that added it) and the delay figure (the delay table after its window was moved past the driver's bias wait). Every figure is from the schematic netlist, with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted and none comes from the model.
 
 The other corners and the mismatch samples are printed by `signoff run`. Every row that is not met at every corner is listed, with its figure and reason, in `signoff/pending`.
 
@@ -71,4 +100,20 @@ The bias is a beta multiplier with a capacitive start-up kick, 250 nA for each c
 
 ## CPU time
 
-CPU_TABLE
+Elapsed time of each bench run in the CI run of commit b84f698, read from the time stamps of its run folder. Each run is one ngspice thread, and the runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 34.5 minutes from `.ci/run` to the verdict, of which 33.4 minutes were the simulations, longer than the specification's aim of 30 minutes; the slow_cold start-up run alone took 33 minutes. This is on the pending list.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup | 890 s | 2003 s | 867 s |
+| power_up | 571 s | 1299 s | 598 s |
+| limit | 645 s | 1254 s | 706 s |
+| pce | 308 s | 579 s | 646 s |
+| rf_removal | 152 s | 258 s | 184 s |
+| rectifier_block | 167 s | 248 s | 159 s |
+| limiter_block | 85 s | 136 s | 105 s |
+| pgood, with 20 mismatch samples a corner | 2 s a run | 3 s a run | 2 s a run |
+| iq | 6 s | tt alone | tt alone |
+| bias_startup, limiter_loop, load_switch_block | 2 s or less | 2 s or less | 2 s or less |
+| hold_low | HOLD_CPU | not yet run in CI | not yet run in CI |
+
+`make tables` took about one minute before the sign-off in that run; its delay table now runs 3.3 us a point instead of 0.8 us.
