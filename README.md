@@ -49,11 +49,11 @@ Each row of the specification and of the project's own configuration (own), its 
 | gate_stress (own) | 4.60 V | at most 3.3 V | limit | missed | missed (up to 4.73 V at slow_cold), pending |
 | shunt_leakage (own) | 2.7e-6 uA | at most 20 uA | limiter_block | met | met |
 | load_switch_drop (own) | 19.0 mV | at most 50 mV | load_switch_block | met | met (18.4 to 21.4 mV) |
-| hold_low (own) | 1.489 V | at most 1.6 V | hold_low | met | HOLD_OTHER |
+| hold_low (own) | 1.489 V | at most 1.6 V | hold_low | met | met (1.488 to 1.502 V) |
 
 Figures printed beside the rows, at tt: stress_v 3.35 V in the startup bench; clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges 1 in power_up; iload_ma 2.00 in pce; release delay 5.0 us and open delay 7.7 ns in load_switch_block; active-diode turn-off delay 6.0 ns at VRECT 2.4 V against the 2 ns sizing point (delay table of `make tables`, missed and pending).
 
-Source of each figure: the CI run (`.ci/run` with an empty HOME on a clean clone, then `signoff run` whole) of commit b84f698, except hold_low (`signoff sim signoff/patch_rectifier.toml hold_low --corner tt` on the commit that added it) and the delay figure (the delay table after its window was moved past the driver's bias wait). Every figure is from the schematic netlist, with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted and none comes from the model.
+Source of each figure: the CI run (`.ci/run` with an empty HOME on a clean clone, which runs `make tables`, the unit tests and `signoff run` whole) of commit a5c3820. Every figure is from the schematic netlist, with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted and none comes from the model.
 
 The other corners and the mismatch samples are printed by `signoff run`. Every row that is not met at every corner is listed, with its figure and reason, in `signoff/pending`.
 
@@ -100,20 +100,18 @@ The bias is a beta multiplier with a capacitive start-up kick, 250 nA for each c
 
 ## CPU time
 
-Elapsed time of each bench run in the CI run of commit b84f698, read from the time stamps of its run folder. Each run is one ngspice thread, and the runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 34.5 minutes from `.ci/run` to the verdict, of which 33.4 minutes were the simulations, longer than the specification's aim of 30 minutes; the slow_cold start-up run alone took 33 minutes. This is on the pending list.
+Elapsed time of each bench run in the CI run of commit a5c3820, read from the time stamps of its run folder. Each run is one ngspice thread, and the runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 40.3 minutes from `.ci/run` to the verdict: 2.4 minutes of `make tables` and 37.9 minutes of sign-off simulations. That is longer than the specification's aim of 30 minutes and is on the pending list. The slow_cold start-up run alone takes 33 minutes, and the runs add up to about 3.7 CPU hours, so even perfectly packed on 8 cores they would need about 28 minutes.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| startup | 890 s | 2003 s | 867 s |
-| power_up | 571 s | 1299 s | 598 s |
-| limit | 645 s | 1254 s | 706 s |
-| pce | 308 s | 579 s | 646 s |
-| rf_removal | 152 s | 258 s | 184 s |
-| rectifier_block | 167 s | 248 s | 159 s |
-| limiter_block | 85 s | 136 s | 105 s |
-| pgood, with 20 mismatch samples a corner | 2 s a run | 3 s a run | 2 s a run |
-| iq | 6 s | tt alone | tt alone |
+| startup | 821 s | 1986 s | 781 s |
+| power_up | 498 s | 1197 s | 522 s |
+| limit | 566 s | 1216 s | 617 s |
+| hold_low | 448 s | 1070 s | 412 s |
+| pce | 288 s | 563 s | 555 s |
+| rf_removal | 149 s | 255 s | 159 s |
+| rectifier_block | 179 s | 295 s | 180 s |
+| limiter_block | 86 s | 138 s | 106 s |
+| pgood, with 20 mismatch samples a corner | 2 s a run | 2 s a run | 2 s a run |
+| iq | 5 s | tt alone | tt alone |
 | bias_startup, limiter_loop, load_switch_block | 2 s or less | 2 s or less | 2 s or less |
-| hold_low | HOLD_CPU | not yet run in CI | not yet run in CI |
-
-`make tables` took about one minute before the sign-off in that run; its delay table now runs 3.3 us a point instead of 0.8 us.
