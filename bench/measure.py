@@ -99,12 +99,18 @@ def edge_count(time, pgood, vrect):
     return edges
 
 
+def first_release(vout, vrect, fraction):
+    """Index of the first sample where VOUT reaches the fraction of a powered VRECT, or None."""
+    released = numpy.nonzero((vout >= fraction * vrect) & (vrect > MIN_LOGIC_SUPPLY_V))[0]
+    return int(released[0]) if len(released) else None
+
+
 def release_minimum(time, vout, vrect):
     """Lowest VOUT after the load switch first brings VOUT to 90% of a powered VRECT, or None."""
-    released = numpy.nonzero((vout >= 0.9 * vrect) & (vrect > MIN_LOGIC_SUPPLY_V))[0]
-    if len(released) == 0:
+    released = first_release(vout, vrect, 0.9)
+    if released is None:
         return None
-    return float(numpy.min(vout[released[0]:]))
+    return float(numpy.min(vout[released:]))
 
 
 def stress(waves):
@@ -141,10 +147,15 @@ def efficiency(time, vin, iin, vout, iout, cycles):
     return 100.0 * power_out / power_in
 
 
+def pgood_low(pgood, vrect):
+    """PGOOD is low when it is below half of VRECT or below the logic-low level."""
+    return (pgood < 0.5 * vrect) | (pgood < PGOOD_LOW_V)
+
+
 def fall_delay(time, pgood, vrect, removal):
-    """Time from RF removal until PGOOD is low, below half of VRECT or below the logic-low level, or None."""
+    """Time from RF removal until PGOOD is low, or None."""
     after = time > removal
-    low = (pgood < 0.5 * vrect) | (pgood < PGOOD_LOW_V)
+    low = pgood_low(pgood, vrect)
     if numpy.any(low[time <= removal][-1:]):
         return None
     index = numpy.nonzero(after & low)[0]
@@ -213,10 +224,9 @@ def cycle_means(time, signal, start, carrier_hz=CARRIER_HZ):
 
 def hold_minimum(time, pgood, vrect, start):
     """Lowest cycle mean of VRECT over the cycles from start that end while PGOOD is still high, or None."""
-    low = (pgood < 0.5 * vrect) | (pgood < PGOOD_LOW_V)
-    if numpy.any(low[(time >= start)][:1]):
+    falls = numpy.nonzero((time >= start) & pgood_low(pgood, vrect))[0]
+    if len(falls) and time[falls[0]] == time[time >= start][0]:
         return None
-    falls = numpy.nonzero((time >= start) & low)[0]
     end = time[falls[0]] if len(falls) else time[-1]
     ends, means = cycle_means(time, vrect, start)
     held = ends <= end
@@ -228,11 +238,11 @@ def hold_minimum(time, pgood, vrect, start):
 def bench_hold_low(folder):
     waves = load(folder / "hold_low.dat")
     time, vout, vrect = waves["time"], waves["vout"], waves["vrect"]
-    released = numpy.nonzero((vout >= RELEASED_FRACTION * vrect) & (vrect > MIN_LOGIC_SUPPLY_V))[0]
-    if len(released) == 0:
+    released = first_release(vout, vrect, RELEASED_FRACTION)
+    if released is None:
         print("note: vrect_hold_min_v not printed, the load switch did not release")
         return
-    start = max(RAMP_START_S, float(time[released[0]]))
+    start = max(RAMP_START_S, float(time[released]))
     report("vrect_hold_min_v", hold_minimum(time, waves["pgood"], vrect, start))
 
 
