@@ -17,7 +17,13 @@ cpgood pgood 0 50f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
-* At tt PGOOD falls near 12 us; the run stops at 13.5 us to bound CPU time
+* Stop rule: the first timer runs while VOUT follows a powered VRECT, the second once PGOOD is low
+* after that, and the run ends 0.3 us after PGOOD falls. At tt that is near 12 us.
+breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
+creleased released 0 1p
+bfallen 0 fallen i = 1u * u(v(released) - 0.1) * u(0.5 * v(vrect) - v(pgood))
+cfallen fallen 0 1p
+
 .tran 0.5n 13.5u 0 0.5n
 
 .control
@@ -25,6 +31,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vout) v(pgood)
+save v(fallen)
+stop when v(fallen) > 0.3
 run
 wrdata hold_low.dat v(vrect) v(vout) v(pgood)
 .endc
