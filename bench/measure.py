@@ -113,14 +113,44 @@ def release_minimum(time, vout, vrect):
     return float(numpy.min(vout[released:]))
 
 
-def stress(waves):
-    """Largest gate-source voltage over the given node pairs (high node, low node or None)."""
-    if not waves:
-        raise MeasureError("no node pairs for the stress figure")
+# Every sg13_hv device of the rectifier and its active diodes with a terminal on rf1 or rf2,
+# as gate, source and drain nodes of patch_rectifier
+RF_DEVICES = [
+    device
+    for side, other in ((1, 2), (2, 1))
+    for device in (
+        (f"rf{other}", "vss", f"rf{side}"),
+        (f"gate{side}", "vrect", f"rf{side}"),
+        ("vrect", f"rf{side}", f"xrect.well{side}"),
+        (f"rf{side}", "vrect", f"xrect.well{side}"),
+        (f"xad{side}.n1", f"rf{side}", f"xad{side}.n2"),
+        (f"rf{side}", f"xad{side}.xd", f"xad{side}.rflow"),
+        (f"rf{side}", "vss", f"xad{side}.rflow"),
+    )
+]
+PORTS = ("rf1", "rf2", "vrect")
+
+
+def stress(devices):
+    """Largest |Vgs| or |Vgd| over the given devices (gate, source and drain waveforms)."""
+    if not devices:
+        raise MeasureError("no devices for the stress figure")
     peaks = []
-    for high, low in waves:
-        peaks.append(numpy.max(high if low is None else high - low))
+    for gate, source, drain in devices:
+        peaks.append(numpy.max(numpy.abs(gate - source)))
+        peaks.append(numpy.max(numpy.abs(gate - drain)))
     return float(max(peaks))
+
+
+def rf_device_waves(waves, instance, suffix=""):
+    """Gate, source and drain waveforms of RF_DEVICES, for the instance of patch_rectifier in a bench."""
+    def node(name):
+        if name == "vss":
+            return numpy.zeros_like(waves["time"])
+        if name in PORTS:
+            return waves[name + suffix]
+        return waves[f"{instance}.{name}"]
+    return [tuple(node(name) for name in device) for device in RF_DEVICES]
 
 
 def cycle_window(time, cycles, carrier_hz=CARRIER_HZ):
@@ -172,19 +202,13 @@ def report(name, value, scale=1.0):
 
 
 def bench_startup(folder):
-    waves = load(folder / "startup.dat")
-    time = waves["time"]
+    devices = []
     for range_name in ("low", "high"):
-        rise = startup_time(time, waves[f"pgood_{range_name}"], waves[f"vrect_{range_name}"])
+        waves = load(folder / f"startup_{range_name}" / "startup.dat")
+        rise = startup_time(waves["time"], waves["pgood"], waves["vrect"])
         report(f"startup_{range_name}_us", rise, 1e6)
-    pairs = []
-    for range_name in ("low", "high"):
-        vrect = waves[f"vrect_{range_name}"]
-        for node in ("rf1", "rf2"):
-            pairs.append((waves[f"{node}_{range_name}"], None))
-            pairs.append((vrect, waves[f"{node}_{range_name}"]))
-        pairs.append((vrect, None))
-    report("stress_v", stress(pairs))
+        devices += rf_device_waves(waves, "xdut")
+    report("stress_v", stress(devices))
 
 
 def bench_power_up(folder):
@@ -192,14 +216,44 @@ def bench_power_up(folder):
     time = waves["time"]
     report("vout_min_v", release_minimum(time, waves["vout"], waves["vrect"]))
     report("pgood_edges", edge_count(time, waves["pgood"], waves["vrect"]))
+    report("vrect_envelope_pp_v", envelope_swing(time, waves["vrect"]))
 
 
-REMOVAL_S = 4e-6
+ENVELOPE_WINDOW_S = 2e-6
+
+
+def envelope_swing(time, vrect, window=ENVELOPE_WINDOW_S):
+    """Peak-to-peak of the cycle-mean VRECT over the last window of the run."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError("the run is shorter than the envelope window")
+    _, means = cycle_means(time, vrect, start)
+    if len(means) < 2:
+        raise MeasureError("too few carrier cycles in the envelope window")
+    return float(numpy.max(means) - numpy.min(means))
+
+
+def removal_time(time, carrier):
+    """Time at which the carrier's gate falls through one half, or None if it never does."""
+    falls = crossings(time, carrier - 0.5, -1)
+    return float(falls[0]) if len(falls) else None
+
+
+def vrect_at_fall(time, pgood, vrect, removal):
+    """VRECT at the first sample after removal where PGOOD is low, or None."""
+    index = numpy.nonzero((time > removal) & pgood_low(pgood, vrect))[0]
+    return float(vrect[index[0]]) if len(index) else None
 
 
 def bench_rf_removal(folder):
     waves = load(folder / "rf_removal.dat")
-    report("pgood_fall_us", fall_delay(waves["time"], waves["pgood"], waves["vrect"], REMOVAL_S), 1e6)
+    time, pgood, vrect = waves["time"], waves["pgood"], waves["vrect"]
+    removal = removal_time(time, waves["carrier"])
+    if removal is None:
+        print("note: the carrier was never removed, so no fall figure is printed")
+        return
+    report("pgood_fall_us", fall_delay(time, pgood, vrect, removal), 1e6)
+    report("vrect_pgood_fall_v", vrect_at_fall(time, pgood, vrect, removal))
 
 
 # The window of the hold run starts when the input begins to fall, or once VOUT has followed VRECT
@@ -258,18 +312,16 @@ def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAM
 
 
 def bench_limit(folder):
-    peaks, pairs, delays = [], [], []
+    peaks, devices, delays = [], [], []
     for run in ("onset0", "onset90", "restart"):
         waves = load(folder / f"limit_{run}.dat")
         peaks.append(float(numpy.max(waves["vrect"])))
-        for node in ("rf1", "rf2"):
-            pairs.append((waves[node], None))
-            pairs.append((waves["vrect"], waves[node]))
+        devices += rf_device_waves(waves, "xdut")
         delay = clamp_delay(waves["time"], waves["vrect"], waves["xlim.xms.ids"])
         if delay is not None:
             delays.append(delay)
     report("vrect_max_v", max(peaks))
-    report("stress_v", stress(pairs))
+    report("stress_v", stress(devices))
     if delays:
         report("clamp_delay_ns", max(delays), 1e9)
     else:

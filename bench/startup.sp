@@ -1,33 +1,37 @@
-Start-up from RF onset, both ranges
+Start-up from RF onset, one range
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Low range at its minimum input
+* Range and input, the 1.6 V range at its minimum by default
+* strap_high = 1 moves the RANGE strap from vss to VRECT, through bench resistors of 1 milliohm.
+.param amplitude=2.2 strap_high=0
+
+* Source and bench loads
 * The load is held off, so VOUT carries no decoupling and its release does not load VRECT.
-xsource_low rf1_low rf2_low coil_source amplitude=2.2
-xdut_low rf1_low rf2_low vrect_low vout_low pgood_low 0 vref_low 0 patch_rectifier
-cstore_low vrect_low 0 200p
-cpgood_low pgood_low 0 50f
-vref_source_low vref_in_low 0 {vref}
-rref_low vref_in_low vref_low 10k
+xsource rf1 rf2 coil_source amplitude={amplitude}
+xdut rf1 rf2 vrect vout pgood range vref 0 patch_rectifier
+rstrap_low range 0 {1e-3 + 1e12 * strap_high}
+rstrap_high range vrect {1e12 - (1e12 - 1e-3) * strap_high}
+cstore vrect 0 200p
+cpgood pgood 0 50f
+vref_source vref_in 0 {vref}
+rref vref_in vref 10k
 
-* High range at its minimum input
-xsource_high rf1_high rf2_high coil_source amplitude=3.0
-xdut_high rf1_high rf2_high vrect_high vout_high pgood_high vrect_high vref_high 0 patch_rectifier
-cstore_high vrect_high 0 200p
-cpgood_high pgood_high 0 50f
-vref_source_high vref_in_high 0 {vref}
-rref_high vref_in_high vref_high 10k
+* Stop rule: the timer charges at 1 V/us while PGOOD is high, and the run ends once PGOOD has been
+* high for 2 us in all, which covers the hand-over to active rectification. A rise after 10 us prints
+* no figure and fails its row.
+bheld 0 held i = 1u * u(v(pgood) - 0.5 * v(vrect))
+cheld held 0 1p
 
-* Stop at 6 us to bound CPU time; a start-up slower than about 5.5 us prints no figure and fails its row.
-.tran 0.5n 6u 0 0.5n
+.tran 0.5n 10.5u 0 0.5n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect_low) v(pgood_low) v(rf1_low) v(rf2_low) v(vrect_high) v(pgood_high) v(rf1_high) v(rf2_high)
+save v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow) v(held)
+stop when v(held) > 2
 run
-wrdata startup.dat v(vrect_low) v(pgood_low) v(rf1_low) v(rf2_low) v(vrect_high) v(pgood_high) v(rf1_high) v(rf2_high)
+wrdata startup.dat v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
 .endc
 .end

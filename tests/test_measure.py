@@ -81,17 +81,90 @@ def test_release_minimum_without_release():
     assert measure.release_minimum(TIME, numpy.zeros_like(TIME), vrect) is None
 
 
+def constant(value):
+    return numpy.full_like(TIME, value)
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_stress_picks_the_largest_pair_in_either_order(order):
-    high = numpy.full_like(TIME, 3.4)
-    low = numpy.full_like(TIME, 2.0)
-    pairs = [(high, None), (high + 0.3, -low * 0.0 + 0.1), (low, None)][::order]
-    assert measure.stress(pairs) == pytest.approx(3.6)
+def test_stress_picks_the_largest_device_in_either_order(order):
+    # gate-drain 3.6 V on the second device, gate-source 3.4 V on the first
+    devices = [(constant(3.4), constant(0.0), constant(1.0)), (constant(-0.2), constant(1.0), constant(3.4))][::order]
+    assert measure.stress(devices) == pytest.approx(3.6)
 
 
-def test_stress_needs_pairs():
+def test_stress_counts_negative_gate_voltage():
+    # a PMOS gate at 0 V with its source at 2.9 V and its drain at 3.3 V
+    assert measure.stress([(constant(0.0), constant(2.9), constant(3.3))]) == pytest.approx(3.3)
+
+
+def test_stress_needs_devices():
     with pytest.raises(measure.MeasureError):
         measure.stress([])
+
+
+def rf_waves(suffix="", instance="xdut"):
+    phase = 2 * numpy.pi * measure.CARRIER_HZ * TIME
+    waves = {"time": TIME, "vrect" + suffix: constant(2.9),
+             "rf1" + suffix: 1.65 + 1.65 * numpy.sin(phase), "rf2" + suffix: 1.65 - 1.65 * numpy.sin(phase)}
+    for gate, source, drain in measure.RF_DEVICES:
+        for name in (gate, source, drain):
+            if name not in measure.PORTS and name != "vss":
+                waves[f"{instance}.{name}"] = constant(1.0)
+    return waves
+
+
+def test_rf_devices_see_the_differential_swing():
+    # the cross-coupled NMOS sees rf1 - rf2, up to 3.3 V, from gate to drain
+    devices = measure.rf_device_waves(rf_waves(), "xdut")
+    assert len(devices) == len(measure.RF_DEVICES)
+    assert measure.stress(devices) == pytest.approx(3.3, abs=1e-3)
+
+
+def test_rf_devices_of_a_range_by_suffix():
+    waves = rf_waves("_low", "xdut_low")
+    waves["xdut_low.xad2.n1"] = constant(-1.0)
+    # n1 at -1 V against rf2 at up to 3.3 V
+    assert measure.stress(measure.rf_device_waves(waves, "xdut_low", "_low")) == pytest.approx(4.3, abs=1e-3)
+
+
+def test_rf_devices_need_every_node():
+    waves = rf_waves()
+    del waves["xdut.gate2"]
+    with pytest.raises(KeyError):
+        measure.rf_device_waves(waves, "xdut")
+
+
+def test_envelope_swing_of_a_slow_oscillation():
+    # 3.1 MHz at 0.25 V amplitude on 2 V, plus a carrier ripple that the cycle means remove
+    vrect = 2.0 + 0.25 * numpy.sin(2 * numpy.pi * 3.1e6 * TIME) + 0.2 * numpy.sin(4 * numpy.pi * measure.CARRIER_HZ * TIME)
+    swing = measure.envelope_swing(TIME, vrect)
+    assert 0.4 < swing < 0.5
+
+
+def test_envelope_swing_of_a_settled_ripple():
+    vrect = 2.0 + 0.3 * numpy.sin(4 * numpy.pi * measure.CARRIER_HZ * TIME)
+    assert measure.envelope_swing(TIME, vrect) == pytest.approx(0.0, abs=0.01)
+
+
+def test_envelope_swing_reads_only_the_last_window():
+    vrect = numpy.where(TIME < 7e-6, 1.0 + 0.5 * numpy.sin(2 * numpy.pi * 3.1e6 * TIME), 2.0)
+    assert measure.envelope_swing(TIME, vrect) == pytest.approx(0.0, abs=1e-6)
+    assert measure.envelope_swing(TIME, vrect, 4e-6) > 0.5
+
+
+def test_power_up_bench_prints_the_envelope_swing(tmp_path, capsys):
+    vrect = 2.0 + 0.1 * numpy.sin(2 * numpy.pi * 3.1e6 * TIME)
+    vout = numpy.where(TIME > 5e-6, vrect, 0.0)
+    rows = "\n".join(f" {t:.6e} {a:.6f} {b:.6f} {a:.6f}" for t, a, b in zip(TIME, vrect, vout))
+    (tmp_path / "power_up.dat").write_text(" time v(vrect) v(vout) v(pgood)\n" + rows + "\n")
+    measure.bench_power_up(tmp_path)
+    out = capsys.readouterr().out
+    assert 0.16 < float(out.split("vrect_envelope_pp_v =")[1].split()[0]) < 0.2
+
+
+def test_envelope_swing_needs_a_long_enough_run():
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_swing(TIME[TIME < 1e-6], constant(2.0)[TIME < 1e-6])
 
 
 def test_efficiency_of_known_powers():
@@ -219,3 +292,45 @@ def test_hold_bench_starts_its_window_at_the_ramp(tmp_path, capsys):
     out = capsys.readouterr().out
     held = float(out.split("vrect_hold_min_v =")[1].split()[0])
     assert held == pytest.approx(1.9 - 0.05e6 * (10e-6 - measure.RAMP_START_S), abs=0.01)
+
+
+def test_removal_time_is_the_falling_half_of_the_gate():
+    carrier = 1.0 - numpy.clip((TIME - 4e-6) / 20e-9, 0, 1)
+    assert measure.removal_time(TIME, carrier) == pytest.approx(4e-6 + 10e-9, abs=1e-9)
+    assert measure.removal_time(TIME, numpy.ones_like(TIME)) is None
+
+
+def test_vrect_at_fall_when_pgood_falls_first():
+    # VRECT falls at 10 V/us from 1.9 V at 5 us and PGOOD drops at 5.05 us, at 1.4 V
+    vrect = 1.9 - 10e6 * numpy.clip(TIME - 5e-6, 0, 0.18e-6)
+    pgood = numpy.where(TIME < 5.05e-6, vrect, 0.0)
+    assert measure.vrect_at_fall(TIME, pgood, vrect, 5e-6) == pytest.approx(1.4, abs=0.02)
+
+
+def test_vrect_at_fall_when_pgood_follows_vrect_down():
+    vrect = 1.9 - 10e6 * numpy.clip(TIME - 5e-6, 0, 0.18e-6)
+    # PGOOD is low only once it passes 0.4 V with VRECT
+    assert measure.vrect_at_fall(TIME, vrect + 0.01, vrect, 5e-6) == pytest.approx(0.39, abs=0.02)
+    assert measure.vrect_at_fall(TIME, numpy.full_like(TIME, 2.0), numpy.full_like(TIME, 2.0), 5e-6) is None
+
+
+def write_removal(path, vrect, pgood, carrier):
+    rows = "\n".join(f" {t:.6e} {a:.6f} {a:.6f} {b:.6f} {c:.6f}" for t, a, b, c in zip(TIME, vrect, pgood, carrier))
+    (path / "rf_removal.dat").write_text(" time v(vrect) v(vout) v(pgood) v(carrier)\n" + rows + "\n")
+
+
+def test_removal_bench_prints_both_figures(tmp_path, capsys):
+    vrect = 1.9 - 10e6 * numpy.clip(TIME - 5e-6, 0, 0.18e-6)
+    pgood = numpy.where(TIME < 5.05e-6, vrect, 0.0)
+    carrier = numpy.where(TIME < 5e-6, 1.0, 0.0)
+    write_removal(tmp_path, vrect, pgood, carrier)
+    measure.bench_rf_removal(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("pgood_fall_us =")[1].split()[0]) == pytest.approx(0.05, abs=0.002)
+    assert float(out.split("vrect_pgood_fall_v =")[1].split()[0]) == pytest.approx(1.4, abs=0.02)
+
+
+def test_removal_bench_needs_the_carrier_column(tmp_path):
+    (tmp_path / "rf_removal.dat").write_text(" time v(vrect) v(pgood)\n 0 1 1\n 1e-9 1 1\n 2e-9 1 1\n")
+    with pytest.raises(KeyError):
+        measure.bench_rf_removal(tmp_path)

@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import jobs  # noqa: E402
+import measure  # noqa: E402
+
+TEMPLATE = """Start-up from RF onset, one range
+.include ../circuit/patch_rectifier.sp
+.include coil_source.sp
+.param amplitude=2.2 strap_high=0
+xsource rf1 rf2 coil_source amplitude={amplitude}
+.end
+"""
+
+
+def test_deck_takes_the_run_parameters_and_the_corner():
+    deck = jobs.job_deck(TEMPLATE, "/run/header.spice", "/run/cells.spice", {"amplitude": 3.0, "strap_high": 1}, Path("/project"))
+    lines = deck.splitlines()
+    assert lines[0] == "Start-up from RF onset, one range"
+    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice", ".include /project/circuit/patch_rectifier.sp"]
+    assert ".include /project/bench/coil_source.sp" in lines
+    assert ".param amplitude=3.0 strap_high=1" in lines
+    assert not any("../circuit" in line for line in lines)
+
+
+def test_deck_without_the_parameter_fails():
+    with pytest.raises(jobs.JobError):
+        jobs.job_deck(TEMPLATE, "h", "n", {"phase": 90})
+
+
+def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
+    deck = tmp_path / "bench" / "startup.sp"
+    deck.parent.mkdir()
+    deck.write_text(TEMPLATE)
+    monkeypatch.setattr(jobs, "ROOT", tmp_path)
+    with pytest.raises(jobs.JobError):
+        jobs.run_jobs("startup", tmp_path / "out", "h", "n", simulator=("false",))
+    assert (tmp_path / "out" / "startup_low" / "run.sp").is_file()
+
+
+def test_jobs_needs_the_signoff_folders(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert jobs.main(["jobs.py", "startup"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def write_startup(folder, rise, rf_peak):
+    time = numpy.linspace(0, 4e-6, 4001)
+    vrect = numpy.clip(time / 0.3e-6, 0, 1) * 1.8
+    pgood = numpy.where(time >= rise, vrect, 0.0)
+    rf = rf_peak * numpy.sin(2 * numpy.pi * 13.56e6 * time)
+    columns = {"v(vrect)": vrect, "v(pgood)": pgood, "v(rf1)": rf, "v(rf2)": -rf}
+    for device in measure.RF_DEVICES:
+        for node in device:
+            if node not in ("vss", "vrect", "rf1", "rf2"):
+                columns[f"v(xdut.{node})"] = vrect
+    folder.mkdir(parents=True)
+    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(time, *columns.values()))
+    (folder / "startup.dat").write_text(" time " + " ".join(columns) + "\n" + rows + "\n")
+
+
+def test_startup_bench_reads_both_runs(tmp_path, capsys):
+    write_startup(tmp_path / "startup_low", 1.2e-6, 2.0)
+    write_startup(tmp_path / "startup_high", 0.7e-6, 2.5)
+    measure.bench_startup(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("startup_low_us =")[1].split()[0]) == pytest.approx(1.2, abs=0.002)
+    assert float(out.split("startup_high_us =")[1].split()[0]) == pytest.approx(0.7, abs=0.002)
+    # The cross-coupled NMOS sees rf1 - rf2 from gate to drain, twice the larger peak
+    assert float(out.split("stress_v =")[1].split()[0]) == pytest.approx(5.0, abs=0.01)
