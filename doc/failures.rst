@@ -36,11 +36,23 @@ Extra pull-down mid-conduction and a minimum on-time
 Comparators enabled before their bias
    The active diode's 0.6 pF bias-node capacitor needs about 1.7 us to charge from 250 nA, but PGOOD enables the comparators about 0.65 us after RF onset. Until the node settles, the comparator's threshold sits about 0.4 V above VRECT, so it turns the switch off in mid-conduction and the coil current flows through the switch as a MOS diode. rf then sits at VRECT + 2.4 V (5.35 V at 5 V peak, limiter_block, tt). The block now stays passive until a copy of its reference-leg current has charged a 73 fF capacitor, which takes about 0.2 us once the bias has settled. The start-up peak of rf fell to 4.16 V and stress_v to 4.59 V (limiter_block, tt). A first detector PMOS at L 4 um, meant as one eighth of the reference leg, gave only 90 nA, so L 1.5 um is used.
 
-Active mode oscillates at ff and 85 C (open)
-   With 2 mA at 3.3 V peak, the active diodes at fast_hot fall into a slow oscillation with a period of about 0.3 us in which VRECT swings between about 1.75 V and 2.43 V. It costs efficiency (61.2% in the whole-circuit pce run) and holds VOUT at 1.50 V in power_up. Its cause is not found yet.
+Active mode oscillated at ff and 85 C
+   With 1.2 kohm on VOUT at 3.0 V peak, the cycle-mean VRECT swung between about 1.65 V and 2.1 V once the load was released, VOUT fell to 1.49 V (power_up, fast_hot) and efficiency to 61.9% (pce, fast_hot). The comparator's early trip was too large. Its 15 uA sink against the 8.4 uA that its rf-side device carries at rf = vrect put the turn-off point about 0.1 V above VRECT at ff and 85 C, while the switch drop at 2 to 3 mA is about the same. The comparator therefore turned the switch off in mid-conduction, the arm latch kept it off for the rest of the half cycle, and the coil current flowed through the switch as a MOS diode with rf about 1.2 V above VRECT. Whether a half cycle ended this way depended on VRECT, so the rectifier's output current rose with VRECT and fed the envelope resonance. The sink is now 10 uA (XMN2 8 um), an early trip of a few tens of millivolts, and the envelope settles: VOUT minimum 1.86 V at fast_hot.
 
 Rf overshoot at each commutation
    In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - |Vtp|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.
+
+Gate stress at 5 V peak, first attempt: larger switches (open)
+   Counted as the largest gate-drain voltage, the stress is the whole rf swing across the cross-coupled NMOS, 4.72 V at 5 V peak (onset run of the limiter block deck, tt). PMOS switches of 1200 um and NMOS of 600 um (about 8 ohm together at 5 V peak), eight times wider gate drivers, a 8.7 pF hold capacitor and the clamp moved to a 2.9 V peak cut the steady swing to 3.44 V, with 27 mA in the shunt and 59 mA of coil current. During the hand-over it still reached 4.46 V. The switch turned off about 5 ns after the current reversed, so the reverse current pulled VRECT from 3.0 V down to 1.3 V in every half cycle, and the opposite switch turned on 2.7 ns late with its rf node 1.3 V above VRECT. Passive VRECT also fell to 1.64 V and 2.22 V (rectifier_block, tt), because the replica sets the gate for a switch of 160 um. Not taken.
+
+Gate stress, second attempt: smaller early trip and faster driver logic (open)
+   A replica of 15 um restores the passive gate level for the larger switch. With the 10 uA comparator sink and the decision and driver logic about twice as wide, the steady swing was 3.40 V and 3.91 V over the whole onset run, and VRECT still fell to 1.30 V each half cycle (same deck, tt). The turn-off came 8.5 ns after the current reversed. The comparator output falls only about 6 V per volt of rf below VRECT and slews at 0.3 V/ns, and the decision stage switches at VRECT - |Vtp|, which moves down as VRECT collapses. Not taken.
+
+Gate stress, third attempt: four times the in-cycle shunt conductance (open)
+   The second attempt with the 15 uA sink, a shunt of 800 um, a 3.75 pF coupling capacitor and a 400 um mirror gave 3.51 V in steady clamp and 3.85 V over the run, with VRECT between 1.66 V and 2.94 V (same deck, tt). The switch still turned off 6.5 ns late with 29 mA of reverse current. Not taken.
+
+Gate stress, direct pull-up from the comparator (open)
+   A 20 um PMOS from vrect to the switch gate, driven by the comparator output, was meant to bypass the four logic stages on the original switches. Its gate loaded the comparator output, the turn-off came 7 ns late and the stress rose to 5.14 V (same deck, tt). Not taken. The limit therefore needs a turn-off comparator that decides against its own reference within about 2 ns, a driver chain of fewer stages, and about 60 mS of in-cycle shunt conductance, so that the 17 mA of ripple current at 27 MHz of a 25 mA clamp leaves less than 0.5 V of ripple on 200 pF.
 
 Bias
 ----
@@ -62,6 +74,12 @@ False PGOOD at low VRECT
 
 Clamp held PGOOD low at 3.5 V
    The clamp's pull-up sourced more than its 250 nA sink at every corner, so PGOOD stayed low at VRECT 3.5 V. Two pull-up devices in series and a 500 nA sink fixed it. The node now sits at 20 mV.
+
+PGOOD followed VRECT down on a collapse
+   With 2 mA drawn through the load switch and RF removed, VRECT fell at about 8 V/us and PGOOD followed it down to 0.40 V (rf_removal, tt), so the load switch stayed closed and emptied the storage. Three causes added up, seen on the detector alone with VRECT ramped down at 10 V/us. The divider tap lagged VRECT by about 30 ns, the comparator's 500 nA tail could not pull its output ahead of the falling supply, and the capacitor that holds ready_b high on fast rises pulled it low on the fall. A divider of one fifth the resistance cut the lag but still left PGOOD falling at 0.38 V. A detector that compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, now pulls PGOOD low at 1.41 to 1.45 V (DC, five process and temperature combinations) with no bias and no divider in its path.
+
+Brown-out detector too slow at ss and -20 C
+   The first brown-out detector pulled its output down through a 2 Mohm rhigh, whose own capacitance made it fall no faster than VRECT, and its inverter ran from VRECT, whose PMOS could no longer switch below about 1.2 V. PGOOD still fell only at 0.05 V (detector alone, slow_cold). The output now sinks a fixed 1 uA through an NMOS from VREF, and the inverter runs from a 0.3 pF hold node that a PMOS switch cuts off from VRECT once the supply is flagged low. PGOOD is now low at 1.13 to 1.25 V on the 10 V/us ramp.
 
 Limiter
 -------
@@ -86,6 +104,9 @@ Resistor tail had no DC strength
 
 Compensated divider mis-ratioed
    Caps of 0.4 to 0.6 pF lost about 10% of ratio to about 50 fF of rhigh and gate load on the tap. The divider now uses 1.28 pF over 2.0 pF.
+
+Loop checked at too few currents
+   The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the steady clamp current at 5 V peak) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does.
 
 Benches
 -------
