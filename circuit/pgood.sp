@@ -70,21 +70,21 @@ XMN5 ready_b compare vss vss sg13_hv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p 
 XMP4 pgood ready_b up vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two of 4 um in series: 3.6 kohm at Vsg 2.4 V (switch table, pmos, tt), 100 fF load in about 5 ns at 1.6 V
 XMP16 up low_supply vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the series pair
 XMN6 pgood ready_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 kohm at Vgs 2.4 V (switch table, nmos, tt), 100 fF load in about 5 ns at 1.6 V
-XMN16 pgood low_supply vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMN6, driven from the held supply
+XMN16 pgood low_supply vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.2 kohm (switch table, nmos, tt), empties PGOOD and its 90 fF within a few ns
 
 * Brown-out path
 * The divider lags VRECT by tens of ns and the comparator's 500 nA cannot follow a 10 V/us collapse,
 * so a bias-free detector compares VRECT itself with VREF plus a PMOS drop less an NMOS drop. The two
-* drops track, which puts the trip at 1.41 to 1.45 V at every corner, below the 1.516 V falling threshold.
-XMN20 supply_ok vref shifted vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink of VREF less Vgs, about 0.44 V, into XR49
-XR49 shifted vss vss rhigh w=0.5u l=150u b=0 $ 0.42 Mohm: about 1 uA, so supply_ok falls within a few ns of the trip
-XMP20 supply_ok shifted detect vrect sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts the 1 uA while VRECT is above shifted plus its drop, not from a table
-XR51 vrect detect vss rhigh w=0.5u l=40u b=0 $ 0.11 Mohm: raises the trip by about 0.1 V
-* The inverter runs from a held copy of VRECT, so it still switches hard while VRECT itself falls
-* through 1.2 V. Once it flags a low supply, XMP22 opens and XC3 keeps the hold node up.
-XMP21 low_supply supply_ok hold hold sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um: drives XMN16, XMP16 and XMP22, about 10 fF
+* drops track, which puts the trip at 1.35 to 1.42 V at every corner, below the 1.516 V falling threshold.
+XMN20 supply_ok vref shifted vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink of VREF less Vgs, about 0.4 V, into XR49
+XR49 shifted vss vss rhigh w=0.5u l=50u b=0 $ 0.14 Mohm: about 3 uA, against some 25 fF of wiring on supply_ok
+XMP20 supply_ok shifted detect vrect sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ conducts the 3 uA while VRECT is above shifted plus its drop, not from a table
+XR51 vrect detect vss rhigh w=0.5u l=20u b=0 $ 56 kohm: raises the trip by about 0.15 V
+* The inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT itself
+* falls through 1.2 V.
+XMP21 low_supply supply_ok hold hold sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um: drives XMN16, XMP16 and some 35 fF of wiring
 XMN21 low_supply supply_ok vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, logic
-XMP22 hold low_supply vrect hold sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ hold switch, well on the hold node so it blocks once VRECT is below it
+XR52 vrect hold vss rhigh w=0.5u l=100u b=0 $ 0.28 Mohm with XC3
 XC3 hold vss cap_cmim w=14u l=14u $ 0.3 pF: holds the inverter supply through the 50 ns of the collapse
 
 * Hold PGOOD low at low VRECT

@@ -37,13 +37,16 @@ Comparators enabled before their bias
    The active diode's 0.6 pF bias-node capacitor needs about 1.7 us to charge from 250 nA, but PGOOD enables the comparators about 0.65 us after RF onset. Until the node settles, the comparator's threshold sits about 0.4 V above VRECT, so it turns the switch off in mid-conduction and the coil current flows through the switch as a MOS diode. rf then sits at VRECT + 2.4 V (5.35 V at 5 V peak, limiter_block, tt). The block now stays passive until a copy of its reference-leg current has charged a 73 fF capacitor, which takes about 0.2 us once the bias has settled. The start-up peak of rf fell to 4.16 V and stress_v to 4.59 V (limiter_block, tt). A first detector PMOS at L 4 um, meant as one eighth of the reference leg, gave only 90 nA, so L 1.5 um is used.
 
 Active mode oscillated at ff and 85 C
-   With 1.2 kohm on VOUT at 3.0 V peak, the cycle-mean VRECT swung between about 1.65 V and 2.1 V once the load was released, VOUT fell to 1.49 V (power_up, fast_hot) and efficiency to 61.9% (pce, fast_hot). The comparator's early trip was too large. Its 15 uA sink against the 8.4 uA that its rf-side device carries at rf = vrect put the turn-off point about 0.1 V above VRECT at ff and 85 C, while the switch drop at 2 to 3 mA is about the same. The comparator therefore turned the switch off in mid-conduction, the arm latch kept it off for the rest of the half cycle, and the coil current flowed through the switch as a MOS diode with rf about 1.2 V above VRECT. Whether a half cycle ended this way depended on VRECT, so the rectifier's output current rose with VRECT and fed the envelope resonance. The sink is now 10 uA (XMN2 8 um), an early trip of a few tens of millivolts, and the envelope settles: VOUT minimum 1.86 V at fast_hot.
+   With 1.2 kohm on VOUT at 3.0 V peak, the cycle-mean VRECT swung between about 1.65 V and 2.1 V once the load was released, VOUT fell to 1.49 V (power_up, fast_hot) and efficiency to 61.9% (pce, fast_hot). The comparator's early trip was too large. Its 15 uA sink against the 8.4 uA that its rf-side device carries at rf = vrect put the turn-off point about 0.1 V above VRECT at ff and 85 C, while the switch drop at 2 to 3 mA is about the same. The comparator therefore turned the switch off in mid-conduction, the arm latch kept it off for the rest of the half cycle, and the coil current flowed through the switch as a MOS diode with rf about 1.2 V above VRECT. Whether a half cycle ended this way depended on VRECT, so the rectifier's output current rose with VRECT and fed the envelope resonance. The sink is now 10 uA (XMN2 8 um), an early trip of a few tens of millivolts, and the envelope settles. At fast_hot VOUT now stays above 1.88 V, the cycle-mean VRECT varies by 0.1 mV over the last 2 us (power_up) and efficiency is 85.5% (pce). The smaller early trip costs turn-off delay at the delay table's slow and cold point, which grew from 5.7 ns to 8.3 ns at VRECT 1.5 V (5.9 ns at 2.4 V, tt).
 
 Rf overshoot at each commutation
    In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - |Vtp|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.
 
+Gate stress during start-up (open)
+   The start-up runs reach 3.65 V in the low range and 4.37 V in the high range, both after the hand-over to active rectification (startup, tt). With the load off, the forward drop at a few microamperes never exceeds the early trip, so the switches hardly conduct and each rf node rises as a MOS diode about 0.5 V above VRECT, a swing of 3.26 to 3.47 V once VRECT sits at the clamp level. In the first active cycles a switch also stays off for whole half cycles, and its rf node rises 1.6 V above VRECT (4.26 V at VRECT 2.62 V).
+
 Gate stress at 5 V peak, first attempt: larger switches (open)
-   Counted as the largest gate-drain voltage, the stress is the whole rf swing across the cross-coupled NMOS, 4.72 V at 5 V peak (onset run of the limiter block deck, tt). PMOS switches of 1200 um and NMOS of 600 um (about 8 ohm together at 5 V peak), eight times wider gate drivers, a 8.7 pF hold capacitor and the clamp moved to a 2.9 V peak cut the steady swing to 3.44 V, with 27 mA in the shunt and 59 mA of coil current. During the hand-over it still reached 4.46 V. The switch turned off about 5 ns after the current reversed, so the reverse current pulled VRECT from 3.0 V down to 1.3 V in every half cycle, and the opposite switch turned on 2.7 ns late with its rf node 1.3 V above VRECT. Passive VRECT also fell to 1.64 V and 2.22 V (rectifier_block, tt), because the replica sets the gate for a switch of 160 um. Not taken.
+   Counted as the largest gate-drain voltage, the stress is the whole rf swing across the cross-coupled NMOS, 4.72 V at 5 V peak (onset run of the limiter block deck, tt) and 4.62 V to 5.02 V in the limit bench (fast_hot, slow_cold). PMOS switches of 1200 um and NMOS of 600 um (about 8 ohm together at 5 V peak), eight times wider gate drivers, a 8.7 pF hold capacitor and the clamp moved to a 2.9 V peak cut the steady swing to 3.44 V, with 27 mA in the shunt and 59 mA of coil current. During the hand-over it still reached 4.46 V. The switch turned off about 5 ns after the current reversed, so the reverse current pulled VRECT from 3.0 V down to 1.3 V in every half cycle, and the opposite switch turned on 2.7 ns late with its rf node 1.3 V above VRECT. Passive VRECT also fell to 1.64 V and 2.22 V (rectifier_block, tt), because the replica sets the gate for a switch of 160 um. Not taken.
 
 Gate stress, second attempt: smaller early trip and faster driver logic (open)
    A replica of 15 um restores the passive gate level for the larger switch. With the 10 uA comparator sink and the decision and driver logic about twice as wide, the steady swing was 3.40 V and 3.91 V over the whole onset run, and VRECT still fell to 1.30 V each half cycle (same deck, tt). The turn-off came 8.5 ns after the current reversed. The comparator output falls only about 6 V per volt of rf below VRECT and slews at 0.3 V/ns, and the decision stage switches at VRECT - |Vtp|, which moves down as VRECT collapses. Not taken.
@@ -81,6 +84,9 @@ PGOOD followed VRECT down on a collapse
 Brown-out detector too slow at ss and -20 C
    The first brown-out detector pulled its output down through a 2 Mohm rhigh, whose own capacitance made it fall no faster than VRECT, and its inverter ran from VRECT, whose PMOS could no longer switch below about 1.2 V. PGOOD still fell only at 0.05 V (detector alone, slow_cold). The output now sinks a fixed 1 uA through an NMOS from VREF, and the inverter runs from a 0.3 pF hold node that a PMOS switch cuts off from VRECT once the supply is flagged low. PGOOD is now low at 1.13 to 1.25 V on the 10 V/us ramp.
 
+Brown-out margin lost to the wiring
+   The extracted layout put about 25 fF of wiring on supply_ok and 35 fF on low_supply. With the 1 uA sink, PGOOD then fell only at 0.55 V (tt) and 0.33 V (slow_cold) on the 10 V/us ramp, and the hold switch opened too late to help, because it waited for the inverter that it fed. The sink now carries 3 uA, the inverter is twice as strong, and its supply is VRECT through an 80 ns RC filter instead of a switch. With the same wiring added to the schematic, PGOOD is low at 1.05 to 1.17 V on the ramp at five process and temperature combinations, and the whole circuit's rf_removal bench gives 1.27 to 1.31 V (schematic, every corner). The quiescent current at tt rose from 4.9 uA to 6.2 uA (iq).
+
 Limiter
 -------
 
@@ -106,7 +112,7 @@ Compensated divider mis-ratioed
    Caps of 0.4 to 0.6 pF lost about 10% of ratio to about 50 fF of rhigh and gate load on the tap. The divider now uses 1.28 pF over 2.0 pF.
 
 Loop checked at too few currents
-   The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the steady clamp current at 5 V peak) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does.
+   The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the limit bench sinks 8 to 11 mA at slow_cold) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does.
 
 Benches
 -------
@@ -125,3 +131,15 @@ Restart precharge too fast
 
 Whole-circuit runs stopped at a relaxed tolerance
    At reltol 1e-4 the start-up deck had not finished after 23 CPU minutes with the first active diode, because the active diodes force steps of about 75 ps. At 1e-3, and again at 3e-4, the power-up run stopped on a time step too small within its first microsecond (power_up, tt), while at 1e-4 it ran through. The whole-circuit decks therefore keep the configuration's 1e-4 and pay the CPU time.
+
+Layout
+------
+
+First DRC of the drawn detector
+   The first trial cell failed DRC in several ways. The NWell reached only 0.3 um past the n-tap strip, where 0.62 um is needed in thick oxide (NW.e1), and the thick oxide stopped 0.2 um past the tie strips (TGO.a, 0.27 um). The pSD of the ring's sides came within 0.24 um at the corners (pSD.b, 0.31 um). Lone via landings were below the Metal1, Metal3 and Metal4 minimum areas, and patches sized by a division fell off the 5 nm grid. The well now reaches 0.7 um and the oxide 0.5 um past the strips, the ring's sides are 0.5 um apart and joined on Metal1, lone landings get 0.4 um square patches, and every coordinate is snapped to the grid.
+
+Hysteresis widened by the wiring
+   The first trial cell was drawn before the brown-out path was added. In it every gate was wired through the channel above the divider, the row was 380 um long and the tracks were 0.5 um apart. The comparator output (compare) then carried 104 fF of wiring and ready_b 113 fF. Near the trip the comparator's output current grows only with the ramp, so the extra load delayed the edge by about 2 us. The 2.4 V range's hysteresis grew from 110.6 mV on the schematic to 159.3 mV extracted, over the 150 mV limit (pgood, tt). The gates now have their own channel just above the transistors, the PMOS with 40 um gates sit at the far end, and the tracks are 0.8 um apart. With the brown-out path kept together beside the mirror's well, compare carries 54.8 fF and the hysteresis is 130.6 mV (pgood, tt) and at most 132.1 mV (pgood, slow_cold).
+
+Whole-circuit runs slowed by coupling capacitance (open)
+   With the extracted detector in the whole circuit, the removal bench finished at tt and fast_hot but had not finished after 60 minutes at slow_cold (rf_removal, slow_cold). The first 1.5 us of that run took 211 s extracted against 55 s on the schematic. With each of the 576 coupling capacitors of the extraction moved to ground, at the same total capacitance, it took 55 s, so the couplings between nets set the cost and not the added load.
