@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables plots sim test unit signoff clean
+.PHONY: all deps tables plots sim layout layout-png test unit signoff crossings power-up-high clean
 
 all: tables sim
 
 # Install the Python packages that the scripts import
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # Sizing tables from ngspice sweeps
 tables: deps
@@ -25,17 +25,46 @@ plots: tables sim
 # Start-up of both ranges at the typical corner
 sim: deps
 	signoff sim $(CONFIG) startup --corner tt
-	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN)/startup.dat build/startup_tt.png
+	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png
+
+# Power-good detector layout from the kit's PCells, and its committed picture
+layout: deps
+	$(PYTHON) layout/pgood.py --out build/layout/pgood.gds
+
+layout-png: layout
+	$(PYTHON) layout/snapshot.py build/layout/pgood.gds doc/pgood_layout.png
 
 # Tables, unit tests, then the whole sign-off
-test: tables unit signoff
+test: tables layout unit signoff
 
-unit: deps
+unit: deps layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py build/layout/pgood.gds
 
 signoff:
 	cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/pgood.toml
+
+# Runs outside CI, recorded in doc/
+# A miss is written into the record, so the simulations' exit status does not stop the recipe.
+RECORDS ?= build/records
+CROSSINGS := bench/crossings.toml
+SUPPLY_CROSSINGS := slow_cold,slow_cold_low,fast_hot_low,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
+FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
+
+crossings:
+	mkdir -p $(RECORDS)
+	$(PYTHON) bench/crossings_record.py state $(RECORDS)/crossings.state
+	signoff sim $(CROSSINGS) bias_startup limiter_block load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
+	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
+	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --output doc/crossings.rst
+
+power-up-high:
+	mkdir -p $(RECORDS)
+	$(PYTHON) bench/crossings_record.py state $(RECORDS)/power_up_high.state
+	signoff sim $(CROSSINGS) power_up_high --corner tt,slow_cold,fast_hot --at amplitude=3.0,3.3 -j 2 --out $(RECORDS)/power_up_high 2>&1 | tee $(RECORDS)/power_up_high.log
+	$(PYTHON) bench/crossings_record.py power-up-high --config $(CROSSINGS) --state $(RECORDS)/power_up_high.state --run $(RECORDS)/power_up_high --output doc/power_up_high.rst
 
 clean:
 	rm -rf build
