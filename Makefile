@@ -30,6 +30,8 @@ sim: deps
 # Power-good detector layout from the kit's PCells, and its committed picture
 layout: deps
 	$(PYTHON) layout/pgood.py --out build/layout/pgood.gds
+	signoff extract signoff/pgood.toml pgood
+	$(PYTHON) layout/ground_couplings.py build/extracted/pgood.spice build/extracted/pgood_grounded.spice
 
 layout-png: layout
 	$(PYTHON) layout/snapshot.py build/layout/pgood.gds doc/pgood_layout.png

@@ -21,8 +21,10 @@ rref vref_in vref 10k
 * after that, and the run ends 0.3 us after PGOOD falls. At tt that is near 12 us.
 breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
+rreleased released 0 1e12
 bfallen 0 fallen i = 1u * u(v(released) - 0.1) * u(0.5 * v(vrect) - v(pgood))
 cfallen fallen 0 1p
+rfallen fallen 0 1e12
 
 .tran 0.5n 13.5u 0 0.5n
 

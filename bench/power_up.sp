@@ -16,6 +16,7 @@ rref vref_in vref 10k
 * ends 3.5 us after the release, so the last 2 us start after the release ring has decayed.
 breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
+rreleased released 0 1e12
 
 .tran 0.5n 15u 0 0.5n
 

@@ -19,9 +19,11 @@ rref vref_in vref 10k
 
 * Stop rule: the timer charges at 1 V/us while PGOOD is high, and the run ends once PGOOD has been
 * high for 2 us in all, which covers the hand-over to active rectification. A rise after 10 us prints
-* no figure and fails its row.
-bheld 0 held i = 1u * u(v(pgood) - 0.5 * v(vrect))
+* no figure and fails its row. The timer only runs above 1 V of VRECT, because at the operating point
+* PGOOD and VRECT are both a few microvolts and either can be the larger.
+bheld 0 held i = 1u * u(v(pgood) - 0.5 * v(vrect)) * u(v(vrect) - 1)
 cheld held 0 1p
+rheld held 0 1e12
 
 .tran 0.5n 10.5u 0 0.5n
 
