@@ -40,8 +40,8 @@ set num_threads=1
 
 * run the onset at 0 degrees
 echo "run: onset at 0 degrees, 5 V peak"
-save v(vrect) v(rf1) v(rf2) i(Vlimiter)
-tran 0.1n 3u 0 0.1n
+save v(vrect) v(rf1) v(rf2) v(gate1) v(gate2) i(Vlimiter)
+tran 0.1n 3.5u 0 0.1n
 let vrect_max = -1
 let rf1_max = -1
 let rf2_max = -1
@@ -77,8 +77,25 @@ if (vrect_max > 3.3) & (t_shunt > 0)
 else
   echo "VRECT stayed below 3.3 V: no clamp delay"
 end
-if (rf1_max > 0) & (rf2_max > 0)
-  let stress = vrect_max
+
+* largest gate-drain voltage of the cross-coupled pair and of the PMOS switches
+let swing = abs(v(rf1) - v(rf2))
+let gate_drain1 = abs(v(gate1) - v(rf1))
+let gate_drain2 = abs(v(gate2) - v(rf2))
+let swing_max = -1
+let gate_drain1_max = -1
+let gate_drain2_max = -1
+meas tran swing_max max swing
+meas tran gate_drain1_max max gate_drain1
+meas tran gate_drain2_max max gate_drain2
+if (swing_max > 0) & (gate_drain1_max > 0) & (gate_drain2_max > 0)
+  let stress = swing_max
+  if gate_drain1_max > stress
+    let stress = gate_drain1_max
+  end
+  if gate_drain2_max > stress
+    let stress = gate_drain2_max
+  end
   if rf1_max > stress
     let stress = rf1_max
   end
@@ -86,6 +103,20 @@ if (rf1_max > 0) & (rf2_max > 0)
     let stress = rf2_max
   end
   echo "stress_v = $&stress"
+end
+
+* steady clamp once the active diodes run
+let shunt_mean = -1
+let vrect_low = -1
+let vrect_high = -1
+meas tran shunt_mean avg i(Vlimiter) from=2.5u to=3.5u
+meas tran vrect_low min v(vrect) from=2.5u to=3.5u
+meas tran vrect_high max v(vrect) from=2.5u to=3.5u
+if shunt_mean > 0
+  let shunt_ma = shunt_mean * 1e3
+  echo "clamp_current_ma = $&shunt_ma"
+  echo "clamp_vrect_min_v = $&vrect_low"
+  echo "clamp_vrect_peak_v = $&vrect_high"
 end
 
 * hold VRECT at 2.4 V with RF off

@@ -1,14 +1,17 @@
-Limiter loop gain at 1 mA and 20 mA of shunt current
+Limiter loop gain from 1 mA to the full clamp current, unloaded and loaded
 .include ../circuit/bias.sp
 .include ../circuit/limiter.sp
 
 .param supply=3.2
 
 * rectifier and tank as their envelope equivalent, (pi/4)*A behind R' and L'
+* R' is pi^2/8 of the 20 ohm coil and the two switches, about 57 ohm together at 5 V peak
 Venvelope envelope 0 {supply}
-Rprime envelope tank 40
+Rprime envelope tank 95
 Lprime tank vrect 11.6u
 Cstore vrect 0 200p
+* 2 mA at the clamped level when switched in, a resistor so that it damps as the product's load does
+Rload vrect 0 1e12
 
 * reference behind 10 kohm
 Vreference reference 0 {vref}
@@ -28,34 +31,77 @@ XLIM vrect sense vref ib_lim 0 limiter
 
 .control
 set num_threads=1
-let targets = vector(2)
-let targets[0] = 1m
-let targets[1] = 20m
+
+* Six operating points, each without and with 2 mA of load: 1 mA, 12 mA (above the 9 mA that the
+* limit bench sinks in steady clamp at tt and slow_cold) and 30 mA, which covers the clamp current
+* that switches of about 10 ohm would draw.
 let margin = 180
 let point = 0
-while point < 2
-  let target = targets[point]
+while point < 6
   if point = 0
-    set label = "1 mA"
+    let target = 1m
+    let load_now = 0
+    set label = "1 mA, unloaded"
     set level_name = "vrect_1ma_v"
     set unity_name = "unity_1ma_mhz"
     set margin_name = "margin_1ma_deg"
-  else
-    set label = "20 mA"
-    set level_name = "vrect_20ma_v"
-    set unity_name = "unity_20ma_mhz"
-    set margin_name = "margin_20ma_deg"
   end
-  echo "run: operating point at $label of shunt current"
+  if point = 1
+    let target = 1m
+    let load_now = 2m
+    set label = "1 mA, 2 mA of load"
+    set level_name = "vrect_1ma_loaded_v"
+    set unity_name = "unity_1ma_loaded_mhz"
+    set margin_name = "margin_1ma_loaded_deg"
+  end
+  if point = 2
+    let target = 12m
+    let load_now = 0
+    set label = "12 mA, unloaded"
+    set level_name = "vrect_12ma_v"
+    set unity_name = "unity_12ma_mhz"
+    set margin_name = "margin_12ma_deg"
+  end
+  if point = 3
+    let target = 12m
+    let load_now = 2m
+    set label = "12 mA, 2 mA of load"
+    set level_name = "vrect_12ma_loaded_v"
+    set unity_name = "unity_12ma_loaded_mhz"
+    set margin_name = "margin_12ma_loaded_deg"
+  end
+  if point = 4
+    let target = 30m
+    let load_now = 0
+    set label = "30 mA, unloaded"
+    set level_name = "vrect_30ma_v"
+    set unity_name = "unity_30ma_mhz"
+    set margin_name = "margin_30ma_deg"
+  end
+  if point = 5
+    let target = 30m
+    let load_now = 2m
+    set label = "30 mA, 2 mA of load"
+    set level_name = "vrect_30ma_loaded_v"
+    set unity_name = "unity_30ma_loaded_mhz"
+    set margin_name = "margin_30ma_loaded_deg"
+  end
+  if load_now > 0
+    alter Rload = 1.45k
+  else
+    alter Rload = 1e12
+  end
+  echo "run: operating point at $label"
 
   * set the envelope for the target current by secant steps
   * Each op opens a new plot, so the search keeps its values in the const plot.
-  let supply_last = 3.0
-  alter Venvelope dc = 3.0
+  let supply_start = 3.0 + 95 * load_now
+  let supply_last = supply_start
+  alter Venvelope dc = supply_start
   op
   setplot const
   let error_last = @n.xlim.xms.nsg13_hv_nmos[ids] - target
-  let supply = 3.0 + 40 * target
+  let supply = supply_start + 95 * target
   let step = 0
   while step < 8
     alter Venvelope dc = supply
@@ -77,6 +123,9 @@ while point < 2
   echo "shunt current $&shunt_ma mA at VRECT $level V"
   if abs(error) < 1e-2 * target
     echo "$level_name = $level"
+  else
+    echo "the search missed $label"
+    let margin = -1000
   end
 
   * loop gain from the injection at sense back to vrect

@@ -113,8 +113,8 @@ def release_minimum(time, vout, vrect):
     return float(numpy.min(vout[released:]))
 
 
-# Every sg13_hv device of the rectifier and its active diodes with a terminal on rf1 or rf2,
-# as gate, source and drain nodes of patch_rectifier
+# Gate, source and drain of every sg13_hv device on rf1 or rf2, as nodes of patch_rectifier.
+# A device that the rectifier or the active diode gains on an rf node must be added here too.
 RF_DEVICES = [
     device
     for side, other in ((1, 2), (2, 1))
@@ -314,9 +314,11 @@ def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAM
 def bench_limit(folder):
     peaks, devices, delays = [], [], []
     for run in ("onset0", "onset90", "restart"):
-        waves = load(folder / f"limit_{run}.dat")
+        waves = load(folder / f"limit_{run}" / "limit.dat")
         peaks.append(float(numpy.max(waves["vrect"])))
         devices += rf_device_waves(waves, "xdut")
+        if numpy.ptp(waves["xlim.xms.ids"]) == 0:
+            raise MeasureError(f"limit_{run}.dat: the shunt current never changes, so it was not saved")
         delay = clamp_delay(waves["time"], waves["vrect"], waves["xlim.xms.ids"])
         if delay is not None:
             delays.append(delay)

@@ -93,7 +93,9 @@ let dgate = v(g1) - v(vrect) + 0.5
 let trf = -1
 let tgate = -1
 meas tran trf when drf=0 fall=1 td=5.2u
-meas tran tgate when dgate=0 rise=1 td=5.2u
+* Take the gate edge nearest this rf fall, which may come a little before it because of the early trip
+let gate_from = trf - 10n
+meas tran tgate when dgate=0 rise=1 td=$&gate_from
 let irev = -1
 meas tran irev min i(Vsense) from=4.5u to=5.45870u
 if vact > 0

@@ -17,13 +17,17 @@ cpgood pgood 0 50f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
-* Stop rule: the timer charges at 1 V/us while PGOOD is high, and the run ends once PGOOD has been
-* high for 2 us in all, which covers the hand-over to active rectification. A rise after 10 us prints
-* no figure and fails its row. The timer only runs above 1 V of VRECT, because at the operating point
-* PGOOD and VRECT are both a few microvolts and either can be the larger.
+* Stop rule: one timer charges at 1 V/us while PGOOD is high, the other while the first active diode
+* is out of its passive mode, and the run ends once PGOOD has been high for 2 us and the active diodes
+* have run for 0.5 us. A rise after 10 us prints no figure and fails its row. The timers only run above
+* 1 V of VRECT, because at the operating point every node is a few microvolts and either can be the larger.
 bheld 0 held i = 1u * u(v(pgood) - 0.5 * v(vrect)) * u(v(vrect) - 1)
 cheld held 0 1p
 rheld held 0 1e12
+bactive 0 active i = 1u * u(v(xdut.xad1.ready) - 0.5 * v(vrect)) * u(v(vrect) - 1)
+cactive active 0 1p
+ractive active 0 1e12
+bdecided decided 0 v = min(v(held) / 2, v(active) / 0.5)
 
 .tran 0.5n 10.5u 0 0.5n
 
@@ -31,8 +35,8 @@ rheld held 0 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow) v(held)
-stop when v(held) > 2
+save v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow) v(decided)
+stop when v(decided) > 1
 run
 wrdata startup.dat v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
 .endc

@@ -20,8 +20,10 @@ XMND bn enb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * Common-gate comparator
 * 1.6/0.6 um: 2 uA reference leg, 1.25 uA/um, gm/ID about 14 (gm/ID table, nmos, tt)
 XMN1 n1 bn vss vss sg13_hv_nmos w=1.6u l=0.6u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* 12/0.6 um: 7.5 times XMN1, about 15 uA against 8.4 uA at rf = vrect, so it trips early
-XMN2 n2 bn vss vss sg13_hv_nmos w=12u l=0.6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* 8/0.6 um: 5 times XMN1, about 10 uA against 8.4 uA at rf = vrect, so it trips a few tens of mV early
+* Keep the early trip below the switch drop at light load. At 15 uA it tripped about 0.1 V early at ff and
+* 85 C, cut the switch off in mid-conduction and made the whole circuit oscillate.
+XMN2 n2 bn vss vss sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 1/0.5 um: reference diode at 2 uA, gm/ID about 7.4 (gm/ID table, pmos, tt)
 XMP1 n1 n1 vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4/0.5 um: 8.4 uA at rf = vrect, four times the reference, gm/ID about 7.2 (gm/ID table, pmos, tt)

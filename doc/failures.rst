@@ -112,7 +112,7 @@ Compensated divider mis-ratioed
    Caps of 0.4 to 0.6 pF lost about 10% of ratio to about 50 fF of rhigh and gate load on the tap. The divider now uses 1.28 pF over 2.0 pF.
 
 Loop checked at too few currents
-   The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the limit bench sinks 8 to 11 mA at slow_cold) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does.
+   The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the limit bench sinks about 9 mA in steady clamp) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does. The smallest margin is 56 degrees (limiter_loop, fast_hot, 30 mA), and the cycle-mean VRECT of the limit bench settles after the onset and the hand-over without ringing.
 
 Benches
 -------

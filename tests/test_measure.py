@@ -134,6 +134,34 @@ def test_rf_devices_need_every_node():
         measure.rf_device_waves(waves, "xdut")
 
 
+def write_limit(path, shunt):
+    waves = rf_waves()
+    names = ["v(vrect)", "v(rf1)", "v(rf2)", "@n.xdut.xlim.xms.nsg13_hv_nmos[ids]"]
+    columns = [waves["vrect"], waves["rf1"], waves["rf2"], shunt]
+    for key in waves:
+        if key.startswith("xdut."):
+            names.append(f"v({key})")
+            columns.append(waves[key])
+    for run in ("onset0", "onset90", "restart"):
+        rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(TIME, *columns))
+        (path / f"limit_{run}").mkdir()
+        (path / f"limit_{run}" / "limit.dat").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+
+
+def test_limit_bench_prints_the_stress(tmp_path, capsys):
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3)
+    measure.bench_limit(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("stress_v =")[1].split()[0]) == pytest.approx(3.3, abs=1e-3)
+    assert float(out.split("vrect_max_v =")[1].split()[0]) == pytest.approx(2.9)
+
+
+def test_limit_bench_rejects_a_stale_shunt_current(tmp_path):
+    write_limit(tmp_path, constant(7.5e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_limit(tmp_path)
+
+
 def test_envelope_swing_of_a_slow_oscillation():
     # 3.1 MHz at 0.25 V amplitude on 2 V, plus a carrier ripple that the cycle means remove
     vrect = 2.0 + 0.25 * numpy.sin(2 * numpy.pi * 3.1e6 * TIME) + 0.2 * numpy.sin(4 * numpy.pi * measure.CARRIER_HZ * TIME)
