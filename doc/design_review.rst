@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases, entered at the end of the table.
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases (A and B). The review of the first cut found cases 12 to 16, entered at the end of the table.
 
 The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one. A dash means that no bench gives a figure for the case yet.
 
@@ -67,7 +67,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
      - The datasheet gives each range's holding amplitude. The load switch releases about 5 us after PGOOD and opens at once when it falls.
-     - load_switch_block bench, power_up bench (PGOOD edges). The two 2.4 V range power_up runs are not built yet.
+     - load_switch_block bench, power_up bench (PGOOD edges), and the two 2.4 V range runs of `make power-up-high`, recorded in doc/power_up_high.rst
      - release 5.0 us, drop 19 mV at 2 mA (load_switch_block)
    * - 10
      - Kit resistors and capacitors as bench loads move by about 10% with the corners, and the iq bench left RANGE open.
@@ -78,7 +78,7 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 11
      - The CPU estimate was low by 2.5 to 4.5 times.
      - moderate
-     - A per-bench CPU table, start-up runs stopped at 12 us, a seeded pce search of at most three steps.
+     - A per-bench CPU table, start-up runs stopped once their figures are decided, a seeded pce search of at most three steps.
      - CPU times of the CI run in the README
      - see README
    * - A
@@ -93,3 +93,33 @@ The figure column gives the result at the typical corner, from the runs named in
      - The active diodes are enabled by PGOOD itself, so they never drop out while PGOOD is high. Their delay is sized at 1.5 V.
      - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.5 V is the table's second sizing point (5.7 ns at ss and -20 C against 4 ns, missed and listed).
      - lowest held VRECT 1.49 V, against at most 1.6 V (hold_low)
+   * - 12
+     - At 5 V peak the rf nodes overstress the rectifier's gate oxides. The cross-coupled NMOS sees the whole rf swing from gate to drain, and the late turn-off of the active diode spikes rf at each commutation.
+     - serious
+     - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The turn-off comparator is still 5 to 8 ns late. Open and listed.
+     - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
+     - stress_v 4.90 V (limit) and 4.37 V (startup) against 3.3 V, missed
+   * - 13
+     - The whole circuit oscillates at the 3.1 MHz envelope resonance after the load is released at ff and 85 C.
+     - serious
+     - The comparator's built-in early trip (15 uA against 8.4 uA) put its trip about 0.1 V above VRECT at ff and 85 C, which is the switch drop at light load, so it cut the switch off in mid-conduction and the output current rose with VRECT. The sink is now 10 uA and the early trip a few tens of mV.
+     - function and pce at every corner, and the vrect_envelope row (peak-to-peak of the cycle-mean VRECT over the last 2 us of power_up, at most 0.1 V)
+     - vout_min 1.85 V, envelope 0.2 mV (power_up), pce 83.7% (pce)
+   * - 14
+     - PGOOD follows VRECT down when VRECT collapses under 2 mA after RF removal, so the load switch stays closed.
+     - serious
+     - A bias-free brown-out detector compares VRECT with VREF plus a PMOS drop less an NMOS drop and pulls PGOOD low at 1.35 to 1.42 V. Its inverter runs from an RC-held copy of VRECT.
+     - rf_removal bench with its load through the load switch, and the brownout row (VRECT when PGOOD is low, at least 1.0 V), every corner
+     - 1.31 V on the schematic (rf_removal)
+   * - 15
+     - CI took 38 to 40 minutes before any layout or model.
+     - moderate
+     - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground.
+     - CPU table of the README, from the CI run
+     - see README
+   * - 16
+     - A shunt on the rf nodes was proposed for case 12. It makes the rf swing soft, so the coil current rises to 60 to 105 mA and VRECT settles near 4 V.
+     - serious
+     - Rejected. The shunt stays on VRECT behind the rectifier.
+     - vrect_max and gate_stress on the limit bench, limiter_stability at 1, 12 and 30 mA with no load and with 2 mA, every corner
+     - vrect_max 3.21 V (limit), margin 59.0 deg (limiter_loop)
