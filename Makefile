@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables plots sim layout layout-png test unit signoff crossings power-up-high clean
+.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high clean
 
 all: tables sim
 
@@ -23,13 +23,16 @@ plots: tables sim
 	cp build/startup_tt.png doc/startup_tt.png
 
 # Start-up of both ranges at the typical corner
-sim: deps
+sim: deps extracted
 	signoff sim $(CONFIG) startup --corner tt
 	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png
 
 # Power-good detector layout from the kit's PCells, and its committed picture
 layout: deps
 	$(PYTHON) layout/pgood.py --out build/layout/pgood.gds
+
+# Detector netlist of the whole-circuit benches, from the extraction that LVS matched
+extracted: layout
 	signoff extract signoff/pgood.toml pgood
 	$(PYTHON) layout/ground_couplings.py build/extracted/pgood.spice build/extracted/pgood_grounded.spice
 
@@ -37,7 +40,7 @@ layout-png: layout
 	$(PYTHON) layout/snapshot.py build/layout/pgood.gds doc/pgood_layout.png
 
 # Tables, unit tests, then the whole sign-off
-test: tables layout unit signoff
+test: tables extracted unit signoff
 
 unit: deps layout
 	$(PYTHON) -m pytest -q tests
@@ -55,14 +58,14 @@ CROSSINGS := bench/crossings.toml
 SUPPLY_CROSSINGS := slow_cold,slow_cold_low,fast_hot_low,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
 FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
 
-crossings:
+crossings: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/crossings.state
 	signoff sim $(CROSSINGS) bias_startup limiter_block load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
 	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
 	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --output doc/crossings.rst
 
-power-up-high:
+power-up-high: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/power_up_high.state
 	signoff sim $(CROSSINGS) power_up_high --corner tt,slow_cold,fast_hot --at amplitude=3.0,3.3 -j 2 --out $(RECORDS)/power_up_high 2>&1 | tee $(RECORDS)/power_up_high.log

@@ -78,13 +78,19 @@ def run_jobs(bench, folder, header, netlist, simulator=("ngspice", "-b")):
         started[name] = (process, log, time.monotonic())
         print(f"{bench}: started {name}", flush=True)
 
+    # Poll so that each run's time is taken when it ends, not when its turn to be waited for comes
     failed = []
-    for name, (process, log, begin) in started.items():
-        code = process.wait()
-        log.close()
-        print(f"{bench}: {name} ended with code {code} after {time.monotonic() - begin:.0f} s", flush=True)
-        if code != 0:
-            failed.append(name)
+    while started:
+        for name, (process, log, begin) in list(started.items()):
+            code = process.poll()
+            if code is None:
+                continue
+            log.close()
+            del started[name]
+            print(f"{bench}: {name} ended with code {code} after {time.monotonic() - begin:.0f} s", flush=True)
+            if code != 0:
+                failed.append(name)
+        time.sleep(0.5)
     if failed:
         raise JobError(f"runs failed: {', '.join(failed)} (see their run.log)")
 

@@ -141,5 +141,5 @@ First DRC of the drawn detector
 Hysteresis widened by the wiring
    The first trial cell was drawn before the brown-out path was added. In it every gate was wired through the channel above the divider, the row was 380 um long and the tracks were 0.5 um apart. The comparator output (compare) then carried 104 fF of wiring and ready_b 113 fF. Near the trip the comparator's output current grows only with the ramp, so the extra load delayed the edge by about 2 us. The 2.4 V range's hysteresis grew from 110.6 mV on the schematic to 159.3 mV extracted, over the 150 mV limit (pgood, tt). The gates now have their own channel just above the transistors, the PMOS with 40 um gates sit at the far end, and the tracks are 0.8 um apart. With the brown-out path kept together beside the mirror's well, compare carries 54.8 fF and the hysteresis is 130.6 mV (pgood, tt) and at most 132.1 mV (pgood, slow_cold).
 
-Whole-circuit runs slowed by coupling capacitance (open)
-   With the extracted detector in the whole circuit, the removal bench finished at tt and fast_hot but had not finished after 60 minutes at slow_cold (rf_removal, slow_cold). The first 1.5 us of that run took 211 s extracted against 55 s on the schematic. With each of the 576 coupling capacitors of the extraction moved to ground, at the same total capacitance, it took 55 s, so the couplings between nets set the cost and not the added load.
+Whole-circuit runs slowed by coupling capacitance
+   With the extracted detector in the whole circuit, the removal bench finished at tt and fast_hot but had not finished after 60 minutes at slow_cold (rf_removal, slow_cold). The first 1.5 us of that run took 211 s extracted against 55 s on the schematic. With each of the 576 coupling capacitors of the extraction moved to ground, at the same total capacitance, it took 55 s, so the couplings between nets set the cost and not the added load. The models configuration therefore simulates the extraction with each coupling under 1 fF moved to ground at both of its nets, which keeps the 55 larger ones. The start-up bench at slow_cold then took 112 s per range, against 388 s on the full extraction and 98 s on the schematic, and its start-up times were 5 to 9% longer than on the full extraction (1.149 us and 1.323 us against 1.088 us and 1.216 us). The detector alone is still signed off on the full extraction.

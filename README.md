@@ -63,9 +63,12 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the start-up bench at the typical corner for both ranges, prints both start-up times and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs. |
-| `make test` | Builds the sizing tables, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/patch_rectifier.toml` whole. |
+| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints both start-up times and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs. |
+| `make test` | Builds the sizing tables and the detector's layout, runs the unit tests and the rule measurement on the layout, prints `signoff/pending` and runs `signoff run` whole on `signoff/patch_rectifier.toml` and `signoff/pgood.toml`. |
 | `make tables` | Writes the gm/ID, switch and active-diode delay tables to `build/sizing/`. |
+| `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges and writes `doc/crossings.rst`. It takes about 25 minutes. |
+| `make power-up-high` | Runs the 2.4 V range power-up at 3.0 V and 3.3 V peak with 2 mA at three corners and writes `doc/power_up_high.rst`. It takes about an hour. |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 
@@ -87,6 +90,10 @@ The rectifier is a gate cross-coupled NMOS pair with two PMOS switches, each dri
 
 The bias is a beta multiplier with a capacitive start-up kick, 250 nA for each consumer. The limiter is an NMOS shunt on VRECT with a clamp path that needs no bias and an error amplifier that trims the level against VREF. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 5 us after PGOOD rises and opens at once when PGOOD falls.
 
+The detector's comparator cannot follow a supply that collapses at 10 V/us, which is what 2 mA through the load switch does to the 200 pF storage once RF is removed. A brown-out path that needs no bias therefore pulls PGOOD low while VRECT is still above 1.2 V. It compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, so no divider lag enters. The two drops track, which puts its trip at 1.35 to 1.42 V over process and temperature, below the 1.516 V falling threshold. Its inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT falls through 1.2 V. The path costs about 3 uA.
+
+The detector is drawn by `layout/pgood.py` from the kit's PCells and its own netlist. The 48 divider units lie in one row between grounded dummies, with the units above and below each tap on a common centroid, and the input pair is drawn ABBA between grounded dummy gates. You sign the drawn cell off alone in `signoff/pgood.toml` on Magic's extraction. The whole-circuit benches carry the same extraction with each coupling under 1 fF moved to ground at both of its nets (`layout/ground_couplings.py`), because the 599 couplings made a whole-circuit run at slow_cold about four times slower. The 55 larger couplings are kept.
+
 ## Files
 
 | Folder | Content |
@@ -94,9 +101,10 @@ The bias is a beta multiplier with a capacitive start-up kick, 250 nA for each c
 | circuit/ | one block a file, and the top level `patch_rectifier.sp` |
 | bench/ | ngspice decks, the coil source network and the measurement script of the whole-circuit decks |
 | sizing/ | table generators (`make tables`) and the plot script of `doc/gmid_tt.png` and `doc/switch_tt.png` |
-| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | unit tests of the measurement code, with their cases |
-| doc/ | design review table, design failure notes and plots |
+| layout/ | the detector's layout script, the grounded-coupling netlist writer, the own rule measurement (LU.b, wide-metal spacing) and the layout picture |
+| signoff/ | the two sign-off configurations (`patch_rectifier.toml` of kind models, `pgood.toml` of kind analog), the specification's locked limits and the pending list |
+| tests/ | unit tests of the measurement, job and layout code with their cases, and the planted faults in `tests/faults/` |
+| doc/ | design review table, design failure notes, the crossings and 2.4 V range power-up records, and plots |
 
 ## CPU time
 
