@@ -98,25 +98,25 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The turn-off comparator is still 5 to 8 ns late. Open and listed.
      - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
-     - stress_v 4.90 V (limit) and 4.37 V (startup) against 3.3 V, missed
+     - stress_v 4.90 V (limit) and 4.58 V (startup) against 3.3 V, missed
    * - 13
      - The whole circuit oscillates at the 3.1 MHz envelope resonance after the load is released at ff and 85 C.
      - serious
      - The comparator's built-in early trip (15 uA against 8.4 uA) put its trip about 0.1 V above VRECT at ff and 85 C, which is the switch drop at light load, so it cut the switch off in mid-conduction and the output current rose with VRECT. The sink is now 10 uA and the early trip a few tens of mV.
      - function and pce at every corner, and the vrect_envelope row (peak-to-peak of the cycle-mean VRECT over the last 2 us of power_up, at most 0.1 V)
-     - vout_min 1.85 V, envelope 0.2 mV (power_up), pce 83.7% (pce)
+     - vout_min 1.84 V, envelope 0.2 mV (power_up), pce 83.7% (pce)
    * - 14
      - PGOOD follows VRECT down when VRECT collapses under 2 mA after RF removal, so the load switch stays closed.
      - serious
      - A bias-free brown-out detector compares VRECT with VREF plus a PMOS drop less an NMOS drop and pulls PGOOD low at 1.35 to 1.42 V. Its inverter runs from an RC-held copy of VRECT.
      - rf_removal bench with its load through the load switch, and the brownout row (VRECT when PGOOD is low, at least 1.0 V), every corner
-     - 1.31 V on the schematic (rf_removal)
+     - 1.24 V with the extracted detector (rf_removal)
    * - 15
      - CI took 38 to 40 minutes before any layout or model.
      - moderate
      - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground.
      - CPU table of the README, from the CI run
-     - see README
+     - 39.0 minutes (README, CPU time), missed
    * - 16
      - A shunt on the rf nodes was proposed for case 12. It makes the rf swing soft, so the coil current rises to 60 to 105 mA and VRECT settles near 4 V.
      - serious

@@ -22,40 +22,46 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rhigh, rppd and c
 
 ## Results
 
-Each row of the specification and of the project's own configuration (own), its figure at the typical corner (tt, 27 C), the bench that prints it and whether it is met. The last column gives the range over the three corners (tt; slow_cold: ss, -20 C; fast_hot: ff, 85 C).
+Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-| Row | Figure at tt | Limit | Bench | Status at tt | Other corners |
-|---|---|---|---|---|---|
-| startup_low | 0.664 us | at most 10 us | startup | met | met (0.585 to 0.787 us) |
-| startup_high | 0.659 us | at most 10 us | startup | met | met (0.659 to 0.751 us) |
-| function_typical | 1.935 V | at least 1.6 V | power_up | met | tt alone |
-| function | 1.935 V | at least 1.6 V | power_up | met | missed at fast_hot (1.49 V), pending |
-| pce | 86.2 % | at least 65 % | pce | met | missed at fast_hot (61.9 %), pending |
-| pce_typical_stretch | 86.2 % | at least 75 % (stretch) | pce | met | tt alone |
-| rise_low | 1.607 V | 1.536 to 1.664 V | pgood | met on the schematic; the extracted layout is not built | met |
-| rise_high | 2.407 V | 2.304 to 2.496 V | pgood | met on the schematic | met |
-| rise_low_mismatch | 20 samples a corner | 1.536 to 1.664 V | pgood | met on the schematic | met, 60 samples from 1.600 to 1.617 V |
-| rise_high_mismatch | 20 samples a corner | 2.304 to 2.496 V | pgood | met on the schematic | met, 60 samples from 2.397 to 2.420 V |
-| hysteresis_low | 94.0 mV | 50 to 150 mV | pgood | met on the schematic | met (89.1 to 96.9 mV) |
-| hysteresis_high | 110.6 mV | 50 to 150 mV | pgood | met on the schematic | met (108.5 to 112.8 mV) |
-| vrect_max | 3.216 V | at most 3.5 V | limit | met | met (3.056 to 3.245 V) |
-| limiter_stability | 60.7 deg | at least 45 deg | limiter_loop | met | met (57.2 to 63.0 deg) |
-| iq | 4.08 uA | at most 10 uA | iq | met | tt alone |
-| bias_start | 0.234 us | at most 1 us | bias_startup | met | met (0.225 to 0.244 us) |
-| model_agreement | none | at most 15 % | model | not measured: the model is not built | pending |
-| pgood_fall_stretch | 0.393 us | at most 2 us (stretch) | rf_removal | met | met (0.368 to 0.536 us) |
-| passive_low (own) | 1.804 V | at least 1.7 V | rectifier_block | met | met (1.793 to 1.808 V) |
-| passive_high (own) | 2.559 V | at least 2.5 V | rectifier_block | met | met (2.551 to 2.559 V) |
-| gate_stress (own) | 4.60 V | at most 3.3 V | limit | missed | missed (up to 4.73 V at slow_cold), pending |
-| shunt_leakage (own) | 2.7e-6 uA | at most 20 uA | limiter_block | met | met |
-| load_switch_drop (own) | 19.0 mV | at most 50 mV | load_switch_block | met | met (18.4 to 21.4 mV) |
-| hold_low (own) | 1.489 V | at most 1.6 V | hold_low | met | met (1.488 to 1.502 V) |
+Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. No figure comes from the model, which is not built.
 
-Figures printed beside the rows, at tt: stress_v 3.35 V in the startup bench; clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges 1 in power_up; iload_ma 2.00 in pce; release delay 5.0 us and open delay 7.7 ns in load_switch_block; active-diode turn-off delay 6.0 ns at VRECT 2.4 V against the 2 ns sizing point (delay table of `make tables`, missed and pending).
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| startup_low | at most 10 us | 0.944 | 1.149 | 0.811 | startup | extracted | met |
+| startup_high | at most 10 us | 1.116 | 1.323 | 0.993 | startup | extracted | met |
+| function_typical | at least 1.6 V | 1.835 | | | power_up | extracted | met |
+| function | at least 1.6 V | 1.835 | 1.825 | 1.878 | power_up | extracted | met |
+| pce | at least 65 % | 83.66 | 82.65 | 85.42 | pce | extracted | met |
+| pce_typical_stretch | at least 75 % (stretch) | 83.66 | | | pce | extracted | met |
+| rise_low | 1.536 to 1.664 V | 1.616 | 1.619 | 1.615 | pgood | extracted | met |
+| rise_high | 2.304 to 2.496 V | 2.417 | 2.416 | 2.416 | pgood | extracted | met |
+| rise_low_mismatch | 1.536 to 1.664 V | 1.611 to 1.621 | 1.614 to 1.624 | 1.609 to 1.619 | pgood | extracted | met |
+| rise_high_mismatch | 2.304 to 2.496 V | 2.401 to 2.422 | 2.400 to 2.422 | 2.400 to 2.421 | pgood | extracted | met |
+| rise_low_extracted | 1.536 to 1.664 V | 1.611 to 1.621 | | | pgood (`pgood.toml`) | extracted, full | met |
+| hysteresis_low | 50 to 150 mV | 113.0 | 117.6 | 106.4 | pgood | extracted | met |
+| hysteresis_high | 50 to 150 mV | 129.2 | 127.9 | 127.7 | pgood | extracted | met |
+| vrect_max | at most 3.5 V | 3.207 | 3.232 | 3.049 | limit | extracted | met |
+| limiter_stability | at least 45 deg | 59.0 | 61.0 | 56.0 | limiter_loop | schematic | met |
+| iq | at most 10 uA | 6.22 | | | iq | extracted | met |
+| bias_start | at most 1 us | 0.234 | 0.244 | 0.225 | bias_startup | schematic | met |
+| model_agreement | at most 15 % | | | | model | | not built, pending |
+| pgood_fall_stretch | at most 2 us (stretch) | 0.145 | 0.135 | 0.152 | rf_removal | extracted | met |
+| passive_low (own) | at least 1.7 V | 1.804 | 1.808 | 1.793 | rectifier_block | schematic | met |
+| passive_high (own) | at least 2.5 V | 2.559 | 2.553 | 2.551 | rectifier_block | schematic | met |
+| gate_stress (own) | at most 3.3 V | 4.90 | 5.02 | 4.62 | limit | extracted | missed, pending |
+| gate_stress_startup (own) | at most 3.3 V | 4.58 | 4.93 | 3.27 | startup | extracted | missed at tt and slow_cold, pending |
+| shunt_leakage (own) | at most 20 uA | 2.7e-6 | 3.3e-9 | 6.1e-4 | limiter_block | schematic | met |
+| load_switch_drop (own) | at most 50 mV | 19.0 | 21.4 | 18.4 | load_switch_block | schematic | met |
+| hold_low (own) | at most 1.6 V | 1.426 | 1.429 | 1.463 | hold_low | extracted | met |
+| vrect_envelope (own) | at most 0.1 V | 0.0002 | 0.0003 | 0.0001 | power_up | extracted | met |
+| brownout (own) | at least 1.0 V | 1.241 | 1.209 | 1.228 | rf_removal | extracted | met |
 
-Source of each figure: the CI run (`.ci/run` with an empty HOME on a clean clone, which runs `make tables`, the unit tests and `signoff run` whole) of commit a5c3820. Every figure is from the schematic netlist, with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted and none comes from the model.
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). Both planted faults are caught: a wrong mirror ratio in the bias by bias_start, and the input pair's dummies wired to the pair's nets by LVS.
 
-The other corners and the mismatch samples are printed by `signoff run`. Every row that is not met at every corner is listed, with its figure and reason, in `signoff/pending`.
+Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
+
+The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, on commit ff50b3b) and `doc/power_up_high.rst` (the 2.4 V range at 3.0 V and 3.3 V peak with 2 mA). Every open row is listed, with its figure and reason, in `signoff/pending`.
 
 ## Commands
 
@@ -108,18 +114,18 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 
 ## CPU time
 
-Elapsed time of each bench run in the CI run of commit a5c3820, read from the time stamps of its run folder. Each run is one ngspice thread, and the runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 40.3 minutes from `.ci/run` to the verdict: 2.4 minutes of `make tables` and 37.9 minutes of sign-off simulations. That is longer than the specification's aim of 30 minutes and is on the pending list. The slow_cold start-up run alone takes 33 minutes, and the runs add up to about 3.7 CPU hours, so even perfectly packed on 8 cores they would need about 28 minutes.
+Elapsed time of each bench run in the CI run of commit ff50b3b, read from the time stamps of its run folder. Each run is one ngspice thread; the start-up and limit benches start their runs (two ranges, three onsets) as parallel threads, and their times are those of the slowest run. The runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 39.0 minutes from `.ci/run` to the verdict: about 2.4 minutes of `make tables`, the layout, its extraction and the unit tests, 36.1 minutes of sign-off simulations of `patch_rectifier.toml`, and about half a minute for `pgood.toml`. That is longer than the specification's aim of 30 minutes and is on the pending list. The long runs are the loaded whole-circuit benches at slow_cold, which wait out the load switch's release delay of about 8 us before their figures are decided, and the hold run, which signoff starts last.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| startup | 821 s | 1986 s | 781 s |
-| power_up | 498 s | 1197 s | 522 s |
-| limit | 566 s | 1216 s | 617 s |
-| hold_low | 448 s | 1070 s | 412 s |
-| pce | 288 s | 563 s | 555 s |
-| rf_removal | 149 s | 255 s | 159 s |
-| rectifier_block | 179 s | 295 s | 180 s |
-| limiter_block | 86 s | 138 s | 106 s |
-| pgood, with 20 mismatch samples a corner | 2 s a run | 2 s a run | 2 s a run |
-| iq | 5 s | tt alone | tt alone |
-| bias_startup, limiter_loop, load_switch_block | 2 s or less | 2 s or less | 2 s or less |
+| startup (two ranges in parallel) | 163 s | 221 s | 144 s |
+| power_up | 549 s | 1381 s | 315 s |
+| limit (three onsets in parallel) | 500 s | 843 s | 528 s |
+| hold_low | 521 s | 1144 s | 465 s |
+| pce | 397 s | 730 s | 454 s |
+| rf_removal | 465 s | 1065 s | 289 s |
+| rectifier_block | 186 s | 296 s | 191 s |
+| limiter_block | 105 s | 160 s | 106 s |
+| pgood, with 20 mismatch samples a corner | 3 s a run | 3 s a run | 3 s a run |
+| iq | 12 s | tt alone | tt alone |
+| bias_startup, limiter_loop, load_switch_block | 3 s or less | 3 s or less | 3 s or less |
