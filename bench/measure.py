@@ -142,13 +142,13 @@ def stress(devices):
     return float(max(peaks))
 
 
-def rf_device_waves(waves, instance, suffix=""):
+def rf_device_waves(waves, instance):
     """Gate, source and drain waveforms of RF_DEVICES, for the instance of patch_rectifier in a bench."""
     def node(name):
         if name == "vss":
             return numpy.zeros_like(waves["time"])
         if name in PORTS:
-            return waves[name + suffix]
+            return waves[name]
         return waves[f"{instance}.{name}"]
     return [tuple(node(name) for name in device) for device in RF_DEVICES]
 

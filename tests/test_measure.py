@@ -102,10 +102,10 @@ def test_stress_needs_devices():
         measure.stress([])
 
 
-def rf_waves(suffix="", instance="xdut"):
+def rf_waves(instance="xdut"):
     phase = 2 * numpy.pi * measure.CARRIER_HZ * TIME
-    waves = {"time": TIME, "vrect" + suffix: constant(2.9),
-             "rf1" + suffix: 1.65 + 1.65 * numpy.sin(phase), "rf2" + suffix: 1.65 - 1.65 * numpy.sin(phase)}
+    waves = {"time": TIME, "vrect": constant(2.9),
+             "rf1": 1.65 + 1.65 * numpy.sin(phase), "rf2": 1.65 - 1.65 * numpy.sin(phase)}
     for gate, source, drain in measure.RF_DEVICES:
         for name in (gate, source, drain):
             if name not in measure.PORTS and name != "vss":
@@ -120,11 +120,11 @@ def test_rf_devices_see_the_differential_swing():
     assert measure.stress(devices) == pytest.approx(3.3, abs=1e-3)
 
 
-def test_rf_devices_of_a_range_by_suffix():
-    waves = rf_waves("_low", "xdut_low")
+def test_rf_devices_include_the_active_diode():
+    waves = rf_waves("xdut_low")
     waves["xdut_low.xad2.n1"] = constant(-1.0)
     # n1 at -1 V against rf2 at up to 3.3 V
-    assert measure.stress(measure.rf_device_waves(waves, "xdut_low", "_low")) == pytest.approx(4.3, abs=1e-3)
+    assert measure.stress(measure.rf_device_waves(waves, "xdut_low")) == pytest.approx(4.3, abs=1e-3)
 
 
 def test_rf_devices_need_every_node():

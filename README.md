@@ -92,7 +92,7 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 
 ## Design
 
-The rectifier is a gate cross-coupled NMOS pair with two PMOS switches, each driven by an active diode. Until PGOOD rises, each active diode holds its switch gate one replica PMOS drop, less about 120 mV, below VRECT, so the switch conducts forward with a small drop and no bias. This passive mode carries VRECT past each range's threshold. PGOOD then enables the comparators, which turn each switch on while its rf node is above VRECT and off before the current reverses. A latch allows one turn-on per half cycle. Because PGOOD is the enable, the active diodes never drop out while PGOOD is high.
+The rectifier is a gate cross-coupled NMOS pair with two PMOS switches, each driven by an active diode. Until PGOOD rises, each active diode holds its switch gate one replica PMOS drop, less about 120 mV, below VRECT, so the switch conducts forward with a small drop and no bias. This passive mode carries VRECT past each range's threshold. PGOOD then enables the comparators, which turn each switch on while its rf node is above VRECT and off as its current falls to zero. The turn-off still comes 5 to 8 ns late, which is what overstresses the rf devices at 5 V peak (gate_stress). The comparator trips a few tens of mV early by design, which is less than the switch drop at light load, so it never cuts a switch off in mid-conduction. A latch allows one turn-on per half cycle. Because PGOOD is the enable, the active diodes never drop out while PGOOD is high.
 
 The bias is a beta multiplier with a capacitive start-up kick, 250 nA for each consumer. The limiter is an NMOS shunt on VRECT with a clamp path that needs no bias and an error amplifier that trims the level against VREF. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 5 us after PGOOD rises and opens at once when PGOOD falls.
 
@@ -105,7 +105,7 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 | Folder | Content |
 |---|---|
 | circuit/ | one block a file, and the top level `patch_rectifier.sp` |
-| bench/ | ngspice decks, the coil source network and the measurement script of the whole-circuit decks |
+| bench/ | ngspice decks, the coil source network, the measurement script of the whole-circuit decks, the script that starts a bench's runs in parallel (`jobs.py`), and the configuration and record script of the runs outside CI |
 | sizing/ | table generators (`make tables`) and the plot script of `doc/gmid_tt.png` and `doc/switch_tt.png` |
 | layout/ | the detector's layout script, the grounded-coupling netlist writer, the own rule measurement (LU.b, wide-metal spacing) and the layout picture |
 | signoff/ | the two sign-off configurations (`patch_rectifier.toml` of kind models, `pgood.toml` of kind analog), the specification's locked limits and the pending list |
