@@ -61,7 +61,7 @@ The drawn detector passes the kit's KLayout DRC with no error, matches its schem
 
 Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
 
-The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, on commit ff50b3b) and `doc/power_up_high.rst` (the 2.4 V range at 3.0 V and 3.3 V peak with 2 mA). Every open row is listed, with its figure and reason, in `signoff/pending`.
+The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, on commit ff50b3b) and `doc/power_up_high.rst` (the 2.4 V range with 2 mA, on commit ff50b3b: one clean release at 3.3 V peak at every corner, and PGOOD chatter at 3.0 V peak, below the range's holding amplitude). Every open row is listed, with its figure and reason, in `signoff/pending`.
 
 ## Commands
 
