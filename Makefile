@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high clean
+.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high model-run bursts yield curves clean
 
 all: tables sim
 
@@ -70,6 +70,29 @@ power-up-high: extracted
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/power_up_high.state
 	signoff sim $(CROSSINGS) power_up_high --corner tt,slow_cold,fast_hot --at amplitude=3.0,3.3 -j 2 --out $(RECORDS)/power_up_high 2>&1 | tee $(RECORDS)/power_up_high.log
 	$(PYTHON) bench/crossings_record.py power-up-high --config $(CROSSINGS) --state $(RECORDS)/power_up_high.state --run $(RECORDS)/power_up_high --output doc/power_up_high.rst
+
+# Model records, on the block runs of one model bench run at the typical corner
+MODEL_RUN := $(RECORDS)/model
+
+model-run: extracted
+	mkdir -p $(RECORDS)
+	$(PYTHON) bench/crossings_record.py state $(RECORDS)/model.state
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) 2>&1 | tee $(RECORDS)/model.log
+
+bursts: model-run
+	$(PYTHON) -m model.records bursts --parameters $(MODEL_RUN)/spec/model/tt --state $(RECORDS)/model.state --output doc/bursts.rst --plot doc/bursts.png
+
+yield: extracted
+	mkdir -p $(RECORDS)
+	$(PYTHON) bench/crossings_record.py state $(RECORDS)/yield.state
+	signoff sim $(CROSSINGS) threshold_yield --corner tt,slow_cold,fast_hot -j 1 --out $(RECORDS)/yield 2>&1 | tee $(RECORDS)/yield.log
+	$(PYTHON) -m model.records yield --log $(RECORDS)/yield.log --run $(RECORDS)/yield --state $(RECORDS)/yield.state --output doc/yield.rst --plot doc/yield.png
+
+# Datasheet curves: the model's start-up and efficiency, the extracted detector over temperature
+curves: model-run
+	$(PYTHON) -m model.records curves --parameters $(MODEL_RUN)/spec/model/tt --state $(RECORDS)/model.state --output doc/model_curves.png
+	signoff sim $(CONFIG) pgood --corner tt,slow_cold,fast_hot --at temp=-20,0,27,55,85 --samples 0 -j 3 --out $(RECORDS)/thresholds 2>&1 | tee $(RECORDS)/thresholds.log
+	$(PYTHON) -m model.records thresholds --log $(RECORDS)/thresholds.log --state $(RECORDS)/model.state --output doc/thresholds_temperature.png
 
 clean:
 	rm -rf build

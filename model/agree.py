@@ -1,0 +1,108 @@
+"""Model start-up against the transistors"""
+
+import math
+import os
+import sys
+import threading
+from pathlib import Path
+
+import numpy
+
+from bench import jobs
+from model import bursts, detector, rectifier, sequence, spice, startup, timing
+
+# The waveform reader of the whole-circuit benches, the module object that jobs raises from
+measure = jobs.measure
+
+AMPLITUDES = {"low": 2.2, "high": 3.0}
+HOLD_LOAD = 2e-3
+
+
+def error_pct(model_us, transistor_us):
+    """Start-up error of the model in percent of the transistor figure, signed."""
+    if model_us is None or transistor_us is None or transistor_us <= 0:
+        return math.inf
+    return 100.0 * (model_us - transistor_us) / transistor_us
+
+
+def worst_error(errors):
+    """The error of the largest magnitude, keeping its sign."""
+    if not errors:
+        raise ValueError("no errors to compare")
+    return max(errors, key=abs)
+
+
+def transistor_startups(folder, header, netlist, outcome):
+    """Both ranges of the whole circuit from rest, as the startup bench runs them."""
+    try:
+        jobs.run_jobs("startup", folder, str(header), str(netlist))
+        for range_name in AMPLITUDES:
+            waves = measure.load(folder / f"startup_{range_name}" / "startup.dat")
+            rise = measure.startup_time(waves["time"], waves["pgood"], waves["vrect"])
+            outcome[range_name] = None if rise is None else rise * 1e6
+    except (jobs.JobError, measure.MeasureError, OSError) as error:
+        outcome["error"] = str(error)
+
+
+def write_trace(path, trace):
+    numpy.savetxt(path, numpy.column_stack([trace.times, trace.currents, trace.vrects, trace.pgoods]),
+                  header="time_s loop_current_a vrect_v pgood", fmt="%.6e")
+
+
+def main():
+    header, netlist = spice.corner_files()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+
+    # Start the transistor runs, which take longest
+    transistor = {}
+    worker = threading.Thread(target=transistor_startups, args=(folder / "transistor", header, netlist, transistor))
+    worker.start()
+
+    # Block runs at this corner
+    print(f"model: block runs at {corner}", flush=True)
+    detected = detector.measure(folder / "detector", header, netlist, samples=0, parallel=2)
+    detected.to_json(folder / "detector.json")
+    thresholds = {name: getattr(detected, name) for name in detector.THRESHOLDS}
+    timed = timing.measure(folder / "timing", header, netlist, thresholds, corner, parallel=2)
+    timed.to_json(folder / "timing.json")
+    sequenced = sequence.measure(folder / "sequence", header, netlist, corner, parallel=2)
+    sequenced.to_json(folder / "sequence.json")
+    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2)
+    table.save(folder / "rectifier_table.csv")
+
+    # Model start-up of each range at its minimum amplitude
+    model = {}
+    for range_name, amplitude in AMPLITUDES.items():
+        rise, trace = startup.startup(table, timed, range_name, amplitude)
+        write_trace(folder / f"model_startup_{range_name}.txt", trace)
+        model[range_name] = None if rise is None else rise * 1e6
+        print(f"model: {range_name} range at {amplitude} V peak rises at {model[range_name]} us", flush=True)
+
+    worker.join()
+    if "error" in transistor:
+        print(f"model: transistor start-up failed: {transistor['error']}", file=sys.stderr)
+        return 1
+
+    # Figures
+    errors = []
+    for range_name in AMPLITUDES:
+        measure.report(f"model_startup_{range_name}_us", model[range_name])
+        measure.report(f"transistor_startup_{range_name}_us", transistor[range_name])
+        errors.append(error_pct(model[range_name], transistor[range_name]))
+    worst = worst_error(errors)
+    if math.isinf(worst):
+        print("model: a start-up did not complete, so no error is printed", file=sys.stderr)
+        return 1
+    measure.report("startup_error_pct", abs(worst))
+    for name, value in thresholds.items():
+        measure.report(f"{name}_v", value)
+    for range_name in AMPLITUDES:
+        measure.report(f"noise_{range_name}_uv", getattr(detected, f"noise_rms_{range_name}"), 1e6)
+        hold = bursts.holding_amplitude(table, thresholds[f"fall_{range_name}"], HOLD_LOAD, timed.supply_current)
+        measure.report(f"holding_{range_name}_v", hold)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

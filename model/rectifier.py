@@ -1,0 +1,459 @@
+"""Rectifier table"""
+
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+from model import spice
+
+FREQUENCY = 13.56e6
+PERIOD = 1 / FREQUENCY
+RCOIL = 20.0
+MODES = ("passive", "active")
+COLUMNS = ("mode", "vrect_v", "current_a", "v1_v", "vquad_v", "idc_a", "power_w", "ready",
+           "v1_drift_v", "idc_drift_a")
+VALUES = COLUMNS[3:]
+
+# Grid
+# The active axis starts where the bias block brings up the drivers' ready signal.
+# The passive grid is dense below 1 mA, where the input is mostly capacitive and the start-up
+# plateau is set.
+VRECT_AXIS = {
+    "passive": (0.2, 0.6, 1.0, 1.3, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.4),
+    "active": (1.6, 2.2, 2.8, 3.4),
+}
+MODE_LEVELS = {
+    "passive": (0.05e-3, 0.1e-3, 0.2e-3, 0.35e-3, 0.5e-3, 0.75e-3, 1e-3, 1.5e-3, 2e-3, 4e-3, 8e-3, 16e-3, 40e-3),
+    "active": (0.25e-3, 1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 40e-3),
+}
+CURRENT_LEVELS = MODE_LEVELS["active"]
+
+# Staircase timing, in carrier cycles
+# The drive ramps into each level over the half cycle after a zero crossing, which settles the active
+# drivers faster than a step, and each level is then held for two whole cycles.
+LEAD_CYCLES = 1
+RAMP_CYCLES = 0.5
+HOLD_CYCLES = 2
+# Runs that stop on a too small timestep are repeated with these smaller maximum steps
+MAX_STEP = 1e-9
+RETRY_STEPS = (0.5e-9, 0.25e-9)
+
+
+class TableError(Exception):
+    pass
+
+
+class RectifierTable:
+    """Measured rectifier figures on a VRECT by loop-current grid per mode.
+
+    Look-ups are bilinear and clamp at the grid edges, so a VRECT below the lowest row reads that
+    row and a current above the top level reads the top level. The current axis starts at I = 0
+    with zero output, so a start from rest (I = 0, VRECT = 0) reads V1 = 0 and Idc = 0.
+    """
+
+    def __init__(self, corner, grids):
+        self.corner = corner
+        self.grids = {}
+        for mode in MODES:
+            if mode not in grids:
+                raise TableError(f"no {mode} rows")
+            vrect, current, values = grids[mode]
+            vrect = numpy.asarray(vrect, dtype=float)
+            current = numpy.asarray(current, dtype=float)
+            for name, axis in (("vrect_v", vrect), ("current_a", current)):
+                if axis.ndim != 1 or len(axis) < 2:
+                    raise TableError(f"{mode}: {name} needs at least two points")
+                if numpy.any(numpy.diff(axis) <= 0):
+                    raise TableError(f"{mode}: {name} is not strictly increasing")
+            arrays = {}
+            for name in VALUES:
+                array = numpy.asarray(values[name], dtype=float)
+                if array.shape != (len(vrect), len(current)):
+                    raise TableError(f"{mode}: {name} is not a {len(vrect)} by {len(current)} grid")
+                arrays[name] = array
+            self.grids[mode] = (vrect, current, arrays)
+
+    # Look-ups
+    def v1(self, mode, vrect, current):
+        return self._interpolate(mode, "v1_v", vrect, current)
+
+    def quadrature(self, mode, vrect, current):
+        return self._interpolate(mode, "vquad_v", vrect, current)
+
+    def dc_current(self, mode, vrect, current):
+        return self._interpolate(mode, "idc_a", vrect, current)
+
+    def input_power(self, mode, vrect, current):
+        return self._interpolate(mode, "power_w", vrect, current)
+
+    def efficiency(self, mode, vrect, current):
+        """VRECT times the DC output over the input power, zero where no power flows in."""
+        vrect = numpy.asarray(vrect, dtype=float)
+        output = vrect * self.dc_current(mode, vrect, current)
+        power = self.input_power(mode, vrect, current)
+        safe = numpy.where(power > 0, power, 1.0)
+        return _plain(numpy.where(power > 0, output / safe, 0.0))
+
+    def source_resistance(self, mode, vrect, current, rcoil=RCOIL):
+        """-dVRECT/dIdc along the steady states of one source amplitude A = rcoil*I + V1.
+
+        The partial slopes are those of the bilinear surface in the cell that holds the point,
+        taken at the point clamped onto the grid. Holding A fixed ties the loop current to VRECT
+        by dI/dVRECT = -(dV1/dVRECT) / (rcoil + dV1/dI). The output then changes by
+        dIdc/dVRECT + dIdc/dI * dI/dVRECT per volt, and the source resistance is minus its inverse.
+        """
+        v1_v, v1_i = self._slopes(mode, "v1_v", vrect, current)
+        idc_v, idc_i = self._slopes(mode, "idc_a", vrect, current)
+        current_per_volt = -v1_v / (rcoil + v1_i)
+        slope = idc_v + idc_i * current_per_volt
+        return _plain(numpy.where(slope != 0, -1 / numpy.where(slope != 0, slope, 1.0), numpy.inf))
+
+    # Bilinear surface
+    def _cell(self, mode, vrect, current):
+        if mode not in self.grids:
+            raise TableError(f"no mode {mode!r}, only {', '.join(MODES)}")
+        axis_v, axis_i, arrays = self.grids[mode]
+        vrect = numpy.clip(numpy.asarray(vrect, dtype=float), axis_v[0], axis_v[-1])
+        current = numpy.clip(numpy.asarray(current, dtype=float), axis_i[0], axis_i[-1])
+        row = numpy.clip(numpy.searchsorted(axis_v, vrect, side="right") - 1, 0, len(axis_v) - 2)
+        column = numpy.clip(numpy.searchsorted(axis_i, current, side="right") - 1, 0, len(axis_i) - 2)
+        width_v = axis_v[row + 1] - axis_v[row]
+        width_i = axis_i[column + 1] - axis_i[column]
+        s = (vrect - axis_v[row]) / width_v
+        t = (current - axis_i[column]) / width_i
+        return arrays, row, column, s, t, width_v, width_i
+
+    def _interpolate(self, mode, name, vrect, current):
+        arrays, row, column, s, t, _, _ = self._cell(mode, vrect, current)
+        grid = arrays[name]
+        value = ((1 - s) * (1 - t) * grid[row, column] + s * (1 - t) * grid[row + 1, column]
+                 + (1 - s) * t * grid[row, column + 1] + s * t * grid[row + 1, column + 1])
+        return _plain(value)
+
+    def _slopes(self, mode, name, vrect, current):
+        arrays, row, column, s, t, width_v, width_i = self._cell(mode, vrect, current)
+        grid = arrays[name]
+        low_v = (1 - t) * (grid[row + 1, column] - grid[row, column])
+        high_v = t * (grid[row + 1, column + 1] - grid[row, column + 1])
+        low_i = (1 - s) * (grid[row, column + 1] - grid[row, column])
+        high_i = s * (grid[row + 1, column + 1] - grid[row + 1, column])
+        return (low_v + high_v) / width_v, (low_i + high_i) / width_i
+
+    # Files
+    def save(self, path):
+        lines = [f"# rectifier table, corner = {self.corner}", ",".join(COLUMNS)]
+        for mode in MODES:
+            axis_v, axis_i, arrays = self.grids[mode]
+            for row, vrect in enumerate(axis_v):
+                for column, current in enumerate(axis_i):
+                    fields = [mode, f"{vrect:.6g}", f"{current:.6g}"]
+                    fields += [f"{arrays[name][row, column]:.9g}" for name in VALUES]
+                    lines.append(",".join(fields))
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no rectifier table")
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+        if len(lines) < 2 or not lines[0].startswith("#") or "corner =" not in lines[0]:
+            raise TableError(f"{path}: the first line must name the corner ('# rectifier table, corner = NAME')")
+        corner = lines[0].split("corner =", 1)[1].strip()
+        names = [name.strip() for name in lines[1].split(",")]
+        missing = [name for name in COLUMNS if name not in names]
+        if missing:
+            raise TableError(f"{path}: no column {', '.join(missing)}")
+        index = {name: names.index(name) for name in COLUMNS}
+
+        # Read rows
+        rows = {mode: [] for mode in MODES}
+        for number, line in enumerate(lines[2:], start=3):
+            fields = [field.strip() for field in line.split(",")]
+            if len(fields) != len(names):
+                raise TableError(f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
+            mode = fields[index["mode"]]
+            if mode not in rows:
+                raise TableError(f"{path}:{number}: unknown mode {mode!r}")
+            try:
+                numbers = [float(fields[index[name]]) for name in COLUMNS[1:]]
+            except ValueError:
+                raise TableError(f"{path}:{number}: not a number in {line!r}") from None
+            if not all(math.isfinite(value) for value in numbers):
+                raise TableError(f"{path}:{number}: not a finite number in {line!r}")
+            rows[mode].append(numbers)
+
+        # Rebuild each mode's grid, VRECT outer and current inner
+        grids = {}
+        for mode, found in rows.items():
+            if not found:
+                raise TableError(f"{path}: no {mode} rows")
+            table = numpy.array(found)
+            vrect = _axis(table[:, 0], path, mode, "vrect_v")
+            current = _axis(table[:, 1], path, mode, "current_a")
+            if len(table) != len(vrect) * len(current):
+                raise TableError(f"{path}: {mode} has {len(table)} rows, not a {len(vrect)} by {len(current)} grid")
+            expected_v = numpy.repeat(vrect, len(current))
+            expected_i = numpy.tile(current, len(vrect))
+            if not (numpy.array_equal(table[:, 0], expected_v) and numpy.array_equal(table[:, 1], expected_i)):
+                raise TableError(f"{path}: {mode} rows are not in grid order (VRECT outer, current inner, both rising)")
+            shape = (len(vrect), len(current))
+            values = {name: table[:, 2 + offset].reshape(shape) for offset, name in enumerate(VALUES)}
+            grids[mode] = (vrect, current, values)
+        return cls(corner, grids)
+
+
+def _plain(value):
+    return value if numpy.ndim(value) else float(value)
+
+
+def _axis(column, path, mode, name):
+    """The distinct values of one grid axis in the order of first appearance, which must rise."""
+    seen = []
+    for value in column:
+        if value not in seen:
+            seen.append(value)
+    axis = numpy.array(seen)
+    if len(axis) < 2:
+        raise TableError(f"{path}: {mode} {name} needs at least two points")
+    if numpy.any(numpy.diff(axis) <= 0):
+        raise TableError(f"{path}: {mode} {name} is not monotonic")
+    return axis
+
+
+# Measurement
+def level_windows(levels=CURRENT_LEVELS, lead=LEAD_CYCLES, ramp=RAMP_CYCLES, hold=HOLD_CYCLES):
+    """End time of each current level of the staircase; the first level also runs the lead-in."""
+    first = lead + hold
+    return [(first + index * (ramp + hold)) * PERIOD for index in range(len(levels))]
+
+
+def harmonics(time, voltage, current, begin, end, frequency=FREQUENCY):
+    """In-phase and quadrature fundamentals of the voltage against sin(wt), and the mean power.
+
+    The window must hold whole carrier cycles of the drive, whose phase is sin(wt) from time zero.
+    """
+    inside = (time > begin) & (time < end)
+    points = numpy.concatenate(([begin], time[inside], [end]))
+    voltage = numpy.interp(points, time, voltage)
+    current = numpy.interp(points, time, current)
+    span = end - begin
+    omega = 2 * math.pi * frequency
+    in_phase = 2 / span * numpy.trapezoid(voltage * numpy.sin(omega * points), points)
+    quadrature = 2 / span * numpy.trapezoid(voltage * numpy.cos(omega * points), points)
+    power = numpy.trapezoid(voltage * current, points) / span
+    return in_phase, quadrature, power
+
+
+def mean(time, signal, begin, end):
+    inside = (time > begin) & (time < end)
+    points = numpy.concatenate(([begin], time[inside], [end]))
+    return numpy.trapezoid(numpy.interp(points, time, signal), points) / (end - begin)
+
+
+def measure(time, rf1, rf2, drive, supply, ready, vrect, levels=CURRENT_LEVELS):
+    """Figures of every level of one staircase run, from its last cycle and the cycle before."""
+    if len(time) < 2 or time[-1] < level_windows(levels)[-1] * (1 - 1e-6):
+        raise spice.SpiceError("the run stops before the last current level ends")
+    voltage = rf1 - rf2
+    found = []
+    for current, end in zip(levels, level_windows(levels)):
+        last = (end - PERIOD, end)
+        before = (end - 2 * PERIOD, end - PERIOD)
+        v1, vquad, power = harmonics(time, voltage, drive, *last)
+        v1_before, _, _ = harmonics(time, voltage, drive, *before)
+
+        # Current into the holding source is what the rectifier charges VRECT with
+        idc = mean(time, supply, *last)
+        idc_before = mean(time, supply, *before)
+        inside = (time >= last[0]) & (time <= last[1])
+        is_ready = float(numpy.min(ready[inside]) > vrect / 2) if numpy.any(inside) else 0.0
+        found.append({"current_a": current, "v1_v": v1, "vquad_v": vquad, "idc_a": idc, "power_w": power,
+                      "ready": is_ready, "v1_drift_v": v1 - v1_before, "idc_drift_a": idc - idc_before})
+    return found
+
+
+# Decks
+def staircase(levels=CURRENT_LEVELS):
+    """PWL points of the drive amplitude, ramping from each level to the next."""
+    ends = level_windows(levels)
+    points = [(0.0, levels[0])]
+    for index, end in enumerate(ends[:-1]):
+        points += [(end, levels[index]), (end + RAMP_CYCLES * PERIOD, levels[index + 1])]
+    # End flat past the stop time, because a B-source pwl extrapolates its last segment
+    points.append((ends[-1] + PERIOD, levels[-1]))
+    return points
+
+
+def deck_body(mode, vrect, levels=CURRENT_LEVELS, step=MAX_STEP):
+    enable = "vrect" if mode == "active" else "0"
+    amplitude = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in staircase(levels))
+    stop = level_windows(levels)[-1]
+    return f"""
+* Rectifier, active diodes and bias
+xrect rf1 rf2 vrect g1 g2 0 rectifier
+xad1 rf1 vrect g1 {enable} ib_ad1 0 active_diode
+xad2 rf2 vrect g2 {enable} ib_ad2 0 active_diode
+xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
+
+* Wire loads of the top level
+xwire_rf1 rf1 0 cparasitic c=120f
+xwire_rf2 rf2 0 cparasitic c=120f
+xwire_vrect vrect 0 cparasitic c=250f
+xwire_ad1 ib_ad1 0 cparasitic c=30f
+xwire_ad2 ib_ad2 0 cparasitic c=30f
+
+* VRECT held, loop current as a sine staircase
+* The transient starts from the operating point at the held VRECT, where the bias block is on and
+* the drivers' ready signal is already up, so no 2 us wait is simulated before the active levels.
+vhold vrect 0 {vrect}
+bdrive rf2 drive i = pwl(time, {amplitude}) * sin({2 * math.pi * FREQUENCY:.10e} * time)
+vdrive drive rf1 0
+
+* Allow the operating point more Newton iterations, because gmin and source stepping fail at some
+* held VRECT values (active at 2.2 V, tt)
+.option itl1=1000
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(rf1) v(rf2) i(vdrive) i(vhold) v(xad1.ready) v(xad2.ready)
+tran {step:.3g} {stop:.6e} 0 {step:.3g}
+wrdata staircase.dat v(rf1) v(rf2) i(vdrive) i(vhold) v(xad1.ready) v(xad2.ready)
+.endc
+"""
+
+
+def run_name(mode, vrect):
+    return f"{mode}_{vrect:.2f}".replace(".", "v")
+
+
+def corner_name(header):
+    first = Path(header).read_text().splitlines()[:1]
+    name = first[0].lstrip("*").strip() if first else ""
+    return name if name and " " not in name else Path(header).parent.name
+
+
+def read_run(folder, vrect, levels=CURRENT_LEVELS):
+    path = Path(folder) / "staircase.dat"
+    if not path.is_file():
+        raise spice.SpiceError(f"{path}: no data file")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SpiceError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != 7 or len(data) < 2:
+        raise spice.SpiceError(f"{path}: expected 7 columns and some rows")
+    time, rf1, rf2, drive, supply, ready1, ready2 = data.T
+    return measure(time, rf1, rf2, drive, supply, numpy.minimum(ready1, ready2), vrect, levels)
+
+
+def check_physical(mode, vrect, points):
+    """Reject a run whose output exceeds what an ideal full-wave rectifier of its current gives."""
+    for point in points:
+        limit = 1.1 * 2 / math.pi * point["current_a"] + 50e-6
+        if point["idc_a"] > limit or abs(point["v1_v"]) > 4 / math.pi * vrect + 10:
+            raise spice.SpiceError(
+                f"{mode} at {vrect} V, {point['current_a'] * 1e3:g} mA: Idc {point['idc_a'] * 1e3:.3g} mA and "
+                f"V1 {point['v1_v']:.3g} V are outside the physical range, so the run ran away")
+
+
+def build(folder, header, netlist, parallel=3):
+    """Run the staircase decks of the corner and return its table."""
+    folder = Path(folder)
+    runs = {run_name(mode, vrect): (mode, vrect) for mode in MODES for vrect in VRECT_AXIS[mode]}
+
+    # Run every deck, then repeat those that stopped on the timestep with smaller steps
+    waiting = list(runs)
+    for step in (MAX_STEP,) + RETRY_STEPS:
+        decks = {}
+        for name in waiting:
+            mode, vrect = runs[name]
+            title = f"Rectifier table, {mode}, VRECT {vrect} V"
+            decks[name] = spice.deck(title, header, netlist, deck_body(mode, vrect, MODE_LEVELS[mode], step=step))
+        try:
+            spice.run_decks(folder, decks, parallel=parallel)
+            break
+        except spice.SpiceError:
+            logs = {name: (folder / name / "run.log").read_text() for name in decks}
+            failed = [name for name, text in logs.items() if "Timestep too small" in text]
+            others = [name for name, text in logs.items()
+                      if name not in failed and re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE)]
+            if others or not failed or step == RETRY_STEPS[-1]:
+                raise
+            print(f"rectifier table: {', '.join(failed)} stopped on the timestep, repeating with a smaller one",
+                  flush=True)
+            waiting = failed
+
+    # Gather the grid, I = 0 being zero output by definition
+    grids = {}
+    for mode in MODES:
+        axis_v = numpy.array(VRECT_AXIS[mode])
+        axis_i = numpy.array((0.0,) + MODE_LEVELS[mode])
+        values = {name: numpy.zeros((len(axis_v), len(axis_i))) for name in VALUES}
+        for row, vrect in enumerate(axis_v):
+            points = read_run(folder / run_name(mode, vrect), vrect, MODE_LEVELS[mode])
+            check_physical(mode, vrect, points)
+            for column, point in enumerate(points, start=1):
+                for name in VALUES:
+                    values[name][row, column] = point[name]
+            values["ready"][row, 0] = values["ready"][row, 1]
+        grids[mode] = (axis_v, axis_i, values)
+    return RectifierTable(corner_name(header), grids)
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    header, netlist = spice.corner_files()
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise spice.SpiceError("SIGNOFF_DIR not set: run this through signoff")
+    out = Path(os.environ["SIGNOFF_DIR"])
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Run the staircases
+    print(f"rectifier table: {sum(len(axis) for axis in VRECT_AXIS.values())} runs in {out / 'rectifier'}", flush=True)
+    begin = child_cpu_seconds()
+    table = build(out / "rectifier", header, netlist)
+    cpu = child_cpu_seconds() - begin
+    table.save(out / "rectifier_table.csv")
+    print(f"rectifier table: written to {out / 'rectifier_table.csv'} at corner {table.corner}", flush=True)
+
+    # Report against the ideal full-wave rectifier
+    print(f"table_cpu_s = {cpu:.1f}")
+    for mode in MODES:
+        axis_v, axis_i, arrays = table.grids[mode]
+        worst_v1 = numpy.max(numpy.abs(arrays["v1_drift_v"][:, 1:]) / numpy.abs(arrays["v1_v"][:, 1:]).clip(0.1))
+        worst_idc = numpy.max(numpy.abs(arrays["idc_drift_a"][:, 1:]) / (2 / math.pi * axis_i[1:]))
+        print(f"{mode}_settle_v1_pct = {100 * worst_v1:.3f}")
+        print(f"{mode}_settle_idc_pct = {100 * worst_idc:.3f}")
+        unready = [vrect for vrect, ready in zip(axis_v, arrays["ready"][:, -1]) if mode == "active" and not ready]
+        if unready:
+            print(f"rectifier table: active drivers not ready at VRECT {', '.join(f'{v:g}' for v in unready)} V")
+    for mode, vrect, current in (("passive", 1.8, 2e-3), ("active", 1.8, 2e-3), ("passive", 2.4, 2e-3),
+                                 ("active", 2.4, 2e-3), ("active", 2.4, 8e-3)):
+        label = f"{mode}_{vrect:g}v_{current * 1e3:g}ma".replace(".", "p")
+        v1 = table.v1(mode, vrect, current)
+        idc = table.dc_current(mode, vrect, current)
+        print(f"{label}_v1_v = {v1:.4f}")
+        print(f"{label}_idc_ma = {idc * 1e3:.4f}")
+        print(f"{label}_v1_ratio = {v1 / (4 / math.pi * vrect):.4f}")
+        print(f"{label}_idc_ratio = {idc / (2 / math.pi * current):.4f}")
+        print(f"{label}_efficiency_pct = {100 * table.efficiency(mode, vrect, current):.2f}")
+        print(f"{label}_source_ohm = {table.source_resistance(mode, vrect, current):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, TableError) as error:
+        print(f"rectifier table: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,176 @@
+"""Active diode hand-over, load release, brown-out and shunt from block runs"""
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy
+
+from model import spice
+
+LEVELS = {"low": 1.8, "high": 2.6}
+SHUNT_LEVELS = (2.8, 2.9, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6)
+ENABLE_AT = 0.5e-6
+
+
+class SequenceError(Exception):
+    pass
+
+
+@dataclass
+class Sequence:
+    """What happens after PGOOD rises, at one corner."""
+    corner: str
+    ready_delays: dict
+    release_delays: dict
+    brownout_level: float
+    shunt_levels: list
+    shunt_currents: list
+
+    def shunt_current(self, vrect):
+        """Current of the limiter's shunt at a cycle-mean VRECT, none below the table."""
+        vrect = numpy.asarray(vrect, dtype=float)
+        current = numpy.interp(vrect, self.shunt_levels, self.shunt_currents, left=0.0)
+        above = vrect > self.shunt_levels[-1]
+        slope = (self.shunt_currents[-1] - self.shunt_currents[-2]) / (self.shunt_levels[-1] - self.shunt_levels[-2])
+        return numpy.where(above, self.shunt_currents[-1] + slope * (vrect - self.shunt_levels[-1]), current)
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise SequenceError(f"{path}: no sequence file")
+        try:
+            sequence = cls(**json.loads(path.read_text()))
+        except (ValueError, TypeError) as error:
+            raise SequenceError(f"{path}: garbled ({error})") from None
+        sequence.check()
+        return sequence
+
+    def check(self):
+        for table in (self.ready_delays, self.release_delays):
+            if sorted(table) != sorted(LEVELS) or not all(value > 0 for value in table.values()):
+                raise SequenceError("a delay is missing or not positive")
+        if len(self.shunt_levels) != len(self.shunt_currents) or len(self.shunt_levels) < 2:
+            raise SequenceError("shunt table is ragged")
+        if list(self.shunt_levels) != sorted(self.shunt_levels):
+            raise SequenceError("shunt levels must rise")
+        if not 0.5 < self.brownout_level < 2.0:
+            raise SequenceError(f"brown-out level {self.brownout_level} V is implausible")
+
+
+def release_deck(header, netlist, range_name):
+    """Bias, one active diode and the load switch on a held VRECT, PGOOD stepped high through 1 kohm."""
+    level = LEVELS[range_name]
+    body = f"""
+vsupply vrect 0 {level}
+xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
+xmload_lim ib_lim ib_lim 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload_pg ib_pg ib_pg 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmload_ad2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The rf node sits at vss through the NMOS it would drive
+vpgood pgood_source 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 10e-9:.3e} {level})
+rpgood pgood_source pgood 1k
+xad rf vrect gate pgood ib_ad1 0 active_diode
+rrf rf 0 100
+cgate gate 0 0.35p
+xsw vrect pgood vout 0 load_switch
+rload vout 0 1.2k
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vrect) v(vout) v(xad.ready)
+tran 5n 14u 0 10n
+meas tran ready_at when v(xad.ready)={level / 2} rise=1
+meas tran release_at when v(vout)={level / 2} rise=1
+if ready_at > {ENABLE_AT:.3e}
+  let ready_delay = ready_at - {ENABLE_AT + 5e-9:.4e}
+  echo "ready_delay = $&ready_delay"
+end
+if release_at > {ENABLE_AT:.3e}
+  let release_delay = release_at - {ENABLE_AT + 5e-9:.4e}
+  echo "release_delay = $&release_delay"
+end
+.endc
+"""
+    return spice.deck(f"Hand-over and release, {range_name} range", header, netlist, body)
+
+
+def brownout_deck(header, netlist):
+    """Detector of the 1.6 V range powered up, then VRECT collapsing at 10 V/us (2 mA from 200 pF)."""
+    body = """
+vsupply vrect 0 pwl(0 0 50n 1.9 3u 1.9 3.11u 0.8 4u 0.8)
+xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
+xlim vrect vrect vref ib_lim 0 limiter
+xpg vrect vref 0 ib_pg pgood 0 pgood
+cpgood pgood 0 90f
+vref_source vref_in 0 {vref}
+rref vref_in vref 10k
+xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+save v(vrect) v(pgood)
+tran 1n 4u 0 2n
+let half = v(pgood) - 0.5 * v(vrect)
+meas tran rise_at when half=0 rise=1
+meas tran fall_at when half=0 fall=1 from=3u
+if rise_at < 3e-6
+  meas tran brownout_level find v(vrect) at=fall_at
+end
+.endc
+"""
+    return spice.deck("Brown-out of the detector", header, netlist, body)
+
+
+def shunt_deck(header, netlist):
+    """Limiter with its bias on a slow VRECT ramp: shunt current above the quiescent level."""
+    ramp = 20e-6
+    body = f"""
+vsupply vrect 0 pwl(0 0 50n {SHUNT_LEVELS[0] - 0.3} 3u {SHUNT_LEVELS[0] - 0.3} {3e-6 + ramp:.3e} {SHUNT_LEVELS[-1]})
+vlimiter vrect vrect_limiter 0
+xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
+xlim vrect_limiter vrect_limiter vref ib_lim 0 limiter
+vref_source vref_in 0 {{vref}}
+rref vref_in vref 10k
+xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload_pg ib_pg ib_pg 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+set num_threads=1
+save v(vrect) i(vlimiter)
+tran 10n {3e-6 + ramp:.3e} 0 20n
+"""
+    slope = (SHUNT_LEVELS[-1] - SHUNT_LEVELS[0] + 0.3) / ramp
+    for index, level in enumerate(SHUNT_LEVELS):
+        at = 3e-6 + (level - SHUNT_LEVELS[0] + 0.3) / slope
+        body += f"meas tran shunt_{index} find i(vlimiter) at={at:.4e}\n"
+    body += ".endc\n"
+    return spice.deck("Shunt current against VRECT", header, netlist, body)
+
+
+def measure(folder, header, netlist, corner, parallel=3):
+    decks = {f"release_{name}": release_deck(header, netlist, name) for name in LEVELS}
+    decks["brownout"] = brownout_deck(header, netlist)
+    decks["shunt"] = shunt_deck(header, netlist)
+    print(f"sequence: {len(decks)} block runs", flush=True)
+    found = spice.run_decks(Path(folder), decks, parallel)
+
+    ready, release = {}, {}
+    for name in LEVELS:
+        ready[name], release[name] = spice.require(found[f"release_{name}"], ["ready_delay", "release_delay"], f"release_{name}")
+    (brownout,) = spice.require(found["brownout"], ["brownout_level"], "brownout")
+    currents = spice.require(found["shunt"], [f"shunt_{index}" for index in range(len(SHUNT_LEVELS))], "shunt")
+
+    # Take the quiescent current at the lowest level as the limiter's own, so the table holds the shunt alone
+    shunt = [max(current - currents[0], 0.0) for current in currents]
+    sequence = Sequence(corner, ready, release, brownout, list(SHUNT_LEVELS), shunt)
+    sequence.check()
+    return sequence

@@ -1,0 +1,141 @@
+"""Detector timing, sequence, start-up and burst look-ups on typed-in cases"""
+
+import json
+import math
+
+import numpy
+import pytest
+
+from model import agree, bursts, loop, sequence, startup, timing
+
+THRESHOLDS = {"rise_low": 1.6, "fall_low": 1.5, "rise_high": 2.4, "fall_high": 2.3}
+
+
+def typed_timing(lag=100e-9):
+    overdrives = [0.01, 0.1, 1.0]
+    return timing.Timing("tt", dict(THRESHOLDS), overdrives,
+                         {"low": [1e-6, 0.4e-6, 0.1e-6], "high": [2e-6, 0.8e-6, 0.2e-6]},
+                         {"low": [1.2e-6, 0.5e-6, 0.2e-6], "high": [2.2e-6, 0.9e-6, 0.3e-6]},
+                         {"low": lag, "high": 2 * lag}, 20e-9, 5e-6)
+
+
+def test_comparator_delay_is_the_step_delay_less_the_divider_crossing():
+    timed = typed_timing()
+    # 0.1 V step from 0.1 V below: the lagged divider crosses after lag * ln(0.2 / 0.1)
+    assert timed.delay("rise", "low", 0.1) == pytest.approx(0.4e-6 - 100e-9 * math.log(2), rel=1e-6)
+    # Falling from 2.4 + 0.1 to 2.3 - 0.1 crosses 2.3 after 2 lag * ln(0.3 / 0.1)
+    assert timed.delay("fall", "high", 0.1) == pytest.approx(0.9e-6 - 200e-9 * math.log(3), rel=1e-6)
+
+
+def test_delay_interpolates_in_logs_and_has_none_below_the_table():
+    timed = typed_timing(lag=1e-15)
+    assert timed.delay("rise", "low", math.sqrt(0.01 * 0.1)) == pytest.approx(math.sqrt(1e-6 * 0.4e-6), rel=1e-4)
+    assert math.isinf(timed.delay("rise", "low", 0.005))
+    assert timed.delay("rise", "low", 2.0) == pytest.approx(0.1e-6, rel=1e-4)
+
+
+def test_array_delays_match_the_single_ones():
+    timed = typed_timing()
+    overdrives = numpy.array([0.02, 0.3, 0.001, 0.05])
+    falling = numpy.array([False, True, False, True])
+    values = timed.delays(falling, "high", overdrives)
+    for edge, overdrive, value in zip(falling, overdrives, values):
+        assert value == pytest.approx(timed.delay("fall" if edge else "rise", "high", overdrive)) or (
+            math.isinf(value) and math.isinf(timed.delay("rise", "high", overdrive)))
+
+
+def test_timing_file_round_trip_and_failures(tmp_path):
+    path = tmp_path / "timing.json"
+    typed_timing().to_json(path)
+    assert timing.Timing.from_json(path).delay("rise", "low", 0.1) == pytest.approx(typed_timing().delay("rise", "low", 0.1))
+    with pytest.raises(timing.TimingError):
+        timing.Timing.from_json(tmp_path / "missing.json")
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(timing.TimingError):
+        timing.Timing.from_json(path)
+    fields = json.loads(json.dumps(typed_timing().__dict__))
+    fields["rise_delays"]["low"] = [1e-6, -1.0, 1e-7]
+    path.write_text(json.dumps(fields))
+    with pytest.raises(timing.TimingError):
+        timing.Timing.from_json(path)
+
+
+def test_detector_flips_after_one_delay_at_a_fixed_overdrive():
+    timed = typed_timing(lag=1e-15)
+    state = startup.Detector(timed, "low", sense=1.7, bias_ready_at=0.0)
+    dt = 1e-9
+    flipped = None
+    for index in range(2000):
+        if state.advance(index * dt, 1.7, dt):
+            flipped = (index + 1) * dt
+            break
+    assert flipped == pytest.approx(timed.delay("rise", "low", 0.1), abs=2e-9)
+
+
+def test_detector_waits_for_the_bias():
+    timed = typed_timing(lag=1e-15)
+    state = startup.Detector(timed, "low")
+    assert not state.advance(0.0, 1.0, 1e-9)
+    assert math.isinf(state.bias_ready_at)
+    state.advance(1e-9, 1.7, 1e-9)
+    assert state.bias_ready_at == pytest.approx(1e-9 + 20e-9)
+
+
+def typed_sequence():
+    return sequence.Sequence("tt", {"low": 1e-6, "high": 1.2e-6}, {"low": 5e-6, "high": 4e-6}, 1.2,
+                             [3.0, 3.1, 3.2], [0.0, 0.01, 0.05])
+
+
+def test_shunt_current_look_up():
+    typed = typed_sequence()
+    assert typed.shunt_current(2.5) == 0.0
+    assert typed.shunt_current(3.05) == pytest.approx(0.005)
+    assert typed.shunt_current(3.3) == pytest.approx(0.09)
+
+
+def test_sequence_file_failures(tmp_path):
+    path = tmp_path / "sequence.json"
+    typed_sequence().to_json(path)
+    assert sequence.Sequence.from_json(path).brownout_level == 1.2
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(tmp_path / "missing.json")
+    path.write_text("{\"corner\": \"tt\"")
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(path)
+    broken = typed_sequence()
+    broken.shunt_levels = [3.2, 3.1, 3.0]
+    broken.to_json(path)
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(path)
+
+
+def test_holding_amplitude_of_the_ideal_bridge():
+    # Idc = (2/pi) I carries 2 mA plus 5 uA at I = (pi/2) 2.005 mA, and A = Rcoil I + (4/pi) VRECT
+    current = math.pi / 2 * 2.005e-3
+    expected = 20.0 * current + 4 / math.pi * 1.5
+    assert bursts.holding_amplitude(loop.IdealRectifier(), 1.5, 2e-3, 5e-6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_grid_table_matches_the_table():
+    grid = bursts.GridTable(loop.IdealRectifier())
+    v1, quadrature, dc = grid.lookup(numpy.array([False, True]), numpy.array([1.23, 2.5]), numpy.array([3.3e-3, 0.0]))
+    assert not quadrature.any()
+    assert v1[0] == pytest.approx(4 / math.pi * 1.23, rel=1e-6)
+    assert dc[0] == pytest.approx(2 / math.pi * 3.3e-3, rel=1e-6)
+    assert dc[1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_worst_error_keeps_the_larger_magnitude_in_either_order():
+    assert agree.worst_error([-12.0, 5.0]) == -12.0
+    assert agree.worst_error([5.0, -12.0]) == -12.0
+    assert agree.worst_error([3.0, 7.0]) == 7.0
+    assert agree.worst_error([7.0, 3.0]) == 7.0
+    with pytest.raises(ValueError):
+        agree.worst_error([])
+
+
+def test_error_of_a_start_up_that_never_came_is_infinite():
+    assert agree.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert agree.error_pct(0.9, 1.0) == pytest.approx(-10.0)
+    assert math.isinf(agree.error_pct(None, 1.0))
+    assert math.isinf(agree.error_pct(1.0, None))
