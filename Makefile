@@ -77,10 +77,10 @@ MODEL_RUN := $(RECORDS)/model
 model-run: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/model.state
-	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) 2>&1 | tee $(RECORDS)/model.log
+	signoff sim $(CROSSINGS) model_records --corner tt --out $(MODEL_RUN) 2>&1 | tee $(RECORDS)/model.log
 
 bursts: model-run
-	$(PYTHON) -m model.records bursts --parameters $(MODEL_RUN)/spec/model/tt --state $(RECORDS)/model.state --output doc/bursts.rst --plot doc/bursts.png
+	$(PYTHON) -m model.records bursts --parameters $(MODEL_RUN)/spec/model_records/tt --state $(RECORDS)/model.state --output doc/bursts.rst --plot doc/bursts.png
 
 yield: extracted
 	mkdir -p $(RECORDS)
@@ -90,7 +90,7 @@ yield: extracted
 
 # Datasheet curves: the model's start-up and efficiency, the extracted detector over temperature
 curves: model-run
-	$(PYTHON) -m model.records curves --parameters $(MODEL_RUN)/spec/model/tt --state $(RECORDS)/model.state --output doc/model_curves.png
+	$(PYTHON) -m model.records curves --parameters $(MODEL_RUN)/spec/model_records/tt --state $(RECORDS)/model.state --output doc/model_curves.png
 	signoff sim $(CONFIG) pgood --corner tt,slow_cold,fast_hot --at temp=-20,0,27,55,85 --samples 0 -j 3 --out $(RECORDS)/thresholds 2>&1 | tee $(RECORDS)/thresholds.log
 	$(PYTHON) -m model.records thresholds --log $(RECORDS)/thresholds.log --state $(RECORDS)/model.state --output doc/thresholds_temperature.png
 

@@ -1,5 +1,6 @@
 """Model start-up against the transistors"""
 
+import argparse
 import math
 import os
 import sys
@@ -49,7 +50,11 @@ def write_trace(path, trace):
                   header="time_s loop_current_a vrect_v pgood", fmt="%.6e")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.agree")
+    parser.add_argument("--active", action="store_true",
+                        help="also tabulate the active switches, for the records and the holding amplitudes")
+    options = parser.parse_args(argv)
     header, netlist = spice.corner_files()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -68,7 +73,8 @@ def main():
     timed.to_json(folder / "timing.json")
     sequenced = sequence.measure(folder / "sequence", header, netlist, corner, parallel=2)
     sequenced.to_json(folder / "sequence.json")
-    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2)
+    modes = rectifier.MODES if options.active else ("passive",)
+    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2, modes=modes)
     table.save(folder / "rectifier_table.csv")
 
     # Model start-up of each range at its minimum amplitude
@@ -99,8 +105,9 @@ def main():
         measure.report(f"{name}_v", value)
     for range_name in AMPLITUDES:
         measure.report(f"noise_{range_name}_uv", getattr(detected, f"noise_rms_{range_name}"), 1e6)
-        hold = bursts.holding_amplitude(table, thresholds[f"fall_{range_name}"], HOLD_LOAD, timed.supply_current)
-        measure.report(f"holding_{range_name}_v", hold)
+        if options.active:
+            hold = bursts.holding_amplitude(table, thresholds[f"fall_{range_name}"], HOLD_LOAD, timed.supply_current)
+            measure.report(f"holding_{range_name}_v", hold)
     return 0
 
 

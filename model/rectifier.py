@@ -24,7 +24,7 @@ VALUES = COLUMNS[3:]
 # The passive grid is dense below 1 mA, where the input is mostly capacitive and the start-up
 # plateau is set.
 VRECT_AXIS = {
-    "passive": (0.2, 0.6, 1.0, 1.3, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.4),
+    "passive": (0.2, 0.7, 1.2, 1.5, 1.8, 2.1, 2.4, 2.8, 3.4),
     "active": (1.6, 2.2, 2.8, 3.4),
 }
 MODE_LEVELS = {
@@ -33,12 +33,26 @@ MODE_LEVELS = {
 }
 CURRENT_LEVELS = MODE_LEVELS["active"]
 
+# Drive network
+# The rectifier is driven through the coil and its tuning capacitor, so that the harmonics of the loop
+# current flow as in the product; a sine current source forces them to zero and reads the light-load
+# input as a capacitor. The series resistor is raised from the coil's 20 ohm to settle each level
+# within two cycles, against about 1 kohm of harmonic impedance at 3 f.
+DRIVE_RESISTANCE = 250.0
+INDUCTANCE = 4.7e-6
+TUNING = 29.31e-12
+# Drive levels sit close around the onset of conduction, where the peak input reaches VRECT plus two
+# switch drops, because the start-up plateau is set there and a coarse step smears the onset.
+ONSET_DROP = {"passive": 0.35, "active": 0.1}
+ONSET_STEPS = (0.5, 0.85, 0.95, 1.0, 1.05, 1.1, 1.2, 1.4)
+DRIVE_CURRENTS = (3e-3, 12e-3, 45e-3)
+
 # Staircase timing, in carrier cycles
 # The drive ramps into each level over the half cycle after a zero crossing, which settles the active
 # drivers faster than a step, and each level is then held for two whole cycles.
-LEAD_CYCLES = 1
+LEAD_CYCLES = 6
 RAMP_CYCLES = 0.5
-HOLD_CYCLES = 2
+HOLD_CYCLES = 3
 # Runs that stop on a too small timestep are repeated with these smaller maximum steps
 MAX_STEP = 1e-9
 RETRY_STEPS = (0.5e-9, 0.25e-9)
@@ -49,7 +63,7 @@ class TableError(Exception):
 
 
 class RectifierTable:
-    """Measured rectifier figures on a VRECT by loop-current grid per mode.
+    """Measured rectifier figures on a VRECT by loop-current grid per mode; the active mode may be left out.
 
     Look-ups are bilinear and clamp at the grid edges, so a VRECT below the lowest row reads that
     row and a current above the top level reads the top level. The current axis starts at I = 0
@@ -59,9 +73,11 @@ class RectifierTable:
     def __init__(self, corner, grids):
         self.corner = corner
         self.grids = {}
-        for mode in MODES:
-            if mode not in grids:
-                raise TableError(f"no {mode} rows")
+        if "passive" not in grids:
+            raise TableError("no passive rows")
+        for mode in grids:
+            if mode not in MODES:
+                raise TableError(f"unknown mode {mode!r}")
             vrect, current, values = grids[mode]
             vrect = numpy.asarray(vrect, dtype=float)
             current = numpy.asarray(current, dtype=float)
@@ -147,7 +163,7 @@ class RectifierTable:
     # Files
     def save(self, path):
         lines = [f"# rectifier table, corner = {self.corner}", ",".join(COLUMNS)]
-        for mode in MODES:
+        for mode in self.grids:
             axis_v, axis_i, arrays = self.grids[mode]
             for row, vrect in enumerate(axis_v):
                 for column, current in enumerate(axis_i):
@@ -190,9 +206,11 @@ class RectifierTable:
 
         # Rebuild each mode's grid, VRECT outer and current inner
         grids = {}
+        if not rows["passive"]:
+            raise TableError(f"{path}: no passive rows")
         for mode, found in rows.items():
             if not found:
-                raise TableError(f"{path}: no {mode} rows")
+                continue
             table = numpy.array(found)
             vrect = _axis(table[:, 0], path, mode, "vrect_v")
             current = _axis(table[:, 1], path, mode, "current_a")
@@ -256,26 +274,68 @@ def mean(time, signal, begin, end):
     return numpy.trapezoid(numpy.interp(points, time, signal), points) / (end - begin)
 
 
-def measure(time, rf1, rf2, drive, supply, ready, vrect, levels=CURRENT_LEVELS):
-    """Figures of every level of one staircase run, from its last cycle and the cycle before."""
+def phasor(time, signal, begin, end, frequency=FREQUENCY):
+    """Fundamental of a signal over whole cycles as a complex amplitude, sin(wt) real and cos(wt) imaginary."""
+    in_phase, quadrature, _ = harmonics(time, signal, signal, begin, end, frequency)
+    return complex(in_phase, quadrature)
+
+
+def measure(time, rf1, rf2, drive, supply, ready, vrect, levels):
+    """Figures of every drive level of one staircase run, from its last cycle and the cycle before.
+
+    V1 and the quadrature part are the input fundamental taken along the loop current's own phase.
+    """
     if len(time) < 2 or time[-1] < level_windows(levels)[-1] * (1 - 1e-6):
-        raise spice.SpiceError("the run stops before the last current level ends")
+        raise spice.SpiceError("the run stops before the last drive level ends")
     voltage = rf1 - rf2
     found = []
-    for current, end in zip(levels, level_windows(levels)):
+    for end in level_windows(levels):
         last = (end - PERIOD, end)
         before = (end - 2 * PERIOD, end - PERIOD)
-        v1, vquad, power = harmonics(time, voltage, drive, *last)
-        v1_before, _, _ = harmonics(time, voltage, drive, *before)
+        current = phasor(time, drive, *last)
+        direction = current / abs(current) if abs(current) > 0 else 1.0
+        fundamental = phasor(time, voltage, *last) / direction
+        fundamental_before = phasor(time, voltage, *before) / direction
+        _, _, power = harmonics(time, voltage, drive, *last)
 
         # Current into the holding source is what the rectifier charges VRECT with
         idc = mean(time, supply, *last)
         idc_before = mean(time, supply, *before)
         inside = (time >= last[0]) & (time <= last[1])
         is_ready = float(numpy.min(ready[inside]) > vrect / 2) if numpy.any(inside) else 0.0
-        found.append({"current_a": current, "v1_v": v1, "vquad_v": vquad, "idc_a": idc, "power_w": power,
-                      "ready": is_ready, "v1_drift_v": v1 - v1_before, "idc_drift_a": idc - idc_before})
+        found.append({"current_a": abs(current), "v1_v": fundamental.real, "vquad_v": fundamental.imag, "idc_a": idc,
+                      "power_w": power, "ready": is_ready, "v1_drift_v": fundamental.real - fundamental_before.real,
+                      "idc_drift_a": idc - idc_before})
     return found
+
+
+def resample(points, currents):
+    """Figures at the table's currents, interpolated along the measured loop currents; a current above the
+    largest measured one reads the largest. At zero current the input fundamental and power are zero, and
+    the DC output is that of the weakest drive, which does not conduct: the draw of the bias and drivers."""
+    ordered = sorted(points, key=lambda point: point["current_a"])
+    measured = numpy.array([0.0] + [point["current_a"] for point in ordered])
+    if numpy.any(numpy.diff(measured) <= 0):
+        raise spice.SpiceError("two drive levels gave the same loop current")
+    at_rest = {name: 0.0 for name in VALUES}
+    at_rest["idc_a"] = min(ordered[0]["idc_a"], 0.0)
+    at_rest["ready"] = ordered[0]["ready"]
+    rows = []
+    for current in currents:
+        row = {"current_a": current}
+        for name in VALUES:
+            values = numpy.array([at_rest[name]] + [point[name] for point in ordered])
+            row[name] = float(numpy.interp(current, measured, values))
+        rows.append(row)
+    return rows
+
+
+def drive_levels(mode, vrect):
+    """Source amplitudes of one run: steps around the onset of conduction, then steps of loop current."""
+    onset = vrect + ONSET_DROP[mode]
+    levels = [onset * step for step in ONSET_STEPS]
+    levels += [levels[-1] + DRIVE_RESISTANCE * current for current in DRIVE_CURRENTS]
+    return tuple(levels)
 
 
 # Decks
@@ -290,7 +350,7 @@ def staircase(levels=CURRENT_LEVELS):
     return points
 
 
-def deck_body(mode, vrect, levels=CURRENT_LEVELS, step=MAX_STEP):
+def deck_body(mode, vrect, levels, step=MAX_STEP):
     enable = "vrect" if mode == "active" else "0"
     amplitude = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in staircase(levels))
     stop = level_windows(levels)[-1]
@@ -308,11 +368,14 @@ xwire_vrect vrect 0 cparasitic c=250f
 xwire_ad1 ib_ad1 0 cparasitic c=30f
 xwire_ad2 ib_ad2 0 cparasitic c=30f
 
-* VRECT held, loop current as a sine staircase
+* VRECT held, source amplitude as a staircase through the damped coil network
 * The transient starts from the operating point at the held VRECT, where the bias block is on and
 * the drivers' ready signal is already up, so no 2 us wait is simulated before the active levels.
 vhold vrect 0 {vrect}
-bdrive rf2 drive i = pwl(time, {amplitude}) * sin({2 * math.pi * FREQUENCY:.10e} * time)
+bdrive source rf2 v = pwl(time, {amplitude}) * sin({2 * math.pi * FREQUENCY:.10e} * time)
+rdrive source coil {DRIVE_RESISTANCE:g}
+ldrive coil tuned {INDUCTANCE:g}
+cdrive tuned drive {TUNING:g}
 vdrive drive rf1 0
 
 * Allow the operating point more Newton iterations, because gmin and source stepping fail at some
@@ -339,7 +402,7 @@ def corner_name(header):
     return name if name and " " not in name else Path(header).parent.name
 
 
-def read_run(folder, vrect, levels=CURRENT_LEVELS):
+def read_run(folder, vrect, levels):
     path = Path(folder) / "staircase.dat"
     if not path.is_file():
         raise spice.SpiceError(f"{path}: no data file")
@@ -363,10 +426,10 @@ def check_physical(mode, vrect, points):
                 f"V1 {point['v1_v']:.3g} V are outside the physical range, so the run ran away")
 
 
-def build(folder, header, netlist, parallel=3):
-    """Run the staircase decks of the corner and return its table."""
+def build(folder, header, netlist, parallel=3, modes=MODES):
+    """Run the staircase decks of the corner for the given modes and return its table."""
     folder = Path(folder)
-    runs = {run_name(mode, vrect): (mode, vrect) for mode in MODES for vrect in VRECT_AXIS[mode]}
+    runs = {run_name(mode, vrect): (mode, vrect) for mode in modes for vrect in VRECT_AXIS[mode]}
 
     # Run every deck, then repeat those that stopped on the timestep with smaller steps
     waiting = list(runs)
@@ -375,7 +438,7 @@ def build(folder, header, netlist, parallel=3):
         for name in waiting:
             mode, vrect = runs[name]
             title = f"Rectifier table, {mode}, VRECT {vrect} V"
-            decks[name] = spice.deck(title, header, netlist, deck_body(mode, vrect, MODE_LEVELS[mode], step=step))
+            decks[name] = spice.deck(title, header, netlist, deck_body(mode, vrect, drive_levels(mode, vrect), step=step))
         try:
             spice.run_decks(folder, decks, parallel=parallel)
             break
@@ -392,12 +455,12 @@ def build(folder, header, netlist, parallel=3):
 
     # Gather the grid, I = 0 being zero output by definition
     grids = {}
-    for mode in MODES:
+    for mode in modes:
         axis_v = numpy.array(VRECT_AXIS[mode])
         axis_i = numpy.array((0.0,) + MODE_LEVELS[mode])
         values = {name: numpy.zeros((len(axis_v), len(axis_i))) for name in VALUES}
         for row, vrect in enumerate(axis_v):
-            points = read_run(folder / run_name(mode, vrect), vrect, MODE_LEVELS[mode])
+            points = resample(read_run(folder / run_name(mode, vrect), vrect, drive_levels(mode, vrect)), MODE_LEVELS[mode])
             check_physical(mode, vrect, points)
             for column, point in enumerate(points, start=1):
                 for name in VALUES:
@@ -429,7 +492,7 @@ def main():
 
     # Report against the ideal full-wave rectifier
     print(f"table_cpu_s = {cpu:.1f}")
-    for mode in MODES:
+    for mode in table.grids:
         axis_v, axis_i, arrays = table.grids[mode]
         worst_v1 = numpy.max(numpy.abs(arrays["v1_drift_v"][:, 1:]) / numpy.abs(arrays["v1_v"][:, 1:]).clip(0.1))
         worst_idc = numpy.max(numpy.abs(arrays["idc_drift_a"][:, 1:]) / (2 / math.pi * axis_i[1:]))
@@ -440,6 +503,8 @@ def main():
             print(f"rectifier table: active drivers not ready at VRECT {', '.join(f'{v:g}' for v in unready)} V")
     for mode, vrect, current in (("passive", 1.8, 2e-3), ("active", 1.8, 2e-3), ("passive", 2.4, 2e-3),
                                  ("active", 2.4, 2e-3), ("active", 2.4, 8e-3)):
+        if mode not in table.grids:
+            continue
         label = f"{mode}_{vrect:g}v_{current * 1e3:g}ma".replace(".", "p")
         v1 = table.v1(mode, vrect, current)
         idc = table.dc_current(mode, vrect, current)

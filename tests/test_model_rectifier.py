@@ -217,7 +217,7 @@ def test_measure_levels_and_sign():
     square = 2.0 * numpy.sign(numpy.sin(omega * time))
     supply = numpy.abs(drive)
     points = rectifier.measure(time, square / 2, -square / 2, drive, supply, numpy.zeros_like(time), 2.0, levels)
-    assert [point["current_a"] for point in points] == list(levels)
+    assert [point["current_a"] for point in points] == pytest.approx(list(levels), rel=1e-6)
     for point, current in zip(points, levels):
         assert point["v1_v"] == pytest.approx(4 / math.pi * 2.0, rel=1e-3)
         assert point["idc_a"] == pytest.approx(2 / math.pi * current, rel=1e-3)
@@ -243,13 +243,13 @@ def test_run_away_point_is_rejected():
 
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(rectifier.spice.SpiceError, match="no data file"):
-        rectifier.read_run(tmp_path, 2.4)
+        rectifier.read_run(tmp_path, 2.4, (1e-3, 2e-3))
 
 
 def test_garbled_data_file_fails(tmp_path):
     (tmp_path / "staircase.dat").write_text("0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6\n")
     with pytest.raises(rectifier.spice.SpiceError, match="unreadable"):
-        rectifier.read_run(tmp_path, 2.4)
+        rectifier.read_run(tmp_path, 2.4, (1e-3, 2e-3))
 
 
 def test_staircase_is_flat_over_every_window():
@@ -262,3 +262,30 @@ def test_staircase_is_flat_over_every_window():
     for current, end in zip(rectifier.CURRENT_LEVELS, rectifier.level_windows()):
         window = numpy.linspace(end - 2 * rectifier.PERIOD, end, 50)
         assert numpy.interp(window, times, amplitudes) == pytest.approx(current)
+
+
+def test_resample_along_the_measured_currents():
+    print("resample measured drive levels onto the table's currents")
+    points = [
+        {"current_a": 2e-3, "v1_v": 3.0, "vquad_v": -0.2, "idc_a": 1.2e-3, "power_w": 3e-3, "ready": 1.0,
+         "v1_drift_v": 0.0, "idc_drift_a": 0.0},
+        {"current_a": 0.1e-3, "v1_v": 1.0, "vquad_v": -1.0, "idc_a": -3e-6, "power_w": 1e-5, "ready": 1.0,
+         "v1_drift_v": 0.0, "idc_drift_a": 0.0},
+    ]
+    rows = rectifier.resample(points, (0.05e-3, 1.05e-3, 5e-3))
+    # Halfway to the weakest drive from rest, which draws 3 uA
+    assert rows[0]["v1_v"] == pytest.approx(0.5)
+    assert rows[0]["idc_a"] == pytest.approx(-3e-6)
+    # Halfway between the two measured levels, whichever order they came in
+    assert rows[1]["v1_v"] == pytest.approx(2.0)
+    assert rows[1]["idc_a"] == pytest.approx((1.2e-3 - 3e-6) / 2)
+    # Above the largest measured current, the largest
+    assert rows[2]["v1_v"] == pytest.approx(3.0)
+    with pytest.raises(rectifier.spice.SpiceError, match="same loop current"):
+        rectifier.resample(points + [dict(points[0])], (1e-3,))
+
+
+def test_drive_levels_rise_through_the_onset():
+    levels = rectifier.drive_levels("passive", 1.8)
+    assert list(levels) == sorted(levels)
+    assert min(levels) < 1.8 + rectifier.ONSET_DROP["passive"] < max(levels)
