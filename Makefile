@@ -77,10 +77,10 @@ MODEL_RUN := $(RECORDS)/model
 model-run: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/model.state
-	signoff sim $(CROSSINGS) model_records --corner tt --out $(MODEL_RUN) 2>&1 | tee $(RECORDS)/model.log
+	signoff sim $(CROSSINGS) model_records --corner tt,slow_cold,fast_hot -j 3 --out $(MODEL_RUN) 2>&1 | tee $(RECORDS)/model.log
 
-bursts: model-run
-	$(PYTHON) -m model.records bursts --parameters $(MODEL_RUN)/spec/model_records/tt --state $(RECORDS)/model.state --output doc/bursts.rst --plot doc/bursts.png
+bursts: model-run yield
+	$(PYTHON) -m model.records bursts --parameters $(MODEL_RUN)/spec/model_records/tt --mismatch $(RECORDS)/yield/spec/threshold_yield/tt/detector.json --state $(RECORDS)/model.state --output doc/bursts.rst --plot doc/bursts.png
 
 yield: extracted
 	mkdir -p $(RECORDS)

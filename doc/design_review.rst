@@ -30,9 +30,9 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 3
      - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
      - serious
-     - The budget and the model use the averaged loop with the loop current as a state.
-     - model agreement row (the model is not built yet)
-     - -
+     - The budget and the model use the averaged loop with the loop current as a state, the loop current as a phasor against the source, with V1, its quadrature part and the DC output taken from a rectifier table measured through the coil network.
+     - model_agreement row at every corner (model bench), and the test ``test_averaged_loop_follows_the_transient`` in tests/test_model_loop.py, in which the averaged loop matches a cycle-by-cycle transient of the bench's source network into an ideal bridge, storage and load, unclamped and with a fixed clamp, within 10%
+     - start-up error 2.6% (model bench, tt)
    * - 4
      - With plain PMOS diodes, passive VRECT at 2.2 V peak and ss -20 C is 1.05 to 1.24 V, below the 1.6 V threshold, so low-range start-up stalls.
      - serious
@@ -66,8 +66,8 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 9
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
-     - The datasheet gives each range's holding amplitude. The load switch releases about 5 us after PGOOD and opens at once when it falls.
-     - load_switch_block bench, power_up bench (PGOOD edges), and the two 2.4 V range runs of `make power-up-high`, recorded in doc/power_up_high.rst
+     - The datasheet gives each range's holding amplitude, from the model at every corner. The load switch releases about 5 us after PGOOD and opens at once when it falls.
+     - load_switch_block bench, power_up bench (PGOOD edges), the two 2.4 V range runs of `make power-up-high`, recorded in doc/power_up_high.rst, and the holding amplitudes of the model records (`make bursts`)
      - release 5.0 us, drop 19 mV at 2 mA (load_switch_block)
    * - 10
      - Kit resistors and capacitors as bench loads move by about 10% with the corners, and the iq bench left RANGE open.

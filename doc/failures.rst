@@ -143,3 +143,15 @@ Hysteresis widened by the wiring
 
 Whole-circuit runs slowed by coupling capacitance
    With the extracted detector in the whole circuit, the removal bench finished at tt and fast_hot but had not finished after 60 minutes at slow_cold (rf_removal, slow_cold). The first 1.5 us of that run took 211 s extracted against 55 s on the schematic. With each of the 576 coupling capacitors of the extraction moved to ground, at the same total capacitance, it took 55 s, so the couplings between nets set the cost and not the added load. The models configuration therefore simulates the extraction with each coupling under 1 fF moved to ground at both of its nets, which keeps the 55 larger ones. The start-up bench at slow_cold then took 112 s per range, against 388 s on the full extraction and 98 s on the schematic, and its start-up times were 5 to 9% longer than on the full extraction (1.149 us and 1.323 us against 1.088 us and 1.216 us). The detector alone is still signed off on the full extraction.
+
+Model
+-----
+
+Rectifier table without the detuning
+   The first table drove the rectifier with a sine current source at a held VRECT and the averaged loop used only the in-phase fundamental V1. At light load the input fundamental is mostly capacitive, so the loop ran at too large a current and the passive level overshot: 2.97 V at 1 us on 3.0 V peak, against 2.56 V in the transistor start-up. The model's start-up came 7.6% and 19.4% early (1.6 V and 2.4 V range, slow_cold, run in /work/runs/lead_startup with the first table). The loop now carries the loop current as a phasor and the table's quadrature part with it.
+
+Sine current drive read the light-load rectifier as a capacitor
+   With the quadrature part in the loop, the same table left the model late, by 13% and 19% on a coarse grid and 30% and 22% with seven more currents below 1 mA (slow_cold). A run of the source network into a held VRECT showed why: at 2.2 V peak and 1.6 V the product's input fundamental is 2.19 V in phase and -0.08 V in quadrature, where the current-driven table gave 2.11 V and -1.18 V at the same 0.32 mA. The loop current of the product carries harmonics, which a current source forbids. The table is now measured through the coil network with its series resistor raised to 250 ohm, so that each drive level settles within two cycles, and the drive levels sit around the onset of conduction. The model's start-up then agrees within 8.3% at every corner.
+
+Passive level creeps past the product's plateau
+   The passive switch's gate hangs on a node held by 1.2 pF and a 4 Mohm pull-down, so it settles over microseconds and a table held a few cycles per level cannot take its state. After about 1 us the model's VRECT keeps rising on the 2.2 V peak input (2.26 V at 2 us against 1.87 V in the transistors, slow_cold) while the start-up is decided before that. A table with the gate forced to three levels and the gate as a state of its own was tried with the transistors' own gate voltage fed in, and still missed the trajectory by 5 to 10%, so it was not kept. The datasheet states the model's passive level as valid up to the power-good decision only.

@@ -23,8 +23,8 @@ BROWNOUT_MINIMUM = 1.0
 @dataclass
 class Settings:
     range_name: str = "low"
-    trains: int = 100
-    bursts: int = 100
+    trains: int = 200
+    bursts: int = 50
     on_time: float = 20e-6
     off_shortest: float = 1e-6
     off_longest: float = 100e-6

@@ -21,18 +21,21 @@ EFFICIENCY_VRECT = 2.4
 class Parameters:
     """The block-run results that one run of the model bench left in its folder."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, mismatch=None):
         self.folder = Path(folder)
+        self.mismatch = detector.Detector.from_json(mismatch) if mismatch else None
         self.table = rectifier.RectifierTable.load(self.folder / "rectifier_table.csv")
         self.timing = timing.Timing.from_json(self.folder / "timing.json")
         self.sequence = sequence.Sequence.from_json(self.folder / "sequence.json")
         self.detector = detector.Detector.from_json(self.folder / "detector.json")
 
     def noise(self, range_name):
-        """Offset, divider and noise spreads of one range; a spread not measured counts as zero."""
+        """Offset and divider spreads of one range from the mismatch run, and the noise of the model run."""
+        if self.mismatch is None:
+            raise detector.DetectorError("the burst train needs the offset and divider spreads of a mismatch run")
         return {
-            "offset_sigma": self.detector.offset_sigma_low if range_name == "low" else self.detector.offset_sigma_high,
-            "divider_sigma": self.detector.divider_sigma_low if range_name == "low" else self.detector.divider_sigma_high,
+            "offset_sigma": self.mismatch.sigma("offset", range_name),
+            "divider_sigma": self.mismatch.sigma("divider", range_name),
             "noise_rms": getattr(self.detector, f"noise_rms_{range_name}"),
             "noise_time": self.timing.divider_lags[range_name],
         }
@@ -159,7 +162,7 @@ def burst_record(parameters, settings_by_range, state, now_state, run_folder, pl
             "and a burst that finds PGOOD still high counts as zero.",
             "", f".. image:: {Path(plot).name}", "",
             "Runs", "----", "",
-            crossings_record.provenance(state, now_state, [str(run_folder)]),
+            crossings_record.provenance(state, now_state, [str(Path(run_folder).parents[2])]),
             f"The model's parameters are the block runs of the model bench at {parameters.timing.corner} in "
             f"``{run_folder}``, and the burst train ran on them with seed {settings.seed}.", ""]
 
@@ -282,8 +285,9 @@ def main(argv):
         command.add_argument("--output", required=True)
         if name == "bursts":
             command.add_argument("--plot", required=True)
-            command.add_argument("--trains", type=int, default=100)
-            command.add_argument("--bursts", type=int, default=100)
+            command.add_argument("--mismatch", required=True, help="detector.json of a threshold_yield run at the same corner")
+            command.add_argument("--trains", type=int, default=200)
+            command.add_argument("--bursts", type=int, default=50)
     command = commands.add_parser("yield")
     command.add_argument("--log", required=True)
     command.add_argument("--run", required=True)
@@ -316,7 +320,7 @@ def main(argv):
             return 1
         return 0
     try:
-        parameters = Parameters(arguments.parameters)
+        parameters = Parameters(arguments.parameters, getattr(arguments, "mismatch", None))
         state = crossings_record.read_state(arguments.state)
         now_state = crossings_record.tree_state(Path.cwd())
     except (crossings_record.RecordError, rectifier.TableError, timing.TimingError, sequence.SequenceError,
@@ -329,7 +333,11 @@ def main(argv):
         return 0
     settings = {name: bursts.Settings(range_name=name, trains=arguments.trains, bursts=arguments.bursts)
                 for name in ("low", "high")}
-    text, misses = burst_record(parameters, settings, state, now_state, arguments.parameters, arguments.plot)
+    try:
+        text, misses = burst_record(parameters, settings, state, now_state, arguments.parameters, arguments.plot)
+    except detector.DetectorError as error:
+        print(f"model.records: {error}", file=sys.stderr)
+        return 1
     Path(arguments.output).write_text(text)
     print(f"bursts: wrote {arguments.output}, {len(misses)} ranges with misses")
     for miss in misses:
