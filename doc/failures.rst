@@ -57,6 +57,9 @@ Gate stress, third attempt: four times the in-cycle shunt conductance (open)
 Gate stress, direct pull-up from the comparator (open)
    A 20 um PMOS from vrect to the switch gate, driven by the comparator output, was meant to bypass the four logic stages on the original switches. Its gate loaded the comparator output, the turn-off came 7 ns late and the stress rose to 5.14 V (same deck, tt). Not taken. The limit therefore needs a turn-off comparator that decides against its own reference within about 2 ns, a driver chain of fewer stages, and about 60 mS of in-cycle shunt conductance, so that the 17 mA of ripple current at 27 MHz of a 25 mA clamp leaves less than 0.5 V of ripple on 200 pF.
 
+Active diodes stay on at light loop current
+   The model's table of the active switches, driven through the coil network at a held VRECT, shows both switches conducting through the whole cycle below about 1 mA of loop current. The input fundamental then falls towards zero and the DC output turns negative, for example -73 uA at 2.2 V and 1 mA against +360 uA at 2 mA (model_records, tt, /work/runs/lead/records/model). The likely cause is the comparator's early trip of a few tens of mV, which at these currents exceeds the switch drop, so the turn-off never fires; it has not been confirmed in a transistor run of its own. The whole-circuit rows at 2 mA (function, pce, vrect_envelope) are met, so no fix has been made. The datasheet gives the efficiency from 1 mA of load up.
+
 Bias
 ----
 

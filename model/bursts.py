@@ -44,12 +44,18 @@ class GridTable:
         self.v1 = numpy.zeros((2, vrect_points, current_points))
         self.quadrature = numpy.zeros((2, vrect_points, current_points))
         self.dc = numpy.zeros((2, vrect_points, current_points))
+        # The active rows below about 1 mA did not settle within their drive levels and some read a
+        # negative V1, which would pump the coil from the storage once RF is off, so V1 is kept at zero or above.
         for mode_index, mode in enumerate(("passive", "active")):
             for row, vrect in enumerate(self.vrects):
                 for column, current in enumerate(self.currents):
-                    self.v1[mode_index, row, column] = table.v1(mode, vrect, current)
+                    self.v1[mode_index, row, column] = max(table.v1(mode, vrect, current), 0.0)
                     self.quadrature[mode_index, row, column] = table.quadrature(mode, vrect, current)
-                    self.dc[mode_index, row, column] = table.dc_current(mode, vrect, current)
+
+                    # No more DC power out than fundamental power in, which the same rows can break
+                    power_in = 0.5 * self.v1[mode_index, row, column] * current
+                    self.dc[mode_index, row, column] = min(table.dc_current(mode, vrect, current),
+                                                           power_in / max(vrect, 0.1))
 
     def lookup(self, active, vrect, current):
         """V1, quadrature and Idc for arrays of mode (bool), VRECT and loop current, bilinear, clamped at the edges."""
@@ -83,7 +89,7 @@ def holding_amplitude(table, threshold, load_current, supply_current, source=loo
     return abs(complex(source.rcoil * high + table.v1("active", threshold, high), table.quadrature("active", threshold, high)))
 
 
-def run(table, timing, sequence, detector_noise, settings, source=loop.Source(), report=print):
+def run(table, timing, sequence, detector_noise, settings, source=loop.Source(), report=print, trace=None):
     """Count missed and false power-good events over trains x bursts, each train a die of its own."""
     rng = numpy.random.default_rng(settings.seed)
     grid = table if isinstance(table, GridTable) else GridTable(table)
@@ -120,7 +126,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
 
     def drain(level, load_on):
         internal = timing.supply_current * numpy.minimum(1.0, level / BIAS_LEVEL)
-        return internal + numpy.where(load_on, settings.load_current, 0.0) * (level > 0.1) + sequence.shunt_current(level)
+        return internal + numpy.where(load_on, settings.load_current, 0.0) * (level > 0.1)
 
     def rates(drive, current_now, vrect_now, active, load_on):
         magnitude = numpy.abs(current_now)
@@ -139,7 +145,13 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         k3 = rates(drive, current + dt / 2 * k2[0], vrect + dt / 2 * k2[1], active, load_on)
         k4 = rates(drive, current + dt * k3[0], vrect + dt * k3[1], active, load_on)
         new_current = current + dt / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+
+        # Without drive the loop current decays with 2L/Rcoil, about 0.5 us. Below 0.1 mA the rectifier's
+        # input impedance is tens of kohm, which makes the loop too stiff for these steps, so it is ended there.
+        if numpy.isscalar(drive) and drive == 0:
+            new_current = numpy.where(numpy.abs(new_current) < 0.1e-3, 0.0, new_current)
         new_vrect = numpy.maximum(vrect + dt / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]), 0.0)
+        new_vrect = sequence.settle_shunt(new_vrect, dt / source.storage)
         current = numpy.where(running, new_current, current)
         vrect = numpy.where(running, new_vrect, vrect)
 
@@ -164,6 +176,8 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         rising = flips & ~pgood
         falling = flips & pgood
         pgood = pgood ^ flips
+        if trace is not None:
+            trace.append((time, float(vrect[0]), bool(pgood[0]), bool(load_on[0]), float(abs(current[0])), bool(active[0])))
         active_at[rising] = time + ready_delay
         release_at[rising] = time + release_delay
         active_at[falling] = math.inf
@@ -196,6 +210,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         elapsed = 0.0
         while numpy.any(elapsed < gap):
             running = elapsed < gap
+            current[:] = 0.0
             rising, _ = advance(time, settings.dt_off, 0.0, running)
             false_seen |= running & ((rising & (vrect < RISE_MINIMUM[name])) | (pgood & (vrect < BROWNOUT_MINIMUM)))
             elapsed += settings.dt_off

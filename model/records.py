@@ -14,7 +14,7 @@ import crossings_record  # noqa: E402
 
 GENERATOR = "model/records.py"
 STARTUP_AMPLITUDES = numpy.round(numpy.arange(2.2, 5.01, 0.2), 2)
-LOADS = numpy.array([0.25, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0]) * 1e-3
+LOADS = numpy.array([1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0]) * 1e-3
 EFFICIENCY_VRECT = 2.4
 
 

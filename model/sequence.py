@@ -35,6 +35,28 @@ class Sequence:
         slope = (self.shunt_currents[-1] - self.shunt_currents[-2]) / (self.shunt_levels[-1] - self.shunt_levels[-2])
         return numpy.where(above, self.shunt_currents[-1] + slope * (vrect - self.shunt_levels[-1]), current)
 
+    def settle_shunt(self, vrect, dt_over_c):
+        """VRECT after the shunt has drawn on the storage for one step, by implicit Euler:
+        v + (dt/C) Ishunt(v) = vrect, solved on each straight piece of the shunt table. The shunt's
+        conductance reaches about 0.5 S, which empties 200 pF within a nanosecond, so an explicit step
+        of a few ns would ring."""
+        vrect = numpy.asarray(vrect, dtype=float)
+        levels = numpy.asarray(self.shunt_levels, dtype=float)
+        currents = numpy.asarray(self.shunt_currents, dtype=float)
+        result = numpy.array(vrect, dtype=float)
+        for index in range(len(levels)):
+            low = levels[index]
+            high = levels[index + 1] if index + 1 < len(levels) else numpy.inf
+            if index + 1 < len(levels):
+                slope = (currents[index + 1] - currents[index]) / (levels[index + 1] - levels[index])
+            else:
+                slope = (currents[-1] - currents[-2]) / (levels[-1] - levels[-2])
+            offset = currents[index] - slope * low
+            solution = (vrect - dt_over_c * offset) / (1 + dt_over_c * slope)
+            inside = (solution >= low - 1e-9) & (solution <= high + 1e-9) & (vrect > levels[0])
+            result = numpy.where(inside, solution, result)
+        return result
+
     def to_json(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 

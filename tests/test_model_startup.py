@@ -139,3 +139,18 @@ def test_error_of_a_start_up_that_never_came_is_infinite():
     assert agree.error_pct(0.9, 1.0) == pytest.approx(-10.0)
     assert math.isinf(agree.error_pct(None, 1.0))
     assert math.isinf(agree.error_pct(1.0, None))
+
+
+def test_shunt_settles_by_implicit_euler():
+    typed = typed_sequence()
+    dt_over_c = 1e-9 / 200e-12
+    # Above the table's knee the settled level balances v + (dt/C) Ishunt(v) = start
+    settled = float(typed.settle_shunt(3.3, dt_over_c))
+    assert settled + dt_over_c * typed.shunt_current(settled) == pytest.approx(3.3, rel=1e-9)
+    assert 3.0 < settled < 3.3
+    # Below the shunt's first level nothing changes
+    assert float(typed.settle_shunt(2.5, dt_over_c)) == 2.5
+    levels = typed.settle_shunt(numpy.array([3.3, 2.9, 3.15]), dt_over_c)
+    assert levels[1] == 2.9 and levels[0] > levels[2] > 3.0
+    # A start on the corner between two pieces settles on the corner
+    assert levels[2] == pytest.approx(3.1)
