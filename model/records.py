@@ -47,7 +47,8 @@ def startup_curve(parameters, range_name):
     for amplitude in STARTUP_AMPLITUDES:
         if amplitude < bursts.RANGE_MINIMUM[range_name]:
             continue
-        rise, _ = startup.startup(parameters.table, parameters.timing, range_name, float(amplitude))
+        rise, _ = startup.startup(parameters.table, parameters.timing, range_name, float(amplitude),
+                                  sequence=parameters.sequence)
         amplitudes.append(float(amplitude))
         times.append(math.nan if rise is None else rise * 1e6)
         print(f"curves: {range_name} range, {amplitude:.1f} V peak: {times[-1]:.3f} us", flush=True)

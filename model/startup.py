@@ -56,8 +56,9 @@ class Trace:
     pgoods: list = field(default_factory=list)
 
 
-def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Source(), stop=12e-6, dt=2e-9):
-    """Time of the PGOOD rise after rest, RF on from ONSET, passive switches; None if it never rises."""
+def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Source(), stop=12e-6, dt=2e-9, sequence=None):
+    """Time of the PGOOD rise after rest, RF on from ONSET, passive switches; None if it never rises.
+    With a sequence, the limiter's shunt holds VRECT down as well."""
     detector = Detector(timing, range_name)
     current, vrect = 0j, 0.0
     trace = Trace()
@@ -69,6 +70,8 @@ def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Sour
         time = index * dt
         drive = amplitude if time + dt / 2 >= ONSET else 0.0
         current, vrect = loop.step(source, rectifier, "passive", drive, current, vrect, drain, dt)
+        if sequence is not None:
+            vrect = float(sequence.settle_shunt(vrect, dt / source.storage))
         pgood = detector.advance(time + dt, vrect, dt)
         trace.times.append(time + dt)
         trace.currents.append(abs(current))
