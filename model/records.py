@@ -165,7 +165,9 @@ def burst_record(parameters, settings_by_range, state, now_state, run_folder, pl
             "Runs", "----", "",
             crossings_record.provenance(state, now_state, [str(Path(run_folder).parents[2])]),
             f"The model's parameters are the block runs of the model bench at {parameters.timing.corner} in "
-            f"``{run_folder}``, and the burst train ran on them with seed {settings.seed}.", ""]
+            f"``{run_folder}``, the offset and divider spreads are those of the threshold yield run at the same corner "
+            f"(``make yield``), and the burst train ran on them with seed {settings.seed}. You renew this record with "
+            "``make bursts``.", ""]
 
     # Plot of start-up times and wake levels
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.0))

@@ -1,0 +1,328 @@
+patch-rectifier datasheet
+=========================
+
+patch-rectifier turns the 13.56 MHz carrier of a patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT) on IHP SG13G2. It is built for a wearable patch that is woken in bursts, so it is designed around the time from RF onset to a clean PGOOD: about 1 us at the lowest input of either range. Everything runs from VRECT, and no supply, clock or logic is needed from outside.
+
+You connect the coil and its series tuning capacitor to rf1 and rf2, a storage capacitor to vrect, the load to vout, and a 1.2 V reference to vref. You choose the power-good range with the range strap.
+
+Operation
+---------
+
+When RF arrives, the rectifier starts in its passive mode. Each PMOS switch is held one replica drop below VRECT, so it conducts forward with about 0.15 V of drop and no bias. The storage passes the range's threshold within about 0.5 us and settles near its passive level (1.8 V at 2.2 V peak, 2.55 V at 3.0 V peak) within about 1 us. The bias starts from VRECT, and the detector compares a tap of its resistor divider with VREF. PGOOD rises when VRECT passes the selected rising threshold and falls when VRECT drops under the falling threshold, which is 84 mV (1.6 V range) or 96 mV (2.4 V range) lower by design.
+
+PGOOD enables the active diodes. About 1 us later they take over the switches and VRECT rises to the active level. The load switch then connects VOUT to VRECT about 5 us after PGOOD rises, and VOUT rises over about 1 us. When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
+
+Above about 3 V of VRECT the shunt limiter clamps the storage. Its fast path needs no bias, so it also catches a 5 V peak onset. Its error amplifier keeps the peak of VRECT under 3.3 V.
+
+Ports
+-----
+
+======  =========  ================================================================================
+Port    Direction  Function
+======  =========  ================================================================================
+rf1     inout      coil terminal, 2.2 V to 5 V peak differential with rf2
+rf2     inout      coil terminal
+vrect   output     rectified supply; connect the storage capacitor here
+vout    output     load supply, VRECT through the load switch about 5 us after PGOOD rises
+pgood   output     high (VRECT level) while VRECT is above the selected threshold; drives 50 fF
+range   input      strap: vss selects the 1.6 V range, vrect selects the 2.4 V range
+vref    input      1.2 V reference through 10 kohm, present before RF onset
+vss     supply     ground and substrate
+======  =========  ================================================================================
+
+Operating conditions
+--------------------
+
+The figures in this datasheet hold under these conditions, which are also those of the testbenches.
+
+=========================  ==========================================================================
+Condition                  Value
+=========================  ==========================================================================
+Carrier                    13.56 MHz, 2.2 V to 5 V peak source amplitude
+Coil and tuning            4.7 uH with 20 ohm of series loss, tuned by 29.31 pF in series (Q of 20)
+Storage on vrect           200 pF
+Load on vout               up to 2 mA (1.2 kohm at 2.4 V), with 100 pF of decoupling
+Reference                  1.2 V through 10 kohm
+VRECT                      1.6 V to 3.5 V in operation
+Temperature                -20 C to 85 C
+=========================  ==========================================================================
+
+Because the tuning capacitor is in series, the open-circuit amplitude at the rectifier equals the source amplitude. Under load the coil and switch drops lower VRECT, so each range needs more than its minimum input to hold a load. The holding amplitude below is the lowest source amplitude at which VRECT stays at the falling threshold with 2 mA drawn through the load switch, from the model's rectifier table with the active switches.
+
+=========  ===============  ===============
+Corner     1.6 V range      2.4 V range
+=========  ===============  ===============
+tt         2.41 V peak      3.19 V peak
+slow_cold  2.44 V peak      3.26 V peak
+fast_hot   2.42 V peak      3.27 V peak
+=========  ===============  ===============
+
+These figures come from the model runs of ``make bursts`` on commit da94f9c (/work/runs/lead/records/model). By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
+
+Below the holding amplitude PGOOD rises unloaded, the load pulls VRECT under the falling threshold after each release, and the load switch's release delay paces the cycle. The 2.4 V range at 3.0 V peak does exactly that (doc/power_up_high.rst), and at 3.3 V peak it releases once and holds.
+
+Results
+-------
+
+The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
+
+Each figure is in the unit of its limit. Every figure except model_agreement comes from the CI run of commit ff50b3b, and neither the circuits nor the testbench decks have changed since. The model_agreement figures come from ``signoff sim signoff/patch_rectifier.toml model`` on commit 12c8dba, in /work/runs/lead_model (tt) and /work/runs/lead_model2 (slow_cold and fast_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 11 11 11 14 13
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Netlist
+     - Status
+   * - startup_low
+     - at most 10 us
+     - 0.944
+     - 1.149
+     - 0.811
+     - extracted
+     - met
+   * - startup_high
+     - at most 10 us
+     - 1.116
+     - 1.323
+     - 0.993
+     - extracted
+     - met
+   * - function_typical
+     - at least 1.6 V
+     - 1.835
+     - -
+     - -
+     - extracted
+     - met
+   * - function
+     - at least 1.6 V
+     - 1.835
+     - 1.825
+     - 1.878
+     - extracted
+     - met
+   * - pce
+     - at least 65 %
+     - 83.66
+     - 82.65
+     - 85.42
+     - extracted
+     - met
+   * - pce_typical_stretch
+     - at least 75 % (stretch)
+     - 83.66
+     - -
+     - -
+     - extracted
+     - met
+   * - rise_low
+     - 1.536 to 1.664 V
+     - 1.616
+     - 1.619
+     - 1.615
+     - extracted
+     - met
+   * - rise_high
+     - 2.304 to 2.496 V
+     - 2.417
+     - 2.416
+     - 2.416
+     - extracted
+     - met
+   * - rise_low_mismatch
+     - 1.536 to 1.664 V
+     - 1.611 to 1.621
+     - 1.614 to 1.624
+     - 1.609 to 1.619
+     - extracted
+     - met
+   * - rise_high_mismatch
+     - 2.304 to 2.496 V
+     - 2.401 to 2.422
+     - 2.400 to 2.422
+     - 2.400 to 2.421
+     - extracted
+     - met
+   * - rise_low_extracted
+     - 1.536 to 1.664 V
+     - 1.611 to 1.621
+     - -
+     - -
+     - extracted, full
+     - met
+   * - hysteresis_low
+     - 50 to 150 mV
+     - 113.0
+     - 117.6
+     - 106.4
+     - extracted
+     - met
+   * - hysteresis_high
+     - 50 to 150 mV
+     - 129.2
+     - 127.9
+     - 127.7
+     - extracted
+     - met
+   * - vrect_max
+     - at most 3.5 V
+     - 3.207
+     - 3.232
+     - 3.049
+     - extracted
+     - met
+   * - limiter_stability
+     - at least 45 deg
+     - 59.0
+     - 61.0
+     - 56.0
+     - schematic
+     - met
+   * - iq
+     - at most 10 uA
+     - 6.22
+     - -
+     - -
+     - extracted
+     - met
+   * - bias_start
+     - at most 1 us
+     - 0.234
+     - 0.244
+     - 0.225
+     - schematic
+     - met
+   * - model_agreement
+     - at most 15 %
+     - 2.55
+     - 8.29
+     - 2.96
+     - model and extracted
+     - met
+   * - pgood_fall_stretch
+     - at most 2 us (stretch)
+     - 0.145
+     - 0.135
+     - 0.152
+     - extracted
+     - met
+   * - passive_low (own)
+     - at least 1.7 V
+     - 1.804
+     - 1.808
+     - 1.793
+     - schematic
+     - met
+   * - passive_high (own)
+     - at least 2.5 V
+     - 2.559
+     - 2.553
+     - 2.551
+     - schematic
+     - met
+   * - gate_stress (own)
+     - at most 3.3 V
+     - 4.90
+     - 5.02
+     - 4.62
+     - extracted
+     - missed, pending
+   * - gate_stress_startup (own)
+     - at most 3.3 V
+     - 4.58
+     - 4.93
+     - 3.27
+     - extracted
+     - missed at tt and slow_cold, pending
+   * - shunt_leakage (own)
+     - at most 20 uA
+     - 2.7e-6
+     - 3.3e-9
+     - 6.1e-4
+     - schematic
+     - met
+   * - load_switch_drop (own)
+     - at most 50 mV
+     - 19.0
+     - 21.4
+     - 18.4
+     - schematic
+     - met
+   * - hold_low (own)
+     - at most 1.6 V
+     - 1.426
+     - 1.429
+     - 1.463
+     - extracted
+     - met
+   * - vrect_envelope (own)
+     - at most 0.1 V
+     - 0.0002
+     - 0.0003
+     - 0.0001
+     - extracted
+     - met
+   * - brownout (own)
+     - at least 1.0 V
+     - 1.241
+     - 1.209
+     - 1.228
+     - extracted
+     - met
+
+Three rows of the project's own are not met, and are listed with their figures in signoff/pending. At 5 V peak the largest gate-drain voltage of the rf devices reaches 4.6 to 5.0 V against the 3.3 V rating of sg13_hv devices (gate_stress), and 4.6 V and 4.9 V during start-up at tt and slow_cold (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 8 ns late, so each rf node overshoots VRECT at commutation. Keep that in mind if your coil can deliver more than the 2.2 V and 3.0 V minimum amplitudes for long.
+
+Start-up
+--------
+
+.. image:: startup_tt.png
+
+The plot shows VRECT and PGOOD from RF onset at each range's minimum input, with no load. It comes from the startup bench at tt of the CI run of commit ff50b3b, on the whole circuit with the extracted detector (``make plots``). VRECT passes the threshold within 0.5 us. PGOOD follows after the bias has started and the comparator has decided, which with the small overdrive of the passive level takes about 0.45 us. The active diodes take over at about 2.2 us.
+
+.. image:: model_curves.png
+
+The left plot gives the start-up time against the source amplitude, from the model at tt, with the transistor start-up of the same model run at each range's minimum input. A larger amplitude raises the passive level and with it the comparator's overdrive, so start-up shortens to about 0.27 us (1.6 V range) and 0.6 us (2.4 V range) at 5 V peak, where the limiter holds VRECT near 3 V. The right plot gives the rectifier's efficiency at VRECT 2.4 V against the load current, from the model's table of the active switches at tt. Both come from the model run of ``make curves`` on commit da94f9c. The efficiency comes from the table of the active switches, whose rows below about 1 mA of loop current did not settle (doc/failures.rst), so the curve starts at 1 mA of load. At 2 mA it reads 83.6%, where the pce bench gives 83.66% on the transistors.
+
+Thresholds
+----------
+
+.. image:: thresholds_temperature.png
+
+The plot gives the four thresholds of the extracted detector against temperature at each process corner, from the pgood testbench of ``make curves`` on commit da94f9c. The testbench ramps VRECT at 10 mV/us, so the rising threshold reads about 15 mV above the static one and the hysteresis a little wider. The thresholds move by a few mV over process and temperature, because both the divider ratio and the comparator's reference are ratios of matched devices.
+
+Threshold yield
+---------------
+
+The model draws 10^5 detectors with the comparator's offset and the divider's mismatch, each taken from 20 fixed-seed mismatch samples of the extracted detector, and with the comparator's noise. The noise is an estimate from a .noise run, because ngspice has no noise in transient, and it adds under 0.11 mV rms. Every threshold falls within the specification's 4% in all draws at every corner, and the largest 3-sigma spread is about 0.6% (2.4 V range). doc/yield.rst gives the figures of each corner and the run.
+
+.. image:: yield.png
+
+Burst train
+-----------
+
+The model runs a duty-cycled burst train of 10^4 bursts in each range at tt: 200 dies, each woken 50 times. Each burst drives the coil for 20 us at an amplitude drawn evenly from the range's minimum to 5 V peak, and the gap before the next burst is drawn from 1 to 100 us on a log scale. The 2 mA load is released after the load switch's delay and dropped when PGOOD falls, and each die's thresholds carry one draw of offset and divider mismatch, with noise on top.
+
+=========  ===========  ======  =====  ===============  ================
+Range      At or above  Missed  False  Median start-up  Longest start-up
+           holding
+=========  ===========  ======  =====  ===============  ================
+1.6 V      9254         0       0      0.26 us          0.63 us
+2.4 V      9018         0       0      0.56 us          0.79 us
+=========  ===========  ======  =====  ===============  ================
+
+No burst at or above the holding amplitude missed its power-good, and no PGOOD rose below the specification's lowest rising threshold or stayed high below 1.0 V. The bursts below the holding amplitude gave PGOOD edges as the load was released and dropped, paced by the release delay. A burst that wakes while the storage still holds charge starts from there, so the median start-up is shorter than the start-up from rest. The plot gives the distributions of start-up time and of VRECT at each wake. Note that VRECT at a wake can read high in the model, because the model's passive level creeps upward after the power-good decision (see The model below). doc/bursts.rst gives the full counts and the run.
+
+.. image:: bursts.png
+
+The model
+---------
+
+The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
+
+Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). The start-up time, which is decided before that, agrees within 8.3% at every corner.

@@ -22,9 +22,11 @@ Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rhigh, rppd and c
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, ports, operating conditions, each range's holding amplitude, the results below, and the curves of start-up, efficiency, thresholds, threshold yield and the burst train.
+
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. No figure comes from the model, which is not built.
+Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model_agreement figures come from `signoff sim signoff/patch_rectifier.toml model` on commit 12c8dba, in /work/runs/lead_model (tt) and /work/runs/lead_model2 (slow_cold and fast_hot): the model bench compares the model's start-up with the transistor start-up of both ranges, which it runs itself on the same netlists as the startup bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +47,7 @@ Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HO
 | limiter_stability | at least 45 deg | 59.0 | 61.0 | 56.0 | limiter_loop | schematic | met |
 | iq | at most 10 uA | 6.22 | | | iq | extracted | met |
 | bias_start | at most 1 us | 0.234 | 0.244 | 0.225 | bias_startup | schematic | met |
-| model_agreement | at most 15 % | | | | model | | not built, pending |
+| model_agreement | at most 15 % | 2.55 | 8.29 | 2.96 | model | model against extracted | met |
 | pgood_fall_stretch | at most 2 us (stretch) | 0.145 | 0.135 | 0.152 | rf_removal | extracted | met |
 | passive_low (own) | at least 1.7 V | 1.804 | 1.808 | 1.793 | rectifier_block | schematic | met |
 | passive_high (own) | at least 2.5 V | 2.559 | 2.553 | 2.551 | rectifier_block | schematic | met |
@@ -57,7 +59,7 @@ Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HO
 | vrect_envelope (own) | at most 0.1 V | 0.0002 | 0.0003 | 0.0001 | power_up | extracted | met |
 | brownout (own) | at least 1.0 V | 1.241 | 1.209 | 1.228 | rf_removal | extracted | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). Both planted faults are caught: a wrong mirror ratio in the bias by bias_start, and the input pair's dummies wired to the pair's nets by LVS.
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (signoff's fault run of that patch in /work/runs/detector/faults_run). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, in /work/runs/detector/fault_model_tt).
 
 Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
 
@@ -75,6 +77,9 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 | `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges and writes `doc/crossings.rst`. It takes about 25 minutes. |
 | `make power-up-high` | Runs the 2.4 V range power-up at 3.0 V and 3.3 V peak with 2 mA at three corners and writes `doc/power_up_high.rst`. It takes about an hour. |
+| `make yield` | Measures the detector's offset and divider spreads from 20 mismatch samples each at three corners, draws 10^5 detectors and writes `doc/yield.rst` and `doc/yield.png`. |
+| `make bursts` | Runs the model bench with the active switches tabulated at three corners (`make model-run`), then a burst train of 10^4 bursts in each range on the tt parameters, and writes `doc/bursts.rst` and `doc/bursts.png`. |
+| `make curves` | Writes the datasheet's model curves (`doc/model_curves.png`) and the extracted detector's thresholds against temperature (`doc/thresholds_temperature.png`). |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 
@@ -109,8 +114,9 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 | sizing/ | table generators (`make tables`) and the plot script of `doc/gmid_tt.png` and `doc/switch_tt.png` |
 | layout/ | the detector's layout script, the grounded-coupling netlist writer, the own rule measurement (LU.b, wide-metal spacing) and the layout picture |
 | signoff/ | the two sign-off configurations (`patch_rectifier.toml` of kind models, `pgood.toml` of kind analog), the specification's locked limits and the pending list |
-| tests/ | unit tests of the measurement, job and layout code with their cases, and the planted faults in `tests/faults/` |
-| doc/ | design review table, design failure notes, the crossings and 2.4 V range power-up records, and plots |
+| model/ | the model: rectifier table, detector thresholds and noise, detector timing, hand-over and release, averaged start-up loop, burst train, threshold yield, the model bench (`agree.py`) and the record writer |
+| tests/ | unit tests of the measurement, job, layout and model code with their cases, and the planted faults in `tests/faults/` |
+| doc/ | the datasheet, design review table, design failure notes, the crossings, 2.4 V range power-up, threshold yield and burst train records, and plots |
 
 ## CPU time
 
@@ -129,3 +135,4 @@ Elapsed time of each bench run in the CI run of commit ff50b3b, read from the ti
 | pgood, with 20 mismatch samples a corner | 3 s a run | 3 s a run | 3 s a run |
 | iq | 12 s | tt alone | tt alone |
 | bias_startup, limiter_loop, load_switch_block | 3 s or less | 3 s or less | 3 s or less |
+| model (two transistor ranges and the block runs in parallel, from the `signoff sim` runs of the model bench named under Results, not from the CI run) | 175 s | 226 s | 193 s |
