@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit. Every figure except model_agreement comes from the CI run of commit ff50b3b, and neither the circuits nor the testbench decks have changed since. The model_agreement figures come from ``signoff sim signoff/patch_rectifier.toml model`` on commit 12c8dba, in /work/runs/lead_model (tt) and /work/runs/lead_model2 (slow_cold and fast_hot).
+Each figure is in the unit of its limit. Every figure except model_agreement comes from the CI run of commit ff50b3b, and neither the circuits nor the testbench decks have changed since. The model_agreement figures come from the CI run of commit 7f03244.
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model_agreement figures come from `signoff sim signoff/patch_rectifier.toml model` on commit 12c8dba, in /work/runs/lead_model (tt) and /work/runs/lead_model2 (slow_cold and fast_hot): the model bench compares the model's start-up with the transistor start-up of both ranges, which it runs itself on the same netlists as the startup bench.
+Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model_agreement figures come from the CI run of commit 7f03244, which gave the same figures as `signoff sim signoff/patch_rectifier.toml model` on commit 12c8dba, and in which the whole CI took 48.0 minutes: the model bench compares the model's start-up with the transistor start-up of both ranges, which it runs itself on the same netlists as the startup bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HO
 | vrect_envelope (own) | at most 0.1 V | 0.0002 | 0.0003 | 0.0001 | power_up | extracted | met |
 | brownout (own) | at least 1.0 V | 1.241 | 1.209 | 1.228 | rf_removal | extracted | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (signoff's fault run of that patch in /work/runs/detector/faults_run). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, in /work/runs/detector/fault_model_tt).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (CI run of 7f03244). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, in /work/runs/detector/fault_model_tt).
 
 Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
 
@@ -120,7 +120,7 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 
 ## CPU time
 
-Elapsed time of each bench run in the CI run of commit ff50b3b, read from the time stamps of its run folder. Each run is one ngspice thread; the start-up and limit benches start their runs (two ranges, three onsets) as parallel threads, and their times are those of the slowest run. The runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 39.0 minutes from `.ci/run` to the verdict: about 2.4 minutes of `make tables`, the layout, its extraction and the unit tests, 36.1 minutes of sign-off simulations of `patch_rectifier.toml`, and about half a minute for `pgood.toml`. That is longer than the specification's aim of 30 minutes and is on the pending list. The long runs are the loaded whole-circuit benches at slow_cold, which wait out the load switch's release delay of about 8 us before their figures are decided, and the hold run, which signoff starts last.
+Elapsed time of each bench run in the CI run of commit ff50b3b, read from the time stamps of its run folder. Each run is one ngspice thread; the start-up and limit benches start their runs (two ranges, three onsets) as parallel threads, and their times are those of the slowest run. The runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 39.0 minutes from `.ci/run` to the verdict: about 2.4 minutes of `make tables`, the layout, its extraction and the unit tests, 36.1 minutes of sign-off simulations of `patch_rectifier.toml`, and about half a minute for `pgood.toml`. That is longer than the specification's aim of 30 minutes and is on the pending list. The CI run of commit 7f03244, with the model bench added, took 48.0 minutes, 44.7 of them in the sign-off of `patch_rectifier.toml`; the model row below comes from that run. The long runs are the loaded whole-circuit benches at slow_cold, which wait out the load switch's release delay of about 8 us before their figures are decided, and the hold run, which signoff starts last.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -135,4 +135,4 @@ Elapsed time of each bench run in the CI run of commit ff50b3b, read from the ti
 | pgood, with 20 mismatch samples a corner | 3 s a run | 3 s a run | 3 s a run |
 | iq | 12 s | tt alone | tt alone |
 | bias_startup, limiter_loop, load_switch_block | 3 s or less | 3 s or less | 3 s or less |
-| model (two transistor ranges and the block runs in parallel, from the `signoff sim` runs of the model bench named under Results, not from the CI run) | 175 s | 226 s | 193 s |
+| model (two transistor ranges and the block runs in parallel, CI run of 7f03244, beside the other benches) | 401 s | 417 s | 340 s |
