@@ -71,7 +71,7 @@ power-up-high: extracted
 	signoff sim $(CROSSINGS) power_up_high --corner tt,slow_cold,fast_hot --at amplitude=3.0,3.3 -j 2 --out $(RECORDS)/power_up_high 2>&1 | tee $(RECORDS)/power_up_high.log
 	$(PYTHON) bench/crossings_record.py power-up-high --config $(CROSSINGS) --state $(RECORDS)/power_up_high.state --run $(RECORDS)/power_up_high --output doc/power_up_high.rst
 
-# Model records, on the block runs of one model bench run at the typical corner
+# Model records, on the block runs of the model bench at three corners, with the active switches tabulated
 MODEL_RUN := $(RECORDS)/model
 
 model-run: extracted

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from model import loop
+from model import loop, startup
 from model.timing import BIAS_LEVEL
 
 RANGE_MINIMUM = {"low": 2.2, "high": 3.0}
@@ -75,30 +75,22 @@ class GridTable:
 def holding_amplitude(table, threshold, load_current, supply_current, source=loop.Source()):
     """Lowest amplitude that holds VRECT at the falling threshold with the load, active switches:
     |A| = |Rcoil I + V1 + j Vq| at the current whose Idc carries the load."""
-    wanted = load_current + supply_current
-    low, high = 0.0, 0.2
-    if table.dc_current("active", threshold, high) < wanted:
+    current = loop.current_for_output(table, "active", threshold, load_current + supply_current)
+    if current is None:
         return math.inf
-    for _ in range(60):
-        middle = (low + high) / 2
-        if table.dc_current("active", threshold, middle) < wanted:
-            low = middle
-        else:
-            high = middle
+
     # The quadrature part of the rectifier's fundamental takes its share of the amplitude too
-    return abs(complex(source.rcoil * high + table.v1("active", threshold, high), table.quadrature("active", threshold, high)))
+    return abs(complex(source.rcoil * current + table.v1("active", threshold, current),
+                       table.quadrature("active", threshold, current)))
 
 
-def run(table, timing, sequence, detector_noise, settings, source=loop.Source(), report=print, trace=None):
+def run(table, timing, sequence, detector_noise, settings, source=loop.Source(), report=print):
     """Count missed and false power-good events over trains x bursts, each train a die of its own."""
     rng = numpy.random.default_rng(settings.seed)
     grid = table if isinstance(table, GridTable) else GridTable(table)
     name = settings.range_name
     trains = settings.trains
-    rise_threshold = timing.thresholds[f"rise_{name}"]
-    fall_threshold = timing.thresholds[f"fall_{name}"]
-    lag = timing.divider_lags[name]
-    hold = holding_amplitude(table, fall_threshold, settings.load_current, timing.supply_current, source)
+    hold = holding_amplitude(table, timing.thresholds[f"fall_{name}"], settings.load_current, timing.supply_current, source)
 
     # Each train is a die: its own threshold shift from offset and divider mismatch
     shift = rng.normal(0.0, math.hypot(detector_noise["offset_sigma"], detector_noise["divider_sigma"]), trains)
@@ -108,13 +100,10 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
     amplitudes = rng.uniform(RANGE_MINIMUM[name], MAXIMUM_AMPLITUDE, (trains, settings.bursts))
     offs = numpy.exp(rng.uniform(math.log(settings.off_shortest), math.log(settings.off_longest), (trains, settings.bursts)))
 
+    detector = startup.Detector(timing, name, trains, shift)
     current = numpy.zeros(trains, complex)
     vrect = numpy.zeros(trains)
-    sense = numpy.zeros(trains)
     noise = numpy.zeros(trains)
-    progress = numpy.zeros(trains)
-    pgood = numpy.zeros(trains, bool)
-    bias_ready_at = numpy.full(trains, math.inf)
     active_at = numpy.full(trains, math.inf)
     release_at = numpy.full(trains, math.inf)
     ready_delay = sequence.ready_delays[name]
@@ -137,7 +126,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
                 (dc - drain(vrect_now, load_on)) / source.storage)
 
     def advance(time, dt, drive, running):
-        nonlocal current, vrect, sense, noise, progress, pgood
+        nonlocal current, vrect, noise
         active = time >= active_at
         load_on = time >= release_at
         k1 = rates(drive, current, vrect, active, load_on)
@@ -155,29 +144,10 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         current = numpy.where(running, new_current, current)
         vrect = numpy.where(running, new_vrect, vrect)
 
-        # Bias and divider
-        powered = vrect >= BIAS_LEVEL
-        bias_ready_at[:] = numpy.where(powered, numpy.minimum(bias_ready_at, time + timing.bias_settle), math.inf)
-        sense = numpy.where(running, sense + (vrect - sense) * (1 - math.exp(-dt / lag)), sense)
+        # Detector, with noise correlated over noise_time
         decay = math.exp(-dt / noise_time)
         noise = decay * noise + noise_rms * math.sqrt(1 - decay ** 2) * rng.standard_normal(trains)
-
-        # Comparator progress towards the other state
-        threshold = numpy.where(pgood, fall_threshold, rise_threshold) + shift
-        overdrive = numpy.where(pgood, threshold - sense - noise, sense + noise - threshold)
-        delay = timing.delays(pgood, name, overdrive)
-        biased = running & (time >= bias_ready_at)
-        progress = numpy.where(biased & numpy.isfinite(delay), progress + dt / delay, 0.0)
-
-        # Brown-out path drops PGOOD at once
-        browned = pgood & (vrect < sequence.brownout_level)
-        flips = (progress >= 1) | browned
-        progress = numpy.where(flips, 0.0, progress)
-        rising = flips & ~pgood
-        falling = flips & pgood
-        pgood = pgood ^ flips
-        if trace is not None:
-            trace.append((time, float(vrect[0]), bool(pgood[0]), bool(load_on[0]), float(abs(current[0])), bool(active[0])))
+        rising, falling = detector.advance(time, vrect, dt, noise, running, sequence.brownout_level)
         active_at[rising] = time + ready_delay
         release_at[rising] = time + release_delay
         active_at[falling] = math.inf
@@ -187,7 +157,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
     for burst in range(settings.bursts):
         drive_amplitude = amplitudes[:, burst]
         wakes.append(vrect.copy())
-        rose_at = numpy.where(pgood, 0.0, math.nan)
+        rose_at = numpy.where(detector.pgood, 0.0, math.nan)
         fell_while_on = numpy.zeros(trains, bool)
         false_seen = numpy.zeros(trains, bool)
         everyone = numpy.ones(trains, bool)
@@ -202,7 +172,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
             edges += rising | falling
             if step_index < on_steps:
                 fell_while_on |= falling
-            false_seen |= (rising & (vrect < RISE_MINIMUM[name])) | (pgood & (vrect < BROWNOUT_MINIMUM))
+            false_seen |= (rising & (vrect < RISE_MINIMUM[name])) | (detector.pgood & (vrect < BROWNOUT_MINIMUM))
 
         # The rest of the gap in coarse steps, each train until its own gap ends
         gap = offs[:, burst] - settings.fine_off
@@ -212,7 +182,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
             running = elapsed < gap
             current[:] = 0.0
             rising, _ = advance(time, settings.dt_off, 0.0, running)
-            false_seen |= running & ((rising & (vrect < RISE_MINIMUM[name])) | (pgood & (vrect < BROWNOUT_MINIMUM)))
+            false_seen |= running & ((rising & (vrect < RISE_MINIMUM[name])) | (detector.pgood & (vrect < BROWNOUT_MINIMUM)))
             elapsed += settings.dt_off
             time += settings.dt_off
 

@@ -28,6 +28,21 @@ class IdealRectifier:
         return 2 / math.pi * current
 
 
+def current_for_output(rectifier, mode, vrect, wanted, highest=0.2):
+    """Loop current amplitude at which the rectifier delivers `wanted` into VRECT, by bisection;
+    None if even `highest` does not."""
+    if rectifier.dc_current(mode, vrect, highest) < wanted:
+        return None
+    low, high = 0.0, highest
+    for _ in range(60):
+        middle = (low + high) / 2
+        if rectifier.dc_current(mode, vrect, middle) < wanted:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def derivatives(source, rectifier, mode, amplitude, current, vrect, load):
     """2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current I as a phasor
     against the source. The rectifier's fundamental has an in-phase part V1 and a quadrature part,

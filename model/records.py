@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from model import bursts, detector, rectifier, sequence, startup, threshold_yield, timing
+from model import bursts, detector, loop, rectifier, sequence, startup, threshold_yield, timing
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import crossings_record  # noqa: E402
@@ -41,6 +41,14 @@ class Parameters:
         }
 
 
+def plot_module():
+    """matplotlib's pyplot on the file back end."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as module
+    return module
+
+
 def startup_curve(parameters, range_name):
     """Model start-up time against amplitude, from each range's minimum."""
     amplitudes, times = [], []
@@ -61,14 +69,11 @@ def efficiency_curve(parameters):
     efficiencies = []
     for load in LOADS:
         wanted = load + parameters.timing.supply_current
-        low, high = 0.0, 0.1
-        for _ in range(60):
-            middle = (low + high) / 2
-            if table.dc_current("active", EFFICIENCY_VRECT, middle) < wanted:
-                low = middle
-            else:
-                high = middle
-        efficiencies.append(100 * EFFICIENCY_VRECT * load / (EFFICIENCY_VRECT * wanted / table.efficiency("active", EFFICIENCY_VRECT, high)))
+        current = loop.current_for_output(table, "active", EFFICIENCY_VRECT, wanted)
+        if current is None:
+            raise rectifier.TableError(f"the active table cannot carry {load * 1e3:g} mA at {EFFICIENCY_VRECT} V")
+        input_power = EFFICIENCY_VRECT * wanted / table.efficiency("active", EFFICIENCY_VRECT, current)
+        efficiencies.append(100 * EFFICIENCY_VRECT * load / input_power)
     return LOADS * 1e3, efficiencies
 
 
@@ -86,9 +91,7 @@ def transistor_points(parameters):
 
 
 def plot_curves(parameters, output, run_text):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plot_module()
 
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3.2))
     points = transistor_points(parameters)
@@ -115,9 +118,7 @@ def plot_curves(parameters, output, run_text):
 
 
 def burst_record(parameters, settings_by_range, state, now_state, run_folder, plot):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plot_module()
 
     results = {}
     for range_name, settings in settings_by_range.items():
@@ -193,9 +194,7 @@ def burst_record(parameters, settings_by_range, state, now_state, run_folder, pl
 
 def plot_thresholds(log, output, run_text):
     """Thresholds of the extracted detector against temperature, one line per process corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plot_module()
 
     figures, failures = crossings_record.read_log(log, {"pgood"})
     if failures:
@@ -225,9 +224,7 @@ def plot_thresholds(log, output, run_text):
 
 def yield_record(log, run_folder, state, now_state, plot):
     """Threshold yield at each corner from the runs of the threshold_yield bench."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plot_module()
 
     figures, failures = crossings_record.read_log(log, {"threshold_yield"})
     lines, misses = [], []

@@ -50,7 +50,7 @@ DRIVE_CURRENTS = (3e-3, 12e-3, 45e-3)
 # Staircase timing, in carrier cycles
 # The drive ramps into each level over the half cycle after a zero crossing, which settles the active
 # drivers faster than a step, and each level is then held for two whole cycles.
-LEAD_CYCLES = 6
+OPENING_CYCLES = 6
 RAMP_CYCLES = 0.5
 HOLD_CYCLES = 3
 # Runs that stop on a too small timestep are repeated with these smaller maximum steps
@@ -245,9 +245,9 @@ def _axis(column, path, mode, name):
 
 
 # Measurement
-def level_windows(levels=CURRENT_LEVELS, lead=LEAD_CYCLES, ramp=RAMP_CYCLES, hold=HOLD_CYCLES):
-    """End time of each current level of the staircase; the first level also runs the lead-in."""
-    first = lead + hold
+def level_windows(levels=CURRENT_LEVELS, opening=OPENING_CYCLES, ramp=RAMP_CYCLES, hold=HOLD_CYCLES):
+    """End time of each level of the staircase; the first level also holds the opening cycles."""
+    first = opening + hold
     return [(first + index * (ramp + hold)) * PERIOD for index in range(len(levels))]
 
 

@@ -3,49 +3,53 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy
+
 from model import loop
 from model.timing import BIAS_LEVEL
 
 ONSET = 10e-9
 
 
-@dataclass
 class Detector:
-    """Detector state: the lagged divider, the progress of the comparator's decision, and PGOOD."""
-    timing: object
-    range_name: str
-    sense: float = 0.0
-    progress: float = 0.0
-    pgood: bool = False
-    bias_ready_at: float = math.inf
+    """Detector state of one die or of many at once: the lagged divider, the progress of the
+    comparator's decision, and PGOOD. shift moves each die's thresholds."""
 
-    def advance(self, time, vrect, dt):
+    def __init__(self, timing, range_name, count=1, shift=0.0):
+        self.timing = timing
+        self.range_name = range_name
+        self.lag = timing.divider_lags[range_name]
+        self.rise = timing.thresholds[f"rise_{range_name}"] + numpy.broadcast_to(shift, (count,))
+        self.fall = timing.thresholds[f"fall_{range_name}"] + numpy.broadcast_to(shift, (count,))
+        self.sense = numpy.zeros(count)
+        self.progress = numpy.zeros(count)
+        self.pgood = numpy.zeros(count, bool)
+        self.bias_ready_at = numpy.full(count, math.inf)
+
+    def advance(self, time, vrect, dt, noise=0.0, running=True, brownout_level=None):
+        """One step; returns the dies whose PGOOD rose and those whose PGOOD fell."""
         # Bias
-        if vrect >= BIAS_LEVEL and math.isinf(self.bias_ready_at):
-            self.bias_ready_at = time + self.timing.bias_settle
-        if vrect < BIAS_LEVEL:
-            self.bias_ready_at = math.inf
+        powered = vrect >= BIAS_LEVEL
+        self.bias_ready_at = numpy.where(powered, numpy.minimum(self.bias_ready_at, time + self.timing.bias_settle), math.inf)
 
         # Divider
-        lag = self.timing.divider_lags[self.range_name]
-        self.sense += (vrect - self.sense) * (1 - math.exp(-dt / lag))
+        self.sense = numpy.where(running, self.sense + (vrect - self.sense) * (1 - math.exp(-dt / self.lag)), self.sense)
 
         # Comparator: each step adds dt over the delay at the present overdrive
-        if time < self.bias_ready_at:
-            self.progress = 0.0
-            return self.pgood
-        edge = "fall" if self.pgood else "rise"
-        threshold = self.timing.thresholds[f"{edge}_{self.range_name}"]
-        overdrive = (threshold - self.sense) if self.pgood else (self.sense - threshold)
-        delay = self.timing.delay(edge, self.range_name, overdrive)
-        if math.isinf(delay):
-            self.progress = 0.0
-            return self.pgood
-        self.progress += dt / delay
-        if self.progress >= 1:
-            self.pgood = not self.pgood
-            self.progress = 0.0
-        return self.pgood
+        overdrive = numpy.where(self.pgood, self.fall - self.sense - noise, self.sense + noise - self.rise)
+        delay = self.timing.delays(self.pgood, self.range_name, overdrive)
+        biased = running & (time >= self.bias_ready_at)
+        self.progress = numpy.where(biased & numpy.isfinite(delay), self.progress + dt / delay, 0.0)
+
+        # Brown-out path drops PGOOD at once
+        flips = self.progress >= 1
+        if brownout_level is not None:
+            flips = flips | (self.pgood & (vrect < brownout_level))
+        self.progress = numpy.where(flips, 0.0, self.progress)
+        rising = flips & ~self.pgood
+        falling = flips & self.pgood
+        self.pgood = self.pgood ^ flips
+        return rising, falling
 
 
 @dataclass
@@ -72,11 +76,11 @@ def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Sour
         current, vrect = loop.step(source, rectifier, "passive", drive, current, vrect, drain, dt)
         if sequence is not None:
             vrect = float(sequence.settle_shunt(vrect, dt / source.storage))
-        pgood = detector.advance(time + dt, vrect, dt)
+        rising, _ = detector.advance(time + dt, vrect, dt)
         trace.times.append(time + dt)
         trace.currents.append(abs(current))
         trace.vrects.append(vrect)
-        trace.pgoods.append(pgood)
-        if pgood:
+        trace.pgoods.append(bool(rising[0]))
+        if rising[0]:
             return time + dt, trace
     return None, trace

@@ -56,10 +56,7 @@ class Timing:
 
     def delay(self, edge, range_name, overdrive):
         """Comparator delay at an overdrive of the lagged divider, log-interpolated; none below the smallest."""
-        if overdrive < self.overdrives[0]:
-            return math.inf
-        delays = self.comparator_delays(edge, range_name)
-        return math.exp(numpy.interp(math.log(overdrive), numpy.log(self.overdrives), numpy.log(delays)))
+        return float(self.delays(edge == "fall", range_name, [overdrive])[0])
 
     def delays(self, falling, range_name, overdrives):
         """delay() for arrays: falling selects the edge of each element."""

@@ -62,11 +62,15 @@ def test_timing_file_round_trip_and_failures(tmp_path):
 
 def test_detector_flips_after_one_delay_at_a_fixed_overdrive():
     timed = typed_timing(lag=1e-15)
-    state = startup.Detector(timed, "low", sense=1.7, bias_ready_at=0.0)
+    state = startup.Detector(timed, "low")
+    state.sense[:] = 1.7
+    state.bias_ready_at[:] = 0.0
     dt = 1e-9
     flipped = None
     for index in range(2000):
-        if state.advance(index * dt, 1.7, dt):
+        rising, falling = state.advance(index * dt, 1.7, dt)
+        assert not falling[0]
+        if rising[0]:
             flipped = (index + 1) * dt
             break
     assert flipped == pytest.approx(timed.delay("rise", "low", 0.1), abs=2e-9)
@@ -75,10 +79,32 @@ def test_detector_flips_after_one_delay_at_a_fixed_overdrive():
 def test_detector_waits_for_the_bias():
     timed = typed_timing(lag=1e-15)
     state = startup.Detector(timed, "low")
-    assert not state.advance(0.0, 1.0, 1e-9)
-    assert math.isinf(state.bias_ready_at)
+    rising, _ = state.advance(0.0, 1.0, 1e-9)
+    assert not rising[0]
+    assert math.isinf(state.bias_ready_at[0])
     state.advance(1e-9, 1.7, 1e-9)
-    assert state.bias_ready_at == pytest.approx(1e-9 + 20e-9)
+    assert state.bias_ready_at[0] == pytest.approx(1e-9 + 20e-9)
+
+
+def test_detector_shift_and_brown_out_act_on_each_die():
+    timed = typed_timing(lag=1e-15)
+    # A die shifted up by 0.2 V sees no overdrive at 1.7 V, the unshifted one does
+    state = startup.Detector(timed, "low", 2, numpy.array([0.0, 0.2]))
+    state.sense[:] = 1.7
+    state.bias_ready_at[:] = 0.0
+    for index in range(1000):
+        state.advance(index * 1e-9, 1.7, 1e-9)
+    assert list(state.pgood) == [True, False]
+    # Below the brown-out level PGOOD falls at once, whatever the comparator says
+    _, falling = state.advance(1e-6, 1.1, 1e-9, brownout_level=1.2)
+    assert list(falling) == [True, False]
+    assert not state.pgood.any()
+
+
+def test_current_for_output_of_the_ideal_bridge():
+    # Idc = (2/pi) I carries 1 mA at I = (pi/2) mA; a current beyond the top is not found
+    assert loop.current_for_output(loop.IdealRectifier(), "active", 2.0, 1e-3) == pytest.approx(math.pi / 2 * 1e-3, rel=1e-9)
+    assert loop.current_for_output(loop.IdealRectifier(), "active", 2.0, 1.0) is None
 
 
 def typed_sequence():
