@@ -100,6 +100,15 @@ def listing(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def shown_folder(folder, target, depth=1):
+    """A run folder as a record names it: relative to the checkout, or by its make target if it lies outside."""
+    path = Path(folder).resolve()
+    try:
+        return f"``{path.relative_to(Path.cwd().resolve())}``"
+    except ValueError:
+        return f"``{Path(*path.parts[-depth:])}`` in the records folder of ``make {target}``"
+
+
 def read_values(folder):
     """Row values of a run as {(row, where): value}."""
     path = Path(folder) / "spec" / "values.csv"
@@ -188,7 +197,7 @@ def provenance(state, now_state, runs):
     differ = [(folder, cells_differ(folder)) for folder in runs]
     for folder, benches in differ:
         if benches:
-            lines.append(f"The runs of {listing(benches)} in ``{folder}`` simulated different cell netlists.")
+            lines.append(f"The runs of {listing(benches)} in ``{Path(folder).name}`` simulated different cell netlists.")
 
     # Cells are read once when the runs start, so a later change reaches no run
     if now_state["commit"] != state["commit"] or now_state["digest"] != state["digest"]:
@@ -323,7 +332,7 @@ def crossings_record(config, runs, state, now_state, root):
         text += ["Every row is met at every crossing that its testbench ran.", ""]
     text += ["Runs", "----", ""]
     text += [provenance(state, now_state, runs), ""]
-    text += [f"The runs are in {listing(f'``{folder}``' for folder in runs)}. You renew this record with ``make crossings``.", ""]
+    text += [f"The runs are in {listing(shown_folder(folder, 'crossings') for folder in runs)}. You renew this record with ``make crossings``.", ""]
     return "\n".join(text), misses
 
 
@@ -416,7 +425,7 @@ def power_up_record(config, runs, state, now_state, root, row_name="power_up_hig
         text += [f"- {miss}" for miss in misses] + [""]
     text += ["Runs", "----", ""]
     text += [provenance(state, now_state, runs), ""]
-    text += [f"The runs are in {listing(f'``{folder}``' for folder in runs)}. You renew this record with ``make power-up-high``.", ""]
+    text += [f"The runs are in {listing(shown_folder(folder, 'power-up-high') for folder in runs)}. You renew this record with ``make power-up-high``.", ""]
     return "\n".join(text), misses
 
 

@@ -57,7 +57,7 @@ slow_cold  2.44 V peak      3.26 V peak
 fast_hot   2.42 V peak      3.27 V peak
 =========  ===============  ===============
 
-These figures come from the model runs of ``make bursts`` on commit da94f9c (/work/runs/lead/records/model). By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
+These figures come from the model runs of ``make bursts`` on commit da94f9c. By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
 
 Below the holding amplitude PGOOD rises unloaded, the load pulls VRECT under the falling threshold after each release, and the load switch's release delay paces the cycle. The 2.4 V range at 3.0 V peak does exactly that (doc/power_up_high.rst), and at 3.3 V peak it releases once and holds.
 

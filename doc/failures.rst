@@ -58,7 +58,7 @@ Gate stress, direct pull-up from the comparator (open)
    A 20 um PMOS from vrect to the switch gate, driven by the comparator output, was meant to bypass the four logic stages on the original switches. Its gate loaded the comparator output, the turn-off came 7 ns late and the stress rose to 5.14 V (same deck, tt). Not taken. The limit therefore needs a turn-off comparator that decides against its own reference within about 2 ns, a driver chain of fewer stages, and about 60 mS of in-cycle shunt conductance, so that the 17 mA of ripple current at 27 MHz of a 25 mA clamp leaves less than 0.5 V of ripple on 200 pF.
 
 Active diodes stay on at light loop current
-   The model's table of the active switches, driven through the coil network at a held VRECT, shows both switches conducting through the whole cycle below about 1 mA of loop current. The input fundamental then falls towards zero and the DC output turns negative, for example -73 uA at 2.2 V and 1 mA against +360 uA at 2 mA (model_records, tt, /work/runs/lead/records/model). The likely cause is the comparator's early trip of a few tens of mV, which at these currents exceeds the switch drop, so the turn-off never fires; it has not been confirmed in a transistor run of its own. The whole-circuit rows at 2 mA (function, pce, vrect_envelope) are met, so no fix has been made. The datasheet gives the efficiency from 1 mA of load up.
+   The model's table of the active switches, driven through the coil network at a held VRECT, shows both switches conducting through the whole cycle below about 1 mA of loop current. The input fundamental then falls towards zero and the DC output turns negative, for example -73 uA at 2.2 V and 1 mA against +360 uA at 2 mA (model_records, tt, ``make model-run``). The likely cause is the comparator's early trip of a few tens of mV, which at these currents exceeds the switch drop, so the turn-off never fires; it has not been confirmed in a transistor run of its own. The whole-circuit rows at 2 mA (function, pce, vrect_envelope) are met, so no fix has been made. The datasheet gives the efficiency from 1 mA of load up.
 
 Bias
 ----
@@ -151,7 +151,7 @@ Model
 -----
 
 Rectifier table without the detuning
-   The first table drove the rectifier with a sine current source at a held VRECT and the averaged loop used only the in-phase fundamental V1. At light load the input fundamental is mostly capacitive, so the loop ran at too large a current and the passive level overshot: 2.97 V at 1 us on 3.0 V peak, against 2.56 V in the transistor start-up. The model's start-up came 7.6% and 19.4% early (1.6 V and 2.4 V range, slow_cold, run in /work/runs/lead_startup with the first table). The loop now carries the loop current as a phasor and the table's quadrature part with it.
+   The first table drove the rectifier with a sine current source at a held VRECT and the averaged loop used only the in-phase fundamental V1. At light load the input fundamental is mostly capacitive, so the loop ran at too large a current and the passive level overshot: 2.97 V at 1 us on 3.0 V peak, against 2.56 V in the transistor start-up. The model's start-up came 7.6% and 19.4% early (1.6 V and 2.4 V range, slow_cold, model bench run outside CI with the first table). The loop now carries the loop current as a phasor and the table's quadrature part with it.
 
 Sine current drive read the light-load rectifier as a capacitor
    With the quadrature part in the loop, the same table left the model late, by 13% and 19% on a coarse grid and 30% and 22% with seven more currents below 1 mA (slow_cold). A run of the source network into a held VRECT showed why: at 2.2 V peak and 1.6 V the product's input fundamental is 2.19 V in phase and -0.08 V in quadrature, where the current-driven table gave 2.11 V and -1.18 V at the same 0.32 mA. The loop current of the product carries harmonics, which a current source forbids. The table is now measured through the coil network with its series resistor raised to 250 ohm, so that each drive level settles within two cycles, and the drive levels sit around the onset of conduction. The model's start-up then agrees within 8.3% at every corner.

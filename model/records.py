@@ -166,7 +166,7 @@ def burst_record(parameters, settings_by_range, state, now_state, run_folder, pl
             "Runs", "----", "",
             crossings_record.provenance(state, now_state, [str(Path(run_folder).parents[2])]),
             f"The model's parameters are the block runs of the model bench at {parameters.timing.corner} in "
-            f"``{run_folder}``, the offset and divider spreads are those of the threshold yield run at the same corner "
+            f"{crossings_record.shown_folder(run_folder, 'model-run', depth=4)}, the offset and divider spreads are those of the threshold yield run at the same corner "
             f"(``make yield``), and the burst train ran on them with seed {settings.seed}. You renew this record with "
             "``make bursts``.", ""]
 
@@ -271,7 +271,7 @@ def yield_record(log, run_folder, state, now_state, plot):
             "nominal, and the yield.", "", *crossings_record.table(header, lines), "",
             f".. image:: {Path(plot).name}", "",
             "Runs", "----", "", crossings_record.provenance(state, now_state, [str(run_folder)]),
-            f"The runs are in ``{run_folder}``. You renew this record with ``make yield``.", ""]
+            f"The runs are in {crossings_record.shown_folder(run_folder, 'yield')}. You renew this record with ``make yield``.", ""]
     return "\n".join(text), misses
 
 

@@ -264,3 +264,14 @@ def test_block_figure_judged_against_a_whole_circuit_row(project):
     assert "vrect_max  bias_startup.vrect_max_v  at most 3.5 V  own, on limit  3.2 met    3.6 missed" in text
     assert misses == ["bias_startup.vrect_max_v against vrect_max on limit, at most 3.5 V: 3.6 at fast_hot_low."]
     assert "vrect_max_startup" not in text
+
+
+def test_shown_folder_inside_and_outside_the_checkout(tmp_path, monkeypatch):
+    checkout = tmp_path / "checkout"
+    (checkout / "build" / "records" / "yield").mkdir(parents=True)
+    monkeypatch.chdir(checkout)
+    assert record.shown_folder("build/records/yield", "yield") == "``build/records/yield``"
+    outside = tmp_path / "elsewhere" / "records" / "model" / "spec" / "model_records" / "tt"
+    shown = record.shown_folder(outside, "model-run", depth=4)
+    assert shown == "``model/spec/model_records/tt`` in the records folder of ``make model-run``"
+    assert str(tmp_path) not in shown

@@ -59,7 +59,7 @@ Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HO
 | vrect_envelope (own) | at most 0.1 V | 0.0002 | 0.0003 | 0.0001 | power_up | extracted | met |
 | brownout (own) | at least 1.0 V | 1.241 | 1.209 | 1.228 | rf_removal | extracted | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (CI run of 7f03244). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, in /work/runs/detector/fault_model_tt).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (CI run of 7f03244). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
 Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
 
