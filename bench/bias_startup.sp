@@ -9,12 +9,10 @@ Vsupply supply 0 pwl(0 0 {ramp} {vdd})
 Rsupply supply vrect 10
 
 * bias with consumer diodes
-XB vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
-Vsense ib_ad1 load1 0
+XB vrect ib_lim ib_pg 0 bias
+Vsense ib_lim load1 0
 XL1 load1 load1 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL3 ib_lim ib_lim 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL4 ib_pg ib_pg 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL2 ib_pg ib_pg 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1

@@ -27,6 +27,8 @@ JOBS = {
             "limit_onset0": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "7u"},
             "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "3u"},
             "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "3u"},
+            "limit_high": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "3u",
+                           "strap_high": 1, "held_rate": "1u"},
         },
     },
 }

@@ -2,14 +2,17 @@ Limiter at 5 V peak, one onset
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Onset phase, onset time, precharge and length of the run
+* Onset phase, onset time, precharge, range and length of the run
 * The onset at 0 degrees runs 7 us for a settled window of 5 us. The onset at 90 degrees and the
-* restart from a 2.5 V precharge run 3 us each, for their onset peaks.
-.param phase=0 onset=10n precharge_current=0 stop_time=7u
+* restart from a 2.5 V precharge run 3 us each, for their onset peaks. strap_high = 1 moves the RANGE
+* strap from vss to VRECT, and held_rate = 1u then ends the run once PGOOD has been high for 1 us.
+.param phase=0 onset=10n precharge_current=0 stop_time=7u strap_high=0 held_rate=0
 
 * Source and bench loads, VOUT unloaded
 xsource rf1 rf2 coil_source amplitude=5.0 phase={phase} onset={onset}
-xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier
+xdut rf1 rf2 vrect vout pgood range vref 0 patch_rectifier
+rstrap_low range 0 {1e-3 + 1e12 * strap_high}
+rstrap_high range vrect {1e12 - (1e12 - 1e-3) * strap_high}
 cstore vrect 0 200p
 cdecouple vout 0 100p
 cpgood pgood 0 50f
@@ -20,14 +23,20 @@ rref vref_in vref 10k
 * A faster precharge turns the shunt on through the limiter's coupling capacitor and stops short of 2.5 V.
 iprecharge 0 vrect pwl(0 0 1n {precharge_current} 101n {precharge_current} 102n 0)
 
+* Stop timer, charging at held_rate per volt while PGOOD is high above 1 V of VRECT
+bheld 0 held i = {held_rate} * u(v(pgood) - 0.5 * v(vrect)) * u(v(vrect) - 1)
+cheld held 0 1p
+rheld held 0 1e12
+
 .tran 0.1n {stop_time} 0 0.1n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids] v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
+save v(vrect) v(pgood) v(held) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids] v(xdut.gs1) v(xdut.gs2) v(xdut.gl1) v(xdut.gl2) v(xdut.hold1) v(xdut.hold2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
+stop when v(held) > 1
 run
-wrdata limit.dat v(vrect) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids] v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
+wrdata limit.dat v(vrect) v(pgood) v(rf1) v(rf2) @n.xdut.xlim.xms.nsg13_hv_nmos[ids] v(xdut.gs1) v(xdut.gs2) v(xdut.gl1) v(xdut.gl2) v(xdut.hold1) v(xdut.hold2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
 .endc
 .end

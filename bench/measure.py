@@ -120,7 +120,9 @@ RF_DEVICES = [
     for side, other in ((1, 2), (2, 1))
     for device in (
         (f"rf{other}", "vss", f"rf{side}"),
-        (f"gate{side}", "vrect", f"rf{side}"),
+        (f"gs{side}", "vrect", f"rf{side}"),
+        (f"gl{side}", "vrect", f"rf{side}"),
+        (f"hold{side}", "vrect", f"rf{side}"),
         ("vrect", f"rf{side}", f"xrect.well{side}"),
         (f"rf{side}", "vrect", f"xrect.well{side}"),
         (f"xad{side}.n1", f"rf{side}", f"xad{side}.n2"),
@@ -311,19 +313,48 @@ def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAM
     return float(time[on[0]] - passes[0])
 
 
+# Steady clamp is read over the last 2 us of the 0 degree onset run, and the 2.4 V range's start-up from
+# the onset of its own run
+CLAMP_WINDOW_S = 2e-6
+LIMIT_ONSET_S = 10e-9
+LIMIT_RUNS = ("onset0", "onset90", "restart", "high")
+
+
+def clamp_levels(time, vrect, window=CLAMP_WINDOW_S):
+    """Lowest cycle mean, trough and peak of VRECT over the last window of a run."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError("the run is shorter than the clamp window")
+    _, means = cycle_means(time, vrect, start)
+    if len(means) < 2:
+        raise MeasureError("too few carrier cycles in the clamp window")
+    mask = time >= start
+    return float(numpy.min(means)), float(numpy.min(vrect[mask])), float(numpy.max(vrect[mask]))
+
+
 def bench_limit(folder):
     peaks, devices, delays = [], [], []
-    for run in ("onset0", "onset90", "restart"):
+    for run in LIMIT_RUNS:
         waves = load(folder / f"limit_{run}" / "limit.dat")
-        peaks.append(float(numpy.max(waves["vrect"])))
+        time, vrect = waves["time"], waves["vrect"]
+        peaks.append(float(numpy.max(vrect)))
         devices += rf_device_waves(waves, "xdut")
         if numpy.ptp(waves["xlim.xms.ids"]) == 0:
             raise MeasureError(f"limit_{run}.dat: the shunt current never changes, so it was not saved")
-        delay = clamp_delay(waves["time"], waves["vrect"], waves["xlim.xms.ids"])
+        delay = clamp_delay(time, vrect, waves["xlim.xms.ids"])
         if delay is not None:
             delays.append(delay)
+        if run == "onset0":
+            mean, trough, peak = clamp_levels(time, vrect)
+        if run == "high":
+            rise = startup_time(time, waves["pgood"], vrect)
+            onset_startup = None if rise is None else rise - LIMIT_ONSET_S
     report("vrect_max_v", max(peaks))
     report("stress_v", stress(devices))
+    report("vrect_clamp_mean_v", mean)
+    report("vrect_clamp_trough_v", trough)
+    report("vrect_clamp_peak_v", peak)
+    report("onset_startup_high_us", onset_startup, 1e6)
     if delays:
         report("clamp_delay_ns", max(delays), 1e9)
     else:

@@ -35,9 +35,9 @@ bdecided decided 0 v = min(v(held) / 2, v(active) / 0.5)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow) v(decided)
+save v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gs1) v(xdut.gs2) v(xdut.gl1) v(xdut.gl2) v(xdut.hold1) v(xdut.hold2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow) v(decided)
 stop when v(decided) > 1
 run
-wrdata startup.dat v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gate1) v(xdut.gate2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
+wrdata startup.dat v(vrect) v(pgood) v(rf1) v(rf2) v(xdut.gs1) v(xdut.gs2) v(xdut.gl1) v(xdut.gl2) v(xdut.hold1) v(xdut.hold2) v(xdut.xrect.well1) v(xdut.xrect.well2) v(xdut.xad1.n1) v(xdut.xad1.n2) v(xdut.xad1.xd) v(xdut.xad1.rflow) v(xdut.xad2.n1) v(xdut.xad2.n2) v(xdut.xad2.xd) v(xdut.xad2.rflow)
 .endc
 .end

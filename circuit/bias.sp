@@ -1,6 +1,6 @@
 * Bias current reference
 
-.subckt bias vrect ib_ad1 ib_ad2 ib_lim ib_pg vss
+.subckt bias vrect ib_lim ib_pg vss
 
 * beta multiplier, K = 4
 XMN1 nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/2 um at 250 nA: 125 nA/um, gm/ID about 17.5 at L 2 um (gm/ID table, nmos, tt), 19 at ss, Vgs 0.63 V tt, 0.70 V ss -20 C
@@ -15,10 +15,8 @@ XR3 r2 r3 vss rppd w=0.5u l=104u b=0
 XR4 r3 vss vss rppd w=0.5u l=104u b=0
 
 * outputs
-XMP3 ib_ad1 pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/2 um: 1:1 with XMP2, 62 nA/um, gm/ID about 15 (gm/ID table, pmos, tt)
-XMP4 ib_ad2 pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMP3
-XMP5 ib_lim pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMP3
-XMP6 ib_pg pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMP3
+XMP5 ib_lim pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/2 um: 1:1 with XMP2, 62 nA/um, gm/ID about 15 (gm/ID table, pmos, tt)
+XMP6 ib_pg pbias vrect vrect sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMP5
 
 * start-up kick
 * The kick node is coupled up from vrect and kept by its charge alone, so the leg draws

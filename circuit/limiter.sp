@@ -1,41 +1,78 @@
 * Shunt limiter
 
-.subckt limiter vrect sense vref ibias vss
+.subckt limiter vrect sense vref ibias clamp vss
 
 * shunt
-XMS vrect gate vss vss sg13_hv_nmos w=200u l=0.6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 200 um: 20 mA at Vgs 1.6 V, gm 36 mS, tt
-XCP gate vss cparasitic c=20f
+XMS vrect gate vss vss sg13_hv_nmos w=4000u l=0.6u ng=400 as=763p ad=760p ps=4172.6u pd=4152u $ 80 mA at Vgs 1.13 V and 0.37 S at 74 mA, ss -20 C (DC sweep of 1000 um, not from a table)
+XCP gate vss cparasitic c=100f
 
-* gate network
-* The coupling capacitor here and the slope capacitor below hang on vrect, not on
-* sense, so the loop bench counts them as part of the plant.
-XCC vrect gate cap_cmim w=25u l=25u $ 0.94 pF: against about 1 pF of gate and drain load, so the gate follows half the ripple
-XRG gate vss vss rhigh w=1u l=28u b=0 $ 40 kohm: 1.6 V at 40 uA, about 50 ns with the gate capacitance
+* in-cycle gate drive
+* The coupling capacitors are live only while armed. Disarmed, XMH holds the gate at vss, so a
+* start-up ramp never reaches the shunt.
+* 35 pF in five 68 um squares, each under the 5625 um2 of rule MIM.g, so that the gate follows
+* about 0.8 of the ripple
+XCC1 vrect gate cap_cmim w=68u l=68u
+XCC2 vrect gate cap_cmim w=68u l=68u
+XCC3 vrect gate cap_cmim w=68u l=68u
+XCC4 vrect gate cap_cmim w=68u l=68u
+XCC5 vrect gate cap_cmim w=68u l=68u
+XRG gate vss vss rhigh w=2u l=6.8u b=0 $ 5 kohm: corner near 0.8 MHz with 40 pF, below the 3.3 MHz envelope resonance
+XMH gate hold vss vss sg13_hv_nmos w=60u l=0.6u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 60 um: about 100 ohm against 0.2 mA of ramp current through the coupling capacitors
 
 * sensing divider
-XRT sense tap vss rhigh w=0.5u l=1238u b=0 $ 3.66 Mohm: 6 Mohm in all, 0.4 uA at 2.4 V
-XRB tap vss vss rhigh w=0.5u l=791u b=0 $ 2.34 Mohm: tap at VREF for a 3.08 V peak
-XCT sense tap cap_cmim w=29.2u l=29.2u $ 1.28 pF: same ratio as the resistors
-XCB tap vss cap_cmim w=36.5u l=36.5u $ 2.0 pF: large against about 50 fF of rhigh and gate load on the tap
+XRT sense tap vss rhigh w=0.5u l=1075u b=0 $ 6 Mohm in all, 0.4 uA at 2.4 V
+XRB tap vss vss rhigh w=0.5u l=954u b=0 $ tap at VREF for 2.55 V
+XCT sense tap cap_cmim w=29.2u l=29.2u $ 1.28 pF
+XCB tap vss cap_cmim w=31u l=31u $ 1.44 pF: same ratio as the resistors
 
-* amplifier
-* The pair runs from its resistor tail before the bias exists, so it is also the bias-free
-* clamp. The capacitor on the tail holds the source node, and a fast tap edge then
-* switches far more than the tail current into the mirror.
-XMD y tap tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: weak inversion at 0.2 uA
-XMR vrect vref tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: as XMD
-XRS tail vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: 0.47 uA of tail without the bias
-XCS tail vss cap_cmim w=26u l=26u $ 1 pF: holds the tail node through a 10 ns onset edge
+* error amplifier
+XMD y tap tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: weak inversion at 0.5 uA
+XMR vrect vref tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
+XRS tail vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: 0.5 uA of tail without the bias
 XNB ibias ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1 um: 250 nA at 0.62 V, like the other bias consumers
-XNT tail ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1 um: 250 nA more tail once the bias runs
+XNT tail ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 250 nA more tail once the bias runs
+XNA tail armed vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/1 um: about 75 uA of tail while armed, none while idle
 XPD y y vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/0.5 um: mirror input
-XPM gate y vrect vrect sg13_hv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 200/0.5 um: 40 uA into the gate from 0.2 uA
+XPM gate y vrect vrect sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 100 times XPD: a few mA, lifts 40 pF by 1 V within about 10 ns at onset
+
+* mirror release
+* Bleed y while armed, so the pull-up stops within about 10 ns once the tap falls and no charge is
+* left on the gate. Tie y to vrect while disarmed, so XPM stays off at idle.
+XPS bleed hold vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um switch, small against XRY
+XRY bleed y vss rhigh w=1u l=13.6u b=0 $ 20 kohm: 30 uA of pair current before XPM conducts
+XPY y armed vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
 
 * slope boost
-* Mirror the displacement current of a small capacitor into the tail, so the pair is
-* fast while VRECT rises and draws nothing while it is flat.
+* Mirror the displacement current of a small capacitor into both tails, so the amplifier and the
+* arm detector are fast while VRECT rises and draw nothing while it is flat.
 XCE vrect slope cap_cmim w=14u l=14u $ 0.29 pF: 15 uA at 50 V/us
 XNC slope slope vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1 um: mirror input
-XNE tail slope vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: 60 uA of tail at a 50 V/us onset
+XNE tail slope vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 16 times: 240 uA of tail at a 50 V/us onset
+XNE2 arm_tail slope vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 times: 60 uA
+
+* arm detector
+* A pair of its own compares the tap with VREF, because the amplifier's tail grows once armed and
+* would then hold the arm.
+XMA sensing tap arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
+XMB vrect vref arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
+XRT2 arm_tail vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: 0.5 uA
+XPB sensing sensing vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/0.5 um: mirror input
+XPA arm sensing vrect vrect sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 times: arms with the tap 30 to 50 mV below VREF
+XRA arm vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm
+XCA arm vss cap_cmim w=6u l=6u $ 55 fF: holds the arm through the ripple troughs, about 60 ns with XRA
+XPH hold arm vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um: recharges 0.2 pF of XMH gate within a few ns
+XNH hold arm vss vss sg13_hv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1.2 um: raises the threshold against the idle arm level at ff 85 C
+XPI armed hold vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+XNI armed hold vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+XRH vrect hold vss rhigh w=0.5u l=68u b=0 $ 200 kohm: keeps the hold at VRECT while VRECT is below the inverter threshold, 13 uA while armed
+
+* clamp output
+* A replica at 1/670 of the shunt pulls the sense node down. It is released through 200 kohm and
+* 1 pF over about three carrier cycles, so the output does not follow the ripple.
+XMC sensed gate vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 um: trips near 4 mA of shunt current, 6.5 uA into 200 kohm
+XRC vrect sensed vss rhigh w=0.5u l=68u b=0 $ 200 kohm
+XCK vrect sensed cap_cmim w=26u l=26u $ 1 pF to vrect, so a rising VRECT carries the node with it
+XPK clamp sensed vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um: 20 fF of active diode inputs within 1 ns
+XNK clamp sensed vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
 
 .ends

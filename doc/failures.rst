@@ -60,6 +60,29 @@ Gate stress, direct pull-up from the comparator (open)
 Active diodes stay on at light loop current
    The model's table of the active switches, driven through the coil network at a held VRECT, shows both switches conducting through the whole cycle below about 1 mA of loop current. The input fundamental then falls towards zero and the DC output turns negative, for example -73 uA at 2.2 V and 1 mA against +360 uA at 2 mA (model_records, tt, ``make model-run``). The likely cause is the comparator's early trip of a few tens of mV, which at these currents exceeds the switch drop, so the turn-off never fires; it has not been confirmed in a transistor run of its own. The whole-circuit rows at 2 mA (function, pce, vrect_envelope) are met, so no fix has been made. The datasheet gives the efficiency from 1 mA of load up.
 
+The entries below belong to the segmented high side (an active PMOS of a 160 um and a 2400 um segment, a 320 um passive PMOS at the hold, a 1000 um NMOS pair), designed on the rectifier_block and commutation testbenches. They are the recorded attempts of that architecture at the gate stress.
+
+Constant early trip in large mode cut the switch off at each turn-on
+   An extra 5 uA comparator sink (4 um) while the large segment runs made the comparator read reverse current in the first nanoseconds of every half cycle, because the large segment's drop is still small then. The arm window was only about 4.5 ns, so the switch stayed off and the passive device carried 70 mA with 1.4 V of drop: commutation overshoot 1.39 V and swing 4.25 V (commutation, tt), and 3.74 V of swing at 23 mA of coil current (rectifier_block overload run, tt). The retrigger window was lengthened to about 9 ns.
+
+Early trip sized against the large segment's drop (gate stress, first attempt of the segmented high side)
+   With an 8 um extra sink the turn-off still came about 2.8 ns late, for an overshoot of 1.23 V and a swing of 4.06 V at tt and 1.38 V and 4.13 V at slow_cold (commutation). With a turn-off blank added, the 8 um and 6 um sinks cut the switch off in mid-conduction at the end of the blank, because the comparator output sat at 1.35 V with 60 mA flowing. After the cascode below, 2 um gave 1.21 V and 3 um 1.18 V of overshoot with the turn-off still 5 to 6 ns late, and 4 um cut off in mid-conduction. In the coil-network overload run even 2 um locked into a low-current state (28.9 mA, swing 3.81 V, rectifier_block, tt), so the switched sink was first removed. Without it the large segment turned off 8 to 10 ns after the current reversed, and in the whole circuit at 5 V peak the reverse current pulled VRECT down to 1.36 V in every half cycle. The peak reached 3.77 V, the stress 4.79 V, and the 2.4 V range's PGOOD never rose (limit, tt, before integration). The 2 um switched sink was therefore put back.
+
+Wider passive PMOS (gate stress, second attempt)
+   The passive PMOS was meant to take the tail of the half cycle once the active switch opens early. At 1280 um it cut the commutation overshoot only from 1.21 V to 1.14 V, and with a 9.6 pF hold capacitor to 1.06 V, against 1.08 V for the same circuit with the passive gate tied to vrect (commutation, tt). The off-gated 2400 um segment conducts as a MOS diode about one threshold above VRECT, which bounds the overshoot whether or not the passive device conducts, and the hold gate is kicked up by 0.25 to 0.55 V at each rf rise. Not taken. For the same reason the planted fault of a passive gate tied to vrect moves the commutation figures by less than 0.03 V and is not caught (signoff/pending).
+
+Bias-node kick with a small hold capacitor (gate stress, third attempt: a faster comparator)
+   Cutting the comparator's bias-node capacitor from 0.6 pF to 54 fF, for a short ready wait, let the comparator output kick the mirror gate up by 0.14 V. A cascode on the comparator sink cut the kick to 0.08 V and moved the turn-off at 10 mA from 8.0 ns to 6.3 ns late (commutation, tt). The turn-off stays 6 to 10 ns late at 70 mA because the comparator output moves only with gm times the slope of rf against VRECT and needs about 6 ns to fall 0.8 V, so the reverse current at turn-off (about 30 mA) drives the rising rf node 1.1 to 1.5 V above VRECT. A turn-off within about 1 ns of the current zero needs a comparator of another kind.
+
+Large segment turned on slowly
+   Its gate fell 2 to 4 ns after the decision with an 80/40 um driver. A 160/80 um driver with a stronger predriver brings it down in 1.3 to 2 ns.
+
+Passive level at ff and 85 C
+   With the 0.27 Mohm lift resistor of the 160 um switch, 480 um of PMOS at the hold leaked 25.9 uA in reverse at ff and 85 C, and passive VRECT fell to 1.64 V and 2.28 V (rectifier_block, fast_hot). A lift of about 0.5 Mohm (b=5) gives 1.83 V and 2.67 V there. b=4 gave 1.74 V and 2.60 V, and b=6 gave 1.89 V at fast_hot but only 2.21 V at tt. The lift is now about 0.21 V at tt, outside the 100 to 150 mV of the plan, for margin at fast_hot.
+
+Ready wait of the active diode
+   With the 0.5 uA early bias the ready wait was still 191 ns at tt, about 80 ns to recharge the gated bias node and the rest to discharge the comparator's common-gate node. Mirrors switched at their sources and a keeper on that node bring it to 56 to 82 ns (rectifier_block). Shrinking the common-gate capacitor instead cost 0.8 points of efficiency.
+
 Bias
 ----
 
@@ -116,6 +139,51 @@ Compensated divider mis-ratioed
 
 Loop checked at too few currents
    The loop bench ran at 1 mA and 20 mA with no load and with R' of 40 ohm, which belongs to switches of about 12 ohm. It now runs at 1 mA, at 12 mA (the limit bench sinks about 9 mA in steady clamp) and at 30 mA (the clamp current that switches of about 10 ohm would draw), each unloaded and with 2 mA into a resistor, and R' is 95 ohm from the 20 ohm coil and about 57 ohm of switches. A current source as the load left the loop gain unchanged, so the load is a resistor that damps as the product's does. The smallest margin is 56 degrees (limiter_loop, fast_hot, 30 mA), and the cycle-mean VRECT of the limit bench settles after the onset and the hand-over without ringing.
+
+Wide shunt behind a held mirror node
+   With a 200 to 400 um pull-up mirror, the mirror input stayed 0.7 to 0.9 V below VRECT after the onset peak, so the shunt kept 25 to 48 mA and the cycle mean fell to 1.15 V at 0.17 us (limiter with a behavioural bridge of 2.5 ohm diodes, tt). A 20 kohm bleed on that node and a 100 um pull-up let the shunt go once VRECT is back under its level.
+
+Bleed blocked slow arming
+   An always-connected bleed moved the mirror node by only 14 mV on 0.7 uA of tail, and the operating point at 2.7 V had the shunt off. The bleed is switched in only while the clamp is armed.
+
+Armed tail latched the clamp on
+   About 100 uA of armed tail exceeded what the VREF-side device could carry, so the limiter stayed armed at idle and drew 93 to 95 uA at 2.4 V (limiter_block, tt). A 40 um VREF-side device removed the latch but raised the level to 2.95 V. A separate arm comparator with a fixed 0.5 uA tail now arms the fast gate drive.
+
+Clamp output boosted the tail
+   Feeding the clamp output back into the amplifier's tail, with no gate resistor, drew 5.6 mA of shunt current during the start-up ramp and set the level near 2.9 V. Not taken.
+
+Arm detector at its inverter threshold at slow_cold
+   With a 0.6 Mohm arm resistor or a 5 times arm mirror the loop margin fell to 42 to 44 degrees and once wrapped to -122 degrees (limiter_loop, slow_cold), because the arm node sat at the inverter threshold in the loop bench's operating point. A buffered armed signal, 1 Mohm and a 10 times mirror give 80.3 degrees there.
+
+One capacitor over the kit's area limit
+   The 35 pF coupling capacitor from vrect to the shunt gate was first one 152 um square, which breaks the kit's MIM.g limit of 5625 um2 per device. It is five 68 um squares.
+
+Clamp level above the plan
+   The steady cycle mean at 5 V peak is 2.59 to 2.81 V and the peak 2.69 to 2.92 V over the three corners, against about 2.55 V and 2.7 V in the plan (limiter_block on the segmented high side before integration). The regulation point sits up to 80 mV of tap above VREF, from the bleed's dead zone, and the divider cannot be lowered further, because the arm detector would then arm at idle, where the tap is 72 mV below VREF at 2.4 V. The limiter also draws 4.5 uA at ff and 85 C at 2.4 V (1.8 uA at tt), because the arm node sits near the hold inverter's threshold there.
+
+Early bias
+----------
+
+Reference too slow on a long resistor
+   The first VREF-referenced current used 4 mm of rppd (2.06 Mohm at 0.24 uA) and took about 0.3 us to come within 10% (onset ramp, tt). Capacitors across the resistor segments made it worse, with an 8.8 uA spike and a slower tail. A 0.48 uA reference on 1.87 mm, mirrored at L 1 um, settles in 58 ns (early_bias_block, tt). The resistor's own distributed capacitance sets that time.
+
+Hand-over level widened by lag
+   The first cut switched at 1.744 V rising and 1.554 V falling on a 0.12 V/us ramp, while a DC sweep gave 1.700 V both ways. The divider lagged by about 0.5 us, and the comparator slewed with a capacitor on its output and a 31 nA sink. A compensated divider, a smaller mirror, a larger sink and a skewed inverter bring the lag to about 10 mV at the tap.
+
+False enable at onset
+   Without a capacitor on the comparator's output node, the gates on that node coupled it up during a 60 ns onset, and enable reached 0.43 V while VRECT was below 1.3 V (tt). A 1.5 um cap_cmim and a minimum NOR PMOS hold it at 0.07 V.
+
+Keeper too strong
+   A 0.5/2 um keeper held the comparator output at 0.24 to 0.66 V, so enable never rose on the slow ramp. It is 0.15/3 um.
+
+State left after a burst
+   A comparator sink fed from the early bias left its output at about 0.4 V after RF was removed, and enable rose at VRECT 1.2 V on the next onset (tt). The sink is now gated by VREF, at 0.15/20 um and about 0.16 uA (0.15/4 um drew 1.16 uA). A fast collapse also left two inverter nodes about 0.4 V below vss, and enable reached 1.11 V at VRECT 1.1 V on a second onset (slow_cold). Two 3 um cap_cmim from VRECT to those nodes bring it to 0.17 V.
+
+Narrow feed device over budget
+   A 0.15/1 um device meant for a few tens of nA drew 0.16 uA through the narrow-width effect, for 2.57 uA in all. At L 2 um it draws 0.07 uA, and the block 2.1 uA at tt.
+
+Enable held through a fast collapse
+   On an 11 V/us collapse of VRECT (RF removed under load) the early bias dies with its supply and the comparator freezes, so enable follows VRECT down to 0.04 to 0.77 V (early_bias_block). RF is gone by then and PGOOD has already fallen through the brown-out path, so no fix was made.
 
 Benches
 -------

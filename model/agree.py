@@ -53,7 +53,7 @@ def write_trace(path, trace):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.agree")
     parser.add_argument("--active", action="store_true",
-                        help="also tabulate the active switches, for the records and the holding amplitudes")
+                        help="also print the holding amplitudes, for the records")
     options = parser.parse_args(argv)
     header, netlist = spice.corner_files()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -73,14 +73,13 @@ def main(argv=None):
     timed.to_json(folder / "timing.json")
     sequenced = sequence.measure(folder / "sequence", header, netlist, corner, parallel=2)
     sequenced.to_json(folder / "sequence.json")
-    modes = rectifier.MODES if options.active else ("passive",)
-    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2, modes=modes)
+    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2)
     table.save(folder / "rectifier_table.csv")
 
     # Model start-up of each range at its minimum amplitude
     model = {}
     for range_name, amplitude in AMPLITUDES.items():
-        rise, trace = startup.startup(table, timed, range_name, amplitude)
+        rise, trace = startup.startup(table, timed, range_name, amplitude, sequence=sequenced)
         write_trace(folder / f"model_startup_{range_name}.txt", trace)
         model[range_name] = None if rise is None else rise * 1e6
         print(f"model: {range_name} range at {amplitude} V peak rises at {model[range_name]} us", flush=True)

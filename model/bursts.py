@@ -104,6 +104,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
     current = numpy.zeros(trains, complex)
     vrect = numpy.zeros(trains)
     noise = numpy.zeros(trains)
+    enabled = numpy.zeros(trains, bool)
     active_at = numpy.full(trains, math.inf)
     release_at = numpy.full(trains, math.inf)
     ready_delay = sequence.ready_delays[name]
@@ -148,10 +149,13 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         decay = math.exp(-dt / noise_time)
         noise = decay * noise + noise_rms * math.sqrt(1 - decay ** 2) * rng.standard_normal(trains)
         rising, falling = detector.advance(time, vrect, dt, noise, running, sequence.brownout_level)
-        active_at[rising] = time + ready_delay
         release_at[rising] = time + release_delay
-        active_at[falling] = math.inf
         release_at[falling] = math.inf
+
+        # Active diodes, enabled above the hand-over level or by PGOOD, ready after their delay
+        enabled[:] = sequence.enabled(vrect, detector.pgood, enabled)
+        active_at[~enabled] = math.inf
+        active_at[enabled & numpy.isinf(active_at)] = time + ready_delay
         return rising, falling
 
     for burst in range(settings.bursts):

@@ -91,10 +91,9 @@ def _checked(path, name, value):
 
 # Decks
 def supply_loads(suffix):
-    """The bias block's spare outputs on diode loads."""
-    return "\n".join(
-        f"XMspare_{suffix}{index} spare_{suffix}{index} spare_{suffix}{index} 0 0 sg13_hv_nmos "
-        "w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" for index in (1, 2, 3))
+    """The bias block's spare output on a diode load."""
+    return (f"XMspare_{suffix}1 spare_{suffix}1 spare_{suffix}1 0 0 sg13_hv_nmos "
+            "w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u")
 
 
 def ramp_body():
@@ -108,7 +107,7 @@ def ramp_body():
         strap = "0" if name == "low" else f"vrect_{name}"
         lines += [
             f"Rref_{name} vref_source vref_{name} 10k",
-            f"xbias_{name} vrect_{name} spare_{name}1 spare_{name}2 spare_{name}3 ib_{name} 0 bias",
+            f"xbias_{name} vrect_{name} spare_{name}1 ib_{name} 0 bias",
             supply_loads(name),
             f"x{name} vrect_{name} vref_{name} {strap} ib_{name} pgood_{name} 0 pgood",
             f"Cload_{name} pgood_{name} 0 100f",
@@ -146,7 +145,7 @@ def noise_body(range_name):
 Vrect vrect 0 dc {start} ac 1
 Vref vref_source 0 {{vref}}
 Rref vref_source vref 10k
-xbias vrect spare1 spare2 spare3 ib 0 bias
+xbias vrect spare1 ib 0 bias
 {supply_loads("")}
 xpg vrect vref {strap} ib pgood 0 pgood
 Cload pgood 0 100f

@@ -20,7 +20,7 @@ COLUMNS = ("mode", "vrect_v", "current_a", "v1_v", "vquad_v", "idc_a", "power_w"
 VALUES = COLUMNS[3:]
 
 # Grid
-# The active axis starts where the bias block brings up the drivers' ready signal.
+# The active axis starts below the hand-over level, where the early bias already runs the drivers.
 # The passive grid is dense below 1 mA, where the input is mostly capacitive and the start-up
 # plateau is set.
 VRECT_AXIS = {
@@ -355,11 +355,14 @@ def deck_body(mode, vrect, levels, step=MAX_STEP):
     amplitude = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in staircase(levels))
     stop = level_windows(levels)[-1]
     return f"""
-* Rectifier, active diodes and bias
-xrect rf1 rf2 vrect g1 g2 0 rectifier
-xad1 rf1 vrect g1 {enable} ib_ad1 0 active_diode
-xad2 rf2 vrect g2 {enable} ib_ad2 0 active_diode
-xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
+* Rectifier, active diodes and their early bias, with the large segments off as below the clamp
+* The early bias's own enable is left to itself, because the table sets the mode.
+xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
+xad1 rf1 vrect gs1 gl1 hold1 {enable} 0 ib_ad1 0 active_diode
+xad2 rf2 vrect gs2 gl2 hold2 {enable} 0 ib_ad2 0 active_diode
+xearly vrect vref 0 0 ib_ad1 ib_ad2 handover 0 early_bias
+vref_source vref_in 0 {{vref}}
+rref vref_in vref 10k
 
 * Wire loads of the top level
 xwire_rf1 rf1 0 cparasitic c=120f
@@ -367,9 +370,10 @@ xwire_rf2 rf2 0 cparasitic c=120f
 xwire_vrect vrect 0 cparasitic c=250f
 xwire_ad1 ib_ad1 0 cparasitic c=30f
 xwire_ad2 ib_ad2 0 cparasitic c=30f
+xwire_handover handover 0 cparasitic c=30f
 
 * VRECT held, source amplitude as a staircase through the damped coil network
-* The transient starts from the operating point at the held VRECT, where the bias block is on and
+* The transient starts from the operating point at the held VRECT, where the early bias is on and
 * the drivers' ready signal is already up, so no 2 us wait is simulated before the active levels.
 vhold vrect 0 {vrect}
 bdrive source rf2 v = pwl(time, {amplitude}) * sin({2 * math.pi * FREQUENCY:.10e} * time)

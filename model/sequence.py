@@ -26,6 +26,14 @@ class Sequence:
     brownout_level: float
     shunt_levels: list
     shunt_currents: list
+    handover_rise: float
+    handover_fall: float
+
+    def enabled(self, vrect, pgood, was_enabled):
+        """The active diodes' enable: VRECT above the hand-over level, with its hysteresis, or PGOOD high."""
+        vrect = numpy.asarray(vrect, dtype=float)
+        above = numpy.where(was_enabled, vrect >= self.handover_fall, vrect >= self.handover_rise)
+        return above | numpy.asarray(pgood, dtype=bool)
 
     def shunt_current(self, vrect):
         """Current of the limiter's shunt at a cycle-mean VRECT, none below the table."""
@@ -82,24 +90,30 @@ class Sequence:
             raise SequenceError("shunt levels must rise")
         if not 0.5 < self.brownout_level < 2.0:
             raise SequenceError(f"brown-out level {self.brownout_level} V is implausible")
+        if not 1.3 < self.handover_fall < self.handover_rise < 2.3:
+            raise SequenceError(f"hand-over levels {self.handover_rise} V and {self.handover_fall} V are implausible")
 
 
 def release_deck(header, netlist, range_name):
-    """Bias, one active diode and the load switch on a held VRECT, PGOOD stepped high through 1 kohm."""
+    """Early bias, one active diode and the load switch on a held VRECT, the enable and PGOOD stepped
+    high through 1 kohm."""
     level = LEVELS[range_name]
     body = f"""
 vsupply vrect 0 {level}
-xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
-xmload_lim ib_lim ib_lim 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmload_pg ib_pg ib_pg 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmload_ad2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vref_source vref_in 0 {{vref}}
+rref vref_in vref 10k
+xearly vrect vref 0 0 ib_ad1 ib_ad2 handover 0 early_bias
+xmload_ad2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+chandover handover 0 10f
 
-* The rf node sits at vss through the NMOS it would drive
+* The rf node sits at vss through the NMOS it would drive, and the switch gates carry their loads
 vpgood pgood_source 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 10e-9:.3e} {level})
 rpgood pgood_source pgood 1k
-xad rf vrect gate pgood ib_ad1 0 active_diode
+xad rf vrect gsmall glarge hold pgood 0 ib_ad1 0 active_diode
 rrf rf 0 100
-cgate gate 0 0.35p
+cgsmall gsmall 0 0.35p
+cglarge glarge 0 5p
+chold hold 0 0.7p
 xsw vrect pgood vout 0 load_switch
 rload vout 0 1.2k
 cload vout 0 100p
@@ -123,18 +137,46 @@ end
     return spice.deck(f"Hand-over and release, {range_name} range", header, netlist, body)
 
 
+def handover_deck(header, netlist):
+    """Early bias on a slow VRECT ramp up and down: where the active diodes' enable rises and falls."""
+    body = """
+vsupply vrect 0 pwl(0 0 50n 1.3 10u 2.1 20u 1.3)
+vref_source vref_in 0 {vref}
+rref vref_in vref 10k
+xearly vrect vref 0 0 ib_ad1 ib_ad2 enable 0 early_bias
+xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cenable enable 0 10f
+
+.control
+set num_threads=1
+save v(vrect) v(enable)
+tran 10n 20u 0 20n
+let half = v(enable) - 0.5 * v(vrect)
+meas tran rise_at when half=0 rise=1
+meas tran fall_at when half=0 fall=1 from=10u
+if rise_at < 10e-6
+  meas tran handover_rise find v(vrect) at=rise_at
+end
+if fall_at > 10e-6
+  meas tran handover_fall find v(vrect) at=fall_at
+end
+.endc
+"""
+    return spice.deck("Hand-over level of the active diodes", header, netlist, body)
+
+
 def brownout_deck(header, netlist):
     """Detector of the 1.6 V range powered up, then VRECT collapsing at 10 V/us (2 mA from 200 pF)."""
     body = """
 vsupply vrect 0 pwl(0 0 50n 1.9 3u 1.9 3.11u 0.8 4u 0.8)
-xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
-xlim vrect vrect vref ib_lim 0 limiter
+xbias vrect ib_lim ib_pg 0 bias
+xlim vrect vrect vref ib_lim clamp 0 limiter
+cclamp clamp 0 40f
 xpg vrect vref 0 ib_pg pgood 0 pgood
 cpgood pgood 0 90f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
-xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
@@ -157,12 +199,11 @@ def shunt_deck(header, netlist):
     body = f"""
 vsupply vrect 0 pwl(0 0 50n {SHUNT_LEVELS[0] - 0.3} 3u {SHUNT_LEVELS[0] - 0.3} {3e-6 + ramp:.3e} {SHUNT_LEVELS[-1]})
 vlimiter vrect vrect_limiter 0
-xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
-xlim vrect_limiter vrect_limiter vref ib_lim 0 limiter
+xbias vrect ib_lim ib_pg 0 bias
+xlim vrect_limiter vrect_limiter vref ib_lim clamp 0 limiter
+cclamp clamp 0 40f
 vref_source vref_in 0 {{vref}}
 rref vref_in vref 10k
-xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmload_pg ib_pg ib_pg 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
@@ -182,6 +223,7 @@ def measure(folder, header, netlist, corner, parallel=3):
     decks = {f"release_{name}": release_deck(header, netlist, name) for name in LEVELS}
     decks["brownout"] = brownout_deck(header, netlist)
     decks["shunt"] = shunt_deck(header, netlist)
+    decks["handover"] = handover_deck(header, netlist)
     print(f"sequence: {len(decks)} block runs", flush=True)
     found = spice.run_decks(Path(folder), decks, parallel)
 
@@ -190,9 +232,10 @@ def measure(folder, header, netlist, corner, parallel=3):
         ready[name], release[name] = spice.require(found[f"release_{name}"], ["ready_delay", "release_delay"], f"release_{name}")
     (brownout,) = spice.require(found["brownout"], ["brownout_level"], "brownout")
     currents = spice.require(found["shunt"], [f"shunt_{index}" for index in range(len(SHUNT_LEVELS))], "shunt")
+    handover_rise, handover_fall = spice.require(found["handover"], ["handover_rise", "handover_fall"], "handover")
 
     # Take the quiescent current at the lowest level as the limiter's own, so the table holds the shunt alone
     shunt = [max(current - currents[0], 0.0) for current in currents]
-    sequence = Sequence(corner, ready, release, brownout, list(SHUNT_LEVELS), shunt)
+    sequence = Sequence(corner, ready, release, brownout, list(SHUNT_LEVELS), shunt, handover_rise, handover_fall)
     sequence.check()
     return sequence

@@ -61,10 +61,12 @@ class Trace:
 
 
 def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Source(), stop=12e-6, dt=2e-9, sequence=None):
-    """Time of the PGOOD rise after rest, RF on from ONSET, passive switches; None if it never rises.
-    With a sequence, the limiter's shunt holds VRECT down as well."""
+    """Time of the PGOOD rise after rest, RF on from ONSET; None if it never rises. The switches are
+    passive until a sequence hands them over: once VRECT passes the hand-over level, the active
+    switches take over after the drivers' ready delay, and the limiter's shunt holds VRECT down."""
     detector = Detector(timing, range_name)
     current, vrect = 0j, 0.0
+    enabled, active_at = False, math.inf
     trace = Trace()
 
     def drain(level):
@@ -73,9 +75,15 @@ def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Sour
     for index in range(int(round(stop / dt))):
         time = index * dt
         drive = amplitude if time + dt / 2 >= ONSET else 0.0
-        current, vrect = loop.step(source, rectifier, "passive", drive, current, vrect, drain, dt)
+        mode = "active" if time >= active_at else "passive"
+        current, vrect = loop.step(source, rectifier, mode, drive, current, vrect, drain, dt)
         if sequence is not None:
             vrect = float(sequence.settle_shunt(vrect, dt / source.storage))
+            enabled = bool(sequence.enabled(vrect, detector.pgood[0], enabled))
+            if not enabled:
+                active_at = math.inf
+            elif math.isinf(active_at):
+                active_at = time + dt + sequence.ready_delays[range_name]
         rising, _ = detector.advance(time + dt, vrect, dt)
         trace.times.append(time + dt)
         trace.currents.append(abs(current))

@@ -109,16 +109,14 @@ def step_deck(header, netlist, range_name, rise, fall, overdrive):
 vsupply vrect 0 pwl(0 0 50n {rise - BELOW:.4f} {SETTLE:.3e} {rise - BELOW:.4f} {up:.3e} {rise + overdrive:.4f}
 + {down:.3e} {rise + overdrive:.4f} {down + STEP:.3e} {fall - overdrive:.4f})
 vdetector vrect vrect_detector 0
-xbias vrect ib_ad1 ib_ad2 ib_lim ib_pg 0 bias
-xlim vrect_detector vrect_detector vref ib_lim 0 limiter
+xbias vrect ib_lim ib_pg 0 bias
+xlim vrect_detector vrect_detector vref ib_lim clamp 0 limiter
+cclamp clamp 0 40f
 xpg vrect_detector vref {strap} ib_pg pgood 0 pgood
 cpgood pgood 0 90f
 vref_source vref_in 0 {{vref}}
 rref vref_in vref 10k
 
-* Active diode bias inputs
-xmload1 ib_ad1 ib_ad1 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmload2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * A copy of the detector's tail mirror, to see its bias arrive
 xmbias_probe ib_pg_probe ib_pg 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vbias_probe vrect ib_pg_probe 0

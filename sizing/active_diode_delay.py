@@ -9,13 +9,13 @@ import numpy
 from sizing import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-VRECT_POINTS = [1.5, 1.8, 2.1, 2.4]
-# Sizing points of the delay: typical at 2.4 V, and the lowest VRECT of the active mode when slow and cold
-SIZING_POINTS = {("tt", 2.4): 2.0, ("ss", 1.5): 4.0}
-# The driver stays passive until its 0.6 pF bias node has charged from 250 nA (about 1.7 us at tt)
-# and its ready wait has passed, so the window starts well after that
-RUN_S = 3.3e-6
-WINDOW_START_S = 3.0e-6
+VRECT_POINTS = [1.7, 1.8, 2.1, 2.4]
+# Sizing points of the delay: typical at 2.4 V, and the hand-over level when slow and cold
+SIZING_POINTS = {("tt", 2.4): 2.0, ("ss", 1.7): 4.0}
+# The driver is ready within about 0.1 us of its enable, and the tank settles over the first microsecond
+RUN_S = 1.3e-6
+WINDOW_START_S = 1.0e-6
+QUARTER_CYCLE_S = 0.25 / 13.56e6
 # 12 points in two rounds, one ngspice thread each
 WORKERS = 6
 
@@ -31,15 +31,15 @@ def deck(corner, vrect):
         "rcoil drive coil 20",
         "lcoil coil tuned 4.7u",
         "ctune tuned rf1 29.31p",
-        "xrect rf1 rf2 vrect gate1 gate2 0 rectifier",
-        "xad1 rf1 vrect gate1 en ibias1 0 active_diode",
-        "xad2 rf2 vrect gate2 en ibias2 0 active_diode",
+        "xrect rf1 rf2 vrect gate1 gate2 large1 large2 hold1 hold2 0 rectifier",
+        "xad1 rf1 vrect gate1 large1 hold1 en 0 ibias1 0 active_diode",
+        "xad2 rf2 vrect gate2 large2 hold2 en 0 ibias2 0 active_diode",
         f"vhold held 0 {vrect}",
         "rhold held vrect 1",
         "cstore vrect 0 200p",
         "ren vrect en 10k",
-        "ibias1 vrect ibias1 250n",
-        "ibias2 vrect ibias2 250n",
+        "ibias1 vrect ibias1 500n",
+        "ibias2 vrect ibias2 500n",
         f".tran 0.1n {RUN_S} 0 0.1n",
         ".control",
         "set num_threads=1",
@@ -55,14 +55,15 @@ def deck(corner, vrect):
 
 
 def turnoff_delays(time, rf, vrect, gate):
-    """Delays from rf falling through VRECT to the gate rising through VRECT - 0.5 V."""
+    """Delays from rf falling through VRECT to the gate rising through VRECT - 0.5 V, negative where the
+    switch opens early: for each fall, the gate rise nearest to it within a quarter of a carrier cycle."""
     falls = crossing_times(time, rf - vrect, -1)
     rises = crossing_times(time, gate - (vrect - 0.5), +1)
     delays = []
     for fall in falls:
-        later = rises[rises > fall - 5e-9]
-        if len(later):
-            delays.append(later[0] - fall)
+        near = rises[numpy.abs(rises - fall) < QUARTER_CYCLE_S]
+        if len(near):
+            delays.append(near[numpy.argmin(numpy.abs(near - fall))] - fall)
     return numpy.array(delays)
 
 

@@ -129,35 +129,96 @@ def test_rf_devices_include_the_active_diode():
 
 def test_rf_devices_need_every_node():
     waves = rf_waves()
-    del waves["xdut.gate2"]
+    del waves["xdut.hold2"]
     with pytest.raises(KeyError):
         measure.rf_device_waves(waves, "xdut")
 
 
-def write_limit(path, shunt):
+def write_limit(path, shunt, vrect=None, pgood=None):
     waves = rf_waves()
-    names = ["v(vrect)", "v(rf1)", "v(rf2)", "@n.xdut.xlim.xms.nsg13_hv_nmos[ids]"]
-    columns = [waves["vrect"], waves["rf1"], waves["rf2"], shunt]
+    if vrect is not None:
+        waves["vrect"] = vrect
+    names = ["v(vrect)", "v(rf1)", "v(rf2)", "@n.xdut.xlim.xms.nsg13_hv_nmos[ids]", "v(pgood)"]
+    columns = [waves["vrect"], waves["rf1"], waves["rf2"], shunt, step(0.5e-6, 0.0, 2.6) if pgood is None else pgood]
     for key in waves:
         if key.startswith("xdut."):
             names.append(f"v({key})")
             columns.append(waves[key])
-    for run in ("onset0", "onset90", "restart"):
+    for run in measure.LIMIT_RUNS:
         rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(TIME, *columns))
         (path / f"limit_{run}").mkdir()
         (path / f"limit_{run}" / "limit.dat").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+
+
+def figure(out, name):
+    return float(out.split(f"{name} =")[1].split()[0])
 
 
 def test_limit_bench_prints_the_stress(tmp_path, capsys):
     write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3)
     measure.bench_limit(tmp_path)
     out = capsys.readouterr().out
-    assert float(out.split("stress_v =")[1].split()[0]) == pytest.approx(3.3, abs=1e-3)
-    assert float(out.split("vrect_max_v =")[1].split()[0]) == pytest.approx(2.9)
+    assert figure(out, "stress_v") == pytest.approx(3.3, abs=1e-3)
+    assert figure(out, "vrect_max_v") == pytest.approx(2.9)
+
+
+def test_limit_bench_prints_the_high_range_start_up_from_onset(tmp_path, capsys):
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3)
+    measure.bench_limit(tmp_path)
+    assert figure(capsys.readouterr().out, "onset_startup_high_us") == pytest.approx(0.49, abs=2e-3)
+
+
+def test_limit_bench_prints_no_start_up_when_pgood_falls_again(tmp_path, capsys):
+    pgood = step(0.5e-6, 0.0, 2.6) - step(1.5e-6, 0.0, 2.6)
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3, pgood=pgood)
+    measure.bench_limit(tmp_path)
+    out = capsys.readouterr().out
+    assert "onset_startup_high_us =" not in out
+    assert "onset_startup_high_us not printed" in out
+
+
+def test_clamp_levels_of_a_known_ripple():
+    # 2.55 V mean with 0.15 V of full-wave ripple at twice the carrier
+    vrect = 2.55 + 0.15 * numpy.cos(2 * numpy.pi * 2 * measure.CARRIER_HZ * TIME)
+    mean, trough, peak = measure.clamp_levels(TIME, vrect)
+    assert mean == pytest.approx(2.55, abs=2e-3)
+    assert trough == pytest.approx(2.40, abs=2e-3)
+    assert peak == pytest.approx(2.70, abs=2e-3)
+
+
+def test_clamp_levels_take_the_lowest_cycle_mean_of_the_window_only():
+    # a dip to 2.0 V before the window does not count, a sag to 2.45 V inside it does
+    vrect = numpy.where(TIME < 1e-6, 2.0, numpy.where(TIME > 9e-6, 2.45, 2.6))
+    mean, trough, peak = measure.clamp_levels(TIME, vrect)
+    assert mean == pytest.approx(2.45, abs=1e-3)
+    assert trough == pytest.approx(2.45)
+    assert peak == pytest.approx(2.6)
+
+
+def test_clamp_levels_need_a_long_enough_run():
+    short = TIME[TIME < 1e-6]
+    with pytest.raises(measure.MeasureError):
+        measure.clamp_levels(short, numpy.full_like(short, 2.5))
+
+
+def test_limit_bench_prints_the_clamp_levels(tmp_path, capsys):
+    vrect = 2.55 + 0.15 * numpy.cos(2 * numpy.pi * 2 * measure.CARRIER_HZ * TIME)
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3, vrect=vrect)
+    measure.bench_limit(tmp_path)
+    out = capsys.readouterr().out
+    assert figure(out, "vrect_clamp_mean_v") == pytest.approx(2.55, abs=2e-3)
+    assert figure(out, "vrect_clamp_trough_v") == pytest.approx(2.40, abs=2e-3)
 
 
 def test_limit_bench_rejects_a_stale_shunt_current(tmp_path):
     write_limit(tmp_path, constant(7.5e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_limit(tmp_path)
+
+
+def test_limit_bench_needs_the_high_range_run(tmp_path):
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3)
+    (tmp_path / "limit_high" / "limit.dat").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_limit(tmp_path)
 
