@@ -226,3 +226,7 @@ Sine current drive read the light-load rectifier as a capacitor
 
 Passive level creeps past the product's plateau
    The passive switch's gate hangs on a node held by 1.2 pF and a 4 Mohm pull-down, so it settles over microseconds and a table held a few cycles per level cannot take its state. After about 1 us the model's VRECT keeps rising on the 2.2 V peak input (2.26 V at 2 us against 1.87 V in the transistors, slow_cold) while the start-up is decided before that. A table with the gate forced to three levels and the gate as a state of its own was tried with the transistors' own gate voltage fed in, and still missed the trajectory by 5 to 10%, so it was not kept. The datasheet states the model's passive level as valid up to the power-good decision only.
+
+Start-up on the segmented high side (open)
+   The model's start-up now hands the switches to the active table once VRECT passes the hand-over level and the drivers' ready delay has passed, as the early bias does in the product, and the model bench tabulates both modes. It still came early against the transistors: 0.42 us against 0.52 us (1.6 V range, -19.8%) and 0.72 us against 0.86 us (2.4 V range, -16.0%) at tt (model bench run before CI). The transistor start-up shows why. The passive gate holds charge from vss through their replicas and lag VRECT by up to 0.9 V for the first 0.25 us, so the switches conduct in reverse as well, and the storage passes 1.6 V about 75 ns later than in the model, whose table is measured with settled holds. At the new start-up of about 0.5 us those 75 ns are 15 to 20%. Three attempts were made. The shunt table was begun at 2.4 V instead of 2.8 V, because the new clamp acts near 2.65 V, which moved the 2.4 V range to +12.3% and left the 1.6 V range at -19.8%; it was kept. Hold chains with ten times the replica current and width followed VRECT faster and gave -14.0% and -16.7%, but the passive level of the 3.0 V input at ff and 85 C fell to 2.48 V with the lift at b=6 and to 2.47 V at b=7 (rectifier_block, fast_hot, under the 2.5 V of passive_high), so they were not taken. The model needs the hold nodes as states of their own, or a hold that follows VRECT without a replica's lag.
+

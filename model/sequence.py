@@ -9,7 +9,7 @@ import numpy
 from model import spice
 
 LEVELS = {"low": 1.8, "high": 2.6}
-SHUNT_LEVELS = (2.8, 2.9, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6)
+SHUNT_LEVELS = (2.4, 2.5, 2.55, 2.6, 2.65, 2.7, 2.75, 2.8, 2.9, 3.0, 3.2, 3.6)
 ENABLE_AT = 0.5e-6
 
 
