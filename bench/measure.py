@@ -224,14 +224,20 @@ def bench_power_up(folder):
 ENVELOPE_WINDOW_S = 2e-6
 
 
-def envelope_swing(time, vrect, window=ENVELOPE_WINDOW_S):
-    """Peak-to-peak of the cycle-mean VRECT over the last window of the run."""
+def last_cycle_means(time, signal, window, name):
+    """Start and cycle means of the last window of a run, which must hold at least two carrier cycles."""
     start = time[-1] - window
     if start < time[0]:
-        raise MeasureError("the run is shorter than the envelope window")
-    _, means = cycle_means(time, vrect, start)
+        raise MeasureError(f"the run is shorter than the {name} window")
+    _, means = cycle_means(time, signal, start)
     if len(means) < 2:
-        raise MeasureError("too few carrier cycles in the envelope window")
+        raise MeasureError(f"too few carrier cycles in the {name} window")
+    return start, means
+
+
+def envelope_swing(time, vrect, window=ENVELOPE_WINDOW_S):
+    """Peak-to-peak of the cycle-mean VRECT over the last window of the run."""
+    _, means = last_cycle_means(time, vrect, window, "envelope")
     return float(numpy.max(means) - numpy.min(means))
 
 
@@ -322,12 +328,7 @@ LIMIT_RUNS = ("onset0", "onset90", "restart", "high")
 
 def clamp_levels(time, vrect, window=CLAMP_WINDOW_S):
     """Lowest cycle mean, trough and peak of VRECT over the last window of a run."""
-    start = time[-1] - window
-    if start < time[0]:
-        raise MeasureError("the run is shorter than the clamp window")
-    _, means = cycle_means(time, vrect, start)
-    if len(means) < 2:
-        raise MeasureError("too few carrier cycles in the clamp window")
+    start, means = last_cycle_means(time, vrect, window, "clamp")
     mask = time >= start
     return float(numpy.min(means)), float(numpy.min(vrect[mask])), float(numpy.max(vrect[mask]))
 
