@@ -1,18 +1,18 @@
 patch-rectifier datasheet
 =========================
 
-patch-rectifier turns the 13.56 MHz carrier of a patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT) on IHP SG13G2. It is built for a wearable patch that is woken in bursts, so it is designed around the time from RF onset to a clean PGOOD: about 1 us at the lowest input of either range. Everything runs from VRECT, and no supply, clock or logic is needed from outside.
+patch-rectifier turns the 13.56 MHz carrier of a patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT) on IHP SG13G2. It is built for a wearable patch that is woken in bursts, so it is designed around the time from RF onset to a clean PGOOD: 0.5 to 0.9 us at the lowest input of either range. Everything runs from VRECT, and no supply, clock or logic is needed from outside.
 
 You connect the coil and its series tuning capacitor to rf1 and rf2, a storage capacitor to vrect, the load to vout, and a 1.2 V reference to vref. You choose the power-good range with the range strap.
 
 Operation
 ---------
 
-When RF arrives, the rectifier starts in its passive mode. Each PMOS switch is held one replica drop below VRECT, so it conducts forward with about 0.15 V of drop and no bias. The storage passes the range's threshold within about 0.5 us and settles near its passive level (1.8 V at 2.2 V peak, 2.55 V at 3.0 V peak) within about 1 us. The bias starts from VRECT, and the detector compares a tap of its resistor divider with VREF. PGOOD rises when VRECT passes the selected rising threshold and falls when VRECT drops under the falling threshold, which is 84 mV (1.6 V range) or 96 mV (2.4 V range) lower by design.
+When RF arrives, the rectifier starts in its passive mode. Each PMOS switch is held one replica drop, less about 0.2 V, below VRECT, so it conducts forward with a small drop and no bias. The early bias, a current referenced to VREF, is valid about 60 ns after VRECT passes 1.2 V, and once VRECT passes 1.7 V it enables the active diodes, which are ready about 60 to 80 ns later. The beta-multiplier bias starts from VRECT, and the detector compares a tap of its resistor divider with VREF. PGOOD rises when VRECT passes the selected rising threshold and falls when VRECT drops under the falling threshold, which is 84 mV (1.6 V range) or 96 mV (2.4 V range) lower by design. PGOOD also enables the active diodes, so they never drop out while PGOOD is high.
 
-PGOOD enables the active diodes. About 1 us later they take over the switches and VRECT rises to the active level. The load switch then connects VOUT to VRECT about 5 us after PGOOD rises, and VOUT rises over about 1 us. When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
+The load switch connects VOUT to VRECT about 5 us after PGOOD rises, and VOUT rises over about 1 us. When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
 
-Above about 3 V of VRECT the shunt limiter clamps the storage. Its fast path needs no bias, so it also catches a 5 V peak onset. Its error amplifier keeps the peak of VRECT under 3.3 V.
+Above about 2.65 V of VRECT the shunt limiter clamps the storage. A comparator that needs no bias arms it, so it also catches a 5 V peak onset. Once armed, the shunt's gate follows VRECT within the carrier cycle, and its error amplifier holds the cycle mean of VRECT near 2.6 V at 5 V peak, above the 2.4 V range's rising threshold. While the shunt conducts, the rectifier's large PMOS segments are driven as well.
 
 Ports
 -----
@@ -57,7 +57,7 @@ slow_cold  2.44 V peak      3.26 V peak
 fast_hot   2.42 V peak      3.27 V peak
 =========  ===============  ===============
 
-These figures come from the model runs of ``make bursts`` on commit da94f9c. By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
+These figures come from the model runs of ``make bursts`` on commit da94f9c, on the circuit before the segmented high side, and have not been renewed for it. By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
 
 Below the holding amplitude PGOOD rises unloaded, the load pulls VRECT under the falling threshold after each release, and the load switch's release delay paces the cycle. The 2.4 V range at 3.0 V peak does exactly that (doc/power_up_high.rst), and at 3.3 V peak it releases once and holds.
 
@@ -283,11 +283,11 @@ Start-up
 
 .. image:: startup_tt.png
 
-The plot shows VRECT and PGOOD from RF onset at each range's minimum input, with no load. It comes from the startup bench at tt of the CI run of commit ff50b3b, on the whole circuit with the extracted detector (``make plots``). VRECT passes the threshold within 0.5 us. PGOOD follows after the bias has started and the comparator has decided, which with the small overdrive of the passive level takes about 0.45 us. The active diodes take over at about 2.2 us.
+The plot shows VRECT and PGOOD from RF onset at each range's minimum input, with no load. It comes from the startup bench at tt of the CI run of commit 25aaefb, on the whole circuit with the extracted detector, drawn by bench/plot_startup.py (``make plots``). VRECT passes the 1.6 V threshold about 0.2 us after onset. PGOOD follows once the detector's bias has started and its comparator has decided, about 0.3 us later. In the 2.4 V range the active diodes take over at the 1.7 V hand-over level, VRECT overshoots to about 3 V, where the clamp catches it, and PGOOD rises at 0.86 us.
 
 .. image:: model_curves.png
 
-The left plot gives the start-up time against the source amplitude, from the model at tt, with the transistor start-up of the same model run at each range's minimum input. A larger amplitude raises the passive level and with it the comparator's overdrive, so start-up shortens to about 0.27 us (1.6 V range) and 0.6 us (2.4 V range) at 5 V peak, where the limiter holds VRECT near 3 V. The right plot gives the rectifier's efficiency at VRECT 2.4 V against the load current, from the model's table of the active switches at tt. Both come from the model run of ``make curves`` on commit da94f9c. The efficiency comes from the table of the active switches, whose rows below about 1 mA of loop current did not settle (doc/failures.rst), so the curve starts at 1 mA of load. At 2 mA it reads 83.6%, where the pce bench gives 83.66% on the transistors.
+These curves were made on the circuit before the segmented high side and have not been renewed for it (signoff/pending, records_renewal). The left plot gives the start-up time against the source amplitude, from the model at tt, with the transistor start-up of the same model run at each range's minimum input. A larger amplitude raises the passive level and with it the comparator's overdrive, so start-up shortens to about 0.27 us (1.6 V range) and 0.6 us (2.4 V range) at 5 V peak, where the limiter holds VRECT near 3 V. The right plot gives the rectifier's efficiency at VRECT 2.4 V against the load current, from the model's table of the active switches at tt. Both come from the model run of ``make curves`` on commit da94f9c. The efficiency comes from the table of the active switches, whose rows below about 1 mA of loop current did not settle (doc/failures.rst), so the curve starts at 1 mA of load. At 2 mA it reads 83.6%, where the pce bench gives 83.66% on the transistors.
 
 Thresholds
 ----------
@@ -306,7 +306,7 @@ The model draws 10^5 detectors with the comparator's offset and the divider's mi
 Burst train
 -----------
 
-The model runs a duty-cycled burst train of 10^4 bursts in each range at tt: 200 dies, each woken 50 times. Each burst drives the coil for 20 us at an amplitude drawn evenly from the range's minimum to 5 V peak, and the gap before the next burst is drawn from 1 to 100 us on a log scale. The 2 mA load is released after the load switch's delay and dropped when PGOOD falls, and each die's thresholds carry one draw of offset and divider mismatch, with noise on top.
+The burst train below was run on the circuit before the segmented high side (commit da94f9c) and has not been renewed for it. The model runs a duty-cycled burst train of 10^4 bursts in each range at tt: 200 dies, each woken 50 times. Each burst drives the coil for 20 us at an amplitude drawn evenly from the range's minimum to 5 V peak, and the gap before the next burst is drawn from 1 to 100 us on a log scale. The 2 mA load is released after the load switch's delay and dropped when PGOOD falls, and each die's thresholds carry one draw of offset and divider mismatch, with noise on top.
 
 =========  ===========  ======  =====  ===============  ================
 Range      At or above  Missed  False  Median start-up  Longest start-up
@@ -323,6 +323,6 @@ No burst at or above the holding amplitude missed its power-good, and no PGOOD r
 The model
 ---------
 
-The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
+The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The switches follow the passive table until VRECT passes the hand-over level, and the active table from the drivers' ready delay on, as the early bias sequences them. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
 
-Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). The start-up time, which is decided before that, agrees within 8.3% at every corner.
+Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the model comes early, by 19.8% in the 1.6 V range at tt (model bench of the CI run of commit 25aaefb), because the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which a table measured with settled holds cannot show. This row is listed in signoff/pending.

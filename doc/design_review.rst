@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases (A and B). The review of the first cut found cases 12 to 16, entered at the end of the table.
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases (A and B). The review of the first cut found cases 12 to 16, and the review of the drawn detector and the model found cases 17 to 23, entered at the end of the table. Cases 18 and 19 (detector response and time to VOUT) are still open and are listed in signoff/pending.
 
-The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one. A dash means that no bench gives a figure for the case yet.
+The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one; cases 17 and 20 to 23 give it at tt, slow_cold and fast_hot, in that order. A dash means that no bench gives a figure for the case yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,49 +20,49 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - A bias-free clamp path turns the shunt on within 3 ns and the error amplifier only trims the level. The shunt is sized for 40 mA at ss and -20 C.
      - limit bench from rest at 0 and 90 degrees and on restart from 2.5 V, every corner
-     - vrect_max_v 3.22 V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
+     - vrect_max_v {vm_tt} V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
    * - 2
      - The limiter loop was to be checked on a resistive plant. Seen from the shunt, the tank is 11.6 uH in series with the loop resistance, which resonates with 200 pF at 3.3 MHz.
      - serious
      - The loop bench feeds the limiter through that series L and R. The clamp gives at least 4 mS of in-cycle conductance from 1 to 30 MHz.
      - limiter_loop bench at 1 mA and 20 mA sink, every corner
-     - margin 60.7 deg at 20 mA, 75.5 deg at 1 mA (limiter_loop)
+     - margin {pm_tt} deg, the smallest of 1 mA and 48 mA with no load and with 2 mA (limiter_loop)
    * - 3
      - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
      - serious
      - The budget and the model use the averaged loop with the loop current as a state, the loop current as a phasor against the source, with V1, its quadrature part and the DC output taken from a rectifier table measured through the coil network.
      - model_agreement row at every corner (model bench), and the test ``test_averaged_loop_follows_the_transient`` in tests/test_model_loop.py, in which the averaged loop matches a cycle-by-cycle transient of the bench's source network into an ideal bridge, storage and load, unclamped and with a fixed clamp, within 10%
-     - start-up error 2.6% (model bench, tt)
+     - start-up error {me_tt}% (model bench, tt), missed and listed: the passive gate holds lag VRECT during the first 0.25 us, which the table does not see
    * - 4
      - With plain PMOS diodes, passive VRECT at 2.2 V peak and ss -20 C is 1.05 to 1.24 V, below the 1.6 V threshold, so low-range start-up stalls.
      - serious
      - Threshold-compensated passive mode. Each switch gate is held one replica drop, less about 120 mV, below VRECT.
      - rectifier_block bench (passive VRECT at 2.2 V peak, 32 uA), startup bench at every corner
-     - 1.80 V at 2.2 V peak, 2.56 V at 3.0 V peak (rectifier_block)
+     - {pl_tt} V at 2.2 V peak, {ph_tt} V at 3.0 V peak (rectifier_block)
    * - 5
      - At low VRECT the comparator is too slow, so late turn-off returns more charge than each half cycle delivers.
      - serious
-     - The delay table gets a second sizing point at the lowest VRECT of the active mode, ss and -20 C. The active diodes run only while PGOOD is high (see case B).
+     - The delay table gets a second sizing point at the hand-over level, ss and -20 C. The active diodes run above the 1.7 V hand-over level, while PGOOD is high and while the clamp flag is high (see cases B and 23).
      - active_diode delay table (make tables), startup bench at slow_cold
-     - 6.0 ns at 2.4 V (delay table), against 2 ns, missed
+     - 6.85 ns at 2.4 V (delay table), against 2 ns, missed
    * - 6
      - The ripple was budgeted at half its value and the average, not the peak, was regulated.
      - moderate
      - The limiter regulates the peak with the clamp's in-cycle conductance. Ripple is budgeted at 39 V/A on 200 pF.
      - limit bench over a settled window of 5 us, every corner
-     - vrect_max_v 3.22 V (limit)
+     - vrect_max_v {vm_tt} V (limit)
    * - 7
      - sg13_hv gates are rated for 3.3 V only at L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and rf peaks above VRECT.
      - moderate
      - Every device uses at least those lengths. The whole-circuit benches print the largest gate voltage.
      - stress_v of the startup and limit benches, every corner
-     - stress_v 4.60 V (limit), 3.35 V (startup)
+     - stress_v {gs_tt} V (limit), {gss_tt} V (startup)
    * - 8
      - An NMOS-input amplifier cannot pull the shunt gate below about 0.68 V, which leaks about 0.18 mA at ff and 85 C.
      - moderate
      - The amplifier's output stage pulls the shunt gate to vss whenever the tap is below VREF.
      - limiter_block bench (shunt leakage), pce at fast_hot, iq at tt
-     - 2.7 pA (limiter_block, shunt_leak_ua)
+     - {sl_tt} pA (limiter_block, shunt_leak_ua)
    * - 9
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
@@ -74,7 +74,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - moderate
      - Bench loads are exact ideal elements. The iq bench ties RANGE to vss. The pce bench prints the load current.
      - pce (iload_ma), iq
-     - 2.00 mA (pce), iq 4.08 uA (iq)
+     - {il_tt} mA (pce), iq {iq_tt} uA (iq)
    * - 11
      - The CPU estimate was low by 2.5 to 4.5 times.
      - moderate
@@ -84,42 +84,72 @@ The figure column gives the result at the typical corner, from the runs named in
    * - A
      - At 5 V peak with VRECT held to 3.3 V, the rf node peaks 0.3 to 0.4 V above VRECT and drives the opposite NMOS gate to about 3.6 V.
      - serious
-     - Not fixed yet. The limiter regulates the VRECT peak near 3.1 V instead of 3.3 V, which leaves about 0.2 V for the switch drop. Simulation shows the rf node spiking well above that at each commutation, so the rectifier and its drivers still need a fix.
+     - Not fixed yet. The limiter now holds the peak of VRECT near 2.8 V at 5 V peak (case 22), and the rf node still passes VRECT by about 1 V at each commutation (case 17).
      - gate_stress row of the project's own (stress_v of the limit bench at most 3.3 V), every corner, pending
-     - stress_v 4.60 V against 3.3 V, missed (limit)
+     - stress_v {gs_tt} V against 3.3 V, missed (limit)
    * - B
      - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
      - serious
-     - The active diodes are enabled by PGOOD itself, so they never drop out while PGOOD is high. Their delay is sized at 1.5 V.
-     - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.5 V is the table's second sizing point (5.7 ns at ss and -20 C against 4 ns, missed and listed).
-     - lowest held VRECT 1.49 V, against at most 1.6 V (hold_low)
+     - The active diodes are enabled by PGOOD as well as by the hand-over level, so they never drop out while PGOOD is high. Their delay is sized at the 1.7 V hand-over level.
+     - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.7 V is the table's second sizing point (7.90 ns at ss and -20 C against 4 ns, missed and listed).
+     - lowest held VRECT {hl_tt} V, against at most 1.6 V (hold_low)
    * - 12
      - At 5 V peak the rf nodes overstress the rectifier's gate oxides. The cross-coupled NMOS sees the whole rf swing from gate to drain, and the late turn-off of the active diode spikes rf at each commutation.
      - serious
-     - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The turn-off comparator is still 5 to 8 ns late. Open and listed.
+     - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The architecture then changed (case 17), which lowered the stress but not under 3.3 V. Open and listed.
      - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
-     - stress_v 4.90 V (limit) and 4.58 V (startup) against 3.3 V, missed
+     - stress_v {gs_tt} V (limit) and {gss_tt} V (startup) against 3.3 V, missed
    * - 13
      - The whole circuit oscillates at the 3.1 MHz envelope resonance after the load is released at ff and 85 C.
      - serious
      - The comparator's built-in early trip (15 uA against 8.4 uA) put its trip about 0.1 V above VRECT at ff and 85 C, which is the switch drop at light load, so it cut the switch off in mid-conduction and the output current rose with VRECT. The sink is now 10 uA and the early trip a few tens of mV.
      - function and pce at every corner, and the vrect_envelope row (peak-to-peak of the cycle-mean VRECT over the last 2 us of power_up, at most 0.1 V)
-     - vout_min 1.84 V, envelope 0.2 mV (power_up), pce 83.7% (pce)
+     - vout_min {vo_tt} V, envelope {envmv_tt} mV (power_up), pce {pce_tt}% (pce)
    * - 14
      - PGOOD follows VRECT down when VRECT collapses under 2 mA after RF removal, so the load switch stays closed.
      - serious
      - A bias-free brown-out detector compares VRECT with VREF plus a PMOS drop less an NMOS drop and pulls PGOOD low at 1.35 to 1.42 V. Its inverter runs from an RC-held copy of VRECT.
      - rf_removal bench with its load through the load switch, and the brownout row (VRECT when PGOOD is low, at least 1.0 V), every corner
-     - 1.24 V with the extracted detector (rf_removal)
+     - {bo_tt} V with the extracted detector (rf_removal)
    * - 15
      - CI took 38 to 40 minutes before any layout or model.
      - moderate
      - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground.
      - CPU table of the README, from the CI run
-     - 39.0 minutes (README, CPU time), missed
+     - {ci_min} minutes (README, CPU time), missed
    * - 16
      - A shunt on the rf nodes was proposed for case 12. It makes the rf swing soft, so the coil current rises to 60 to 105 mA and VRECT settles near 4 V.
      - serious
      - Rejected. The shunt stays on VRECT behind the rectifier.
-     - vrect_max and gate_stress on the limit bench, limiter_stability at 1, 12 and 30 mA with no load and with 2 mA, every corner
-     - vrect_max 3.21 V (limit), margin 59.0 deg (limiter_loop)
+     - vrect_max and gate_stress on the limit bench, limiter_stability at 1 and 48 mA with no load and with 2 mA, every corner
+     - vrect_max {vm_tt} V (limit), margin {pm_tt} deg (limiter_loop)
+   * - 17
+     - The first-cut rectifier cannot be brought under 3.3 V at 5 V peak. The off gate sits at VRECT, so the series-tuned source drives each rising rf node until its comparator fires, and the switch drops add to a VRECT peak of 3.1 V.
+     - serious
+     - The high side is segmented: a 160 um active PMOS for light load, a 2400 um segment driven only while the limiter's clamp flag is high, and a 320 um passive PMOS at the threshold-compensated hold beside them, on a 1000 um NMOS pair. A switched comparator sink moves the turn-off ahead while the large segment runs. The stress is still over 3.3 V: the turn-off comes 5 to 7 ns after the current zero at 70 mA (commutation), and the rising rf node then passes VRECT by about 1 V until the off-gated large segment conducts as a MOS diode. The passive PMOS does not bound this overshoot. Open and listed.
+     - gate_stress and gate_stress_startup rows, the limit bench's 2.4 V range onset, pce, function and vrect_envelope at every corner; the commutation bench; the planted fault of the large segments wired to the small segments' gates, caught by passive_low
+     - stress_v {gs_tt} / {gs_sc} / {gs_fh} V (limit) and {gss_tt} / {gss_sc} / {gss_fh} V (startup), missed; pce {pce_tt} / {pce_sc} / {pce_fh}% (pce)
+   * - 20
+     - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
+     - serious
+     - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 20 kohm bleed on the mirror node lets the gate go as soon as VRECT is back under its level, so no charge is held on the shunt gate after the first peak.
+     - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
+     - onset_startup_high {osh_tt} / {osh_sc} / {osh_fh} us, lowest steady cycle mean {cm_tt} / {cm_sc} / {cm_fh} V (limit)
+   * - 21
+     - The passive devices cannot carry the 5 V overload, and the active switches came too late to, because their bias arrived about 0.5 us and their ready wait 1.7 us after the clamp fired.
+     - serious
+     - The early bias, a 0.5 uA current from VREF through rppd, is valid about 60 ns after VRECT passes 1.2 V. The active diodes are ready 55 to 85 ns after their enable, which comes at the hand-over level of 1.7 V, from PGOOD or from the clamp flag.
+     - gate_stress and gate_stress_startup; vrect_envelope, pce and function at every corner; the early_bias_block bench (bias valid time, hand-over levels)
+     - bias valid 58 / 64 / 53 ns, hand-over 1.70 V rising and 1.62 V falling at every corner (early_bias_block); envelope {env_tt} / {env_sc} / {env_fh} V (power_up)
+   * - 22
+     - A 2.7 V peak over a 2.55 V mean needs about 170 mS of in-cycle shunt conductance; a capacitive drive that strong also couples the start-up ramp into the shunt.
+     - serious
+     - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
+     - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_block bench
+     - vrect_max {vm_tt} / {vm_sc} / {vm_fh} V (limit), margin {pm_tt} / {pm_sc} / {pm_fh} deg (limiter_loop)
+   * - 23
+     - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.
+     - serious
+     - The early bias enables the active diodes at the 1.7 V hand-over level in both ranges.
+     - startup_high, passive_high and the threshold mismatch rows, every corner
+     - startup_high {sh_tt} / {sh_sc} / {sh_fh} us (startup), passive_high {ph_tt} / {ph_sc} / {ph_fh} V (rectifier_block)
