@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit. Every figure except model_agreement comes from the CI run of commit ff50b3b, and neither the circuits nor the testbench decks have changed since. The model_agreement figures come from the CI run of commit 7f03244.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit 25aaefb, which had not finished when this table was written. A cell marked n/j had not been judged by then. The detector's rows had not been reached; its circuit and layout are those that the CI run of commit ff50b3b judged.
 
 .. list-table::
    :header-rows: 1
@@ -81,202 +81,214 @@ Each figure is in the unit of its limit. Every figure except model_agreement com
      - Status
    * - startup_low
      - at most 10 us
-     - 0.944
-     - 1.149
-     - 0.811
+     - 0.523
+     - 0.676
+     - 0.396
      - extracted
      - met
    * - startup_high
      - at most 10 us
-     - 1.116
-     - 1.323
-     - 0.993
+     - 0.855
+     - 1.190
+     - 0.686
      - extracted
      - met
    * - function_typical
      - at least 1.6 V
-     - 1.835
+     - 1.858
      - -
      - -
      - extracted
      - met
    * - function
      - at least 1.6 V
-     - 1.835
-     - 1.825
-     - 1.878
+     - 1.858
+     - n/j
+     - 1.860
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
    * - pce
      - at least 65 %
-     - 83.66
-     - 82.65
-     - 85.42
+     - 83.43
+     - n/j
+     - 84.57
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
    * - pce_typical_stretch
      - at least 75 % (stretch)
-     - 83.66
+     - 83.43
      - -
      - -
      - extracted
      - met
    * - rise_low
      - 1.536 to 1.664 V
-     - 1.616
-     - 1.619
-     - 1.615
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - rise_high
      - 2.304 to 2.496 V
-     - 2.417
-     - 2.416
-     - 2.416
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - rise_low_mismatch
      - 1.536 to 1.664 V
-     - 1.611 to 1.621
-     - 1.614 to 1.624
-     - 1.609 to 1.619
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - rise_high_mismatch
      - 2.304 to 2.496 V
-     - 2.401 to 2.422
-     - 2.400 to 2.422
-     - 2.400 to 2.421
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
-   * - rise_low_extracted
-     - 1.536 to 1.664 V
-     - 1.611 to 1.621
-     - -
-     - -
-     - extracted, full
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - hysteresis_low
      - 50 to 150 mV
-     - 113.0
-     - 117.6
-     - 106.4
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - hysteresis_high
      - 50 to 150 mV
-     - 129.2
-     - 127.9
-     - 127.7
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
    * - vrect_max
      - at most 3.5 V
-     - 3.207
-     - 3.232
-     - 3.049
+     - 3.077
+     - n/j
+     - 3.047
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
    * - limiter_stability
      - at least 45 deg
-     - 59.0
-     - 61.0
-     - 56.0
+     - 81.71
+     - 80.33
+     - 87.83
      - schematic
      - met
    * - iq
      - at most 10 uA
-     - 6.22
+     - 8.653
      - -
      - -
      - extracted
      - met
    * - bias_start
      - at most 1 us
-     - 0.234
-     - 0.244
-     - 0.225
+     - 0.168
+     - 0.176
+     - 0.162
      - schematic
      - met
    * - model_agreement
      - at most 15 %
-     - 2.55
-     - 8.29
-     - 2.96
-     - model and extracted
-     - met
+     - 19.75
+     - 19.51
+     - 19.16
+     - model against extracted
+     - missed at tt, slow_cold, fast_hot, listed
    * - pgood_fall_stretch
      - at most 2 us (stretch)
-     - 0.145
-     - 0.135
-     - 0.152
+     - 0.184
+     - n/j
+     - 0.184
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
    * - passive_low (own)
      - at least 1.7 V
-     - 1.804
-     - 1.808
-     - 1.793
+     - 2.183
+     - 2.470
+     - 1.834
      - schematic
      - met
    * - passive_high (own)
      - at least 2.5 V
-     - 2.559
-     - 2.553
-     - 2.551
+     - 2.890
+     - 3.124
+     - 2.669
      - schematic
      - met
    * - gate_stress (own)
      - at most 3.3 V
-     - 4.90
-     - 5.02
-     - 4.62
+     - 3.941
+     - n/j
+     - 3.966
      - extracted
-     - missed, pending
-   * - gate_stress_startup (own)
-     - at most 3.3 V
-     - 4.58
-     - 4.93
-     - 3.27
-     - extracted
-     - missed at tt and slow_cold, pending
+     - missed at tt, fast_hot, listed; not judged at slow_cold
    * - shunt_leakage (own)
      - at most 20 uA
-     - 2.7e-6
-     - 3.3e-9
-     - 6.1e-4
+     - 3.5e-05
+     - n/j
+     - 0.008345
      - schematic
-     - met
+     - met where judged; not judged at slow_cold
    * - load_switch_drop (own)
      - at most 50 mV
-     - 19.0
-     - 21.4
-     - 18.4
+     - 19.00
+     - 21.44
+     - 18.41
      - schematic
      - met
    * - hold_low (own)
      - at most 1.6 V
-     - 1.426
-     - 1.429
-     - 1.463
+     - n/j
+     - n/j
+     - n/j
      - extracted
-     - met
+     - not judged at tt, slow_cold, fast_hot
+   * - gate_stress_startup (own)
+     - at most 3.3 V
+     - 3.520
+     - 3.528
+     - 3.457
+     - extracted
+     - missed at tt, slow_cold, fast_hot, listed
    * - vrect_envelope (own)
      - at most 0.1 V
-     - 0.0002
-     - 0.0003
-     - 0.0001
+     - 0.00066
+     - n/j
+     - 0.00011
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
    * - brownout (own)
      - at least 1.0 V
-     - 1.241
-     - 1.209
-     - 1.228
+     - 1.248
+     - n/j
+     - 1.256
      - extracted
-     - met
+     - met where judged; not judged at slow_cold
+   * - onset_startup_high (own)
+     - at most 0.6 us
+     - 0.738
+     - n/j
+     - 0.458
+     - extracted
+     - missed at tt, listed; not judged at slow_cold
+   * - rise_low_extracted
+     - 1.536 to 1.664 V
+     - n/j
+     - n/j
+     - n/j
+     - extracted, full
+     - not judged at tt, slow_cold, fast_hot
 
-Three rows of the project's own are not met, and are listed with their figures in signoff/pending. At 5 V peak the largest gate-drain voltage of the rf devices reaches 4.6 to 5.0 V against the 3.3 V rating of sg13_hv devices (gate_stress), and 4.6 V and 4.9 V during start-up at tt and slow_cold (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 8 ns late, so each rf node overshoots VRECT at commutation. Keep that in mind if your coil can deliver more than the 2.2 V and 3.0 V minimum amplitudes for long.
+The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up comes 14 to 20% early against the transistors, because its rectifier table does not hold the lag of the passive gate holds in the first 0.25 us (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it in the detector's response.
+
+Limiter at 5 V peak
+-------------------
+
+At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.62 V and 2.77 V, troughs of 2.46 V and 2.62 V and peaks of 2.73 V and 2.88 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_block, same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
 
 Start-up
 --------

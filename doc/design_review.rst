@@ -20,25 +20,25 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - A bias-free clamp path turns the shunt on within 3 ns and the error amplifier only trims the level. The shunt is sized for 40 mA at ss and -20 C.
      - limit bench from rest at 0 and 90 degrees and on restart from 2.5 V, every corner
-     - vrect_max_v {vm_tt} V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
+     - vrect_max_v 3.08 V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
    * - 2
      - The limiter loop was to be checked on a resistive plant. Seen from the shunt, the tank is 11.6 uH in series with the loop resistance, which resonates with 200 pF at 3.3 MHz.
      - serious
      - The loop bench feeds the limiter through that series L and R. The clamp gives at least 4 mS of in-cycle conductance from 1 to 30 MHz.
      - limiter_loop bench at 1 mA and 20 mA sink, every corner
-     - margin {pm_tt} deg, the smallest of 1 mA and 48 mA with no load and with 2 mA (limiter_loop)
+     - margin 81.7 deg, the smallest of 1 mA and 48 mA with no load and with 2 mA (limiter_loop)
    * - 3
      - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
      - serious
      - The budget and the model use the averaged loop with the loop current as a state, the loop current as a phasor against the source, with V1, its quadrature part and the DC output taken from a rectifier table measured through the coil network.
      - model_agreement row at every corner (model bench), and the test ``test_averaged_loop_follows_the_transient`` in tests/test_model_loop.py, in which the averaged loop matches a cycle-by-cycle transient of the bench's source network into an ideal bridge, storage and load, unclamped and with a fixed clamp, within 10%
-     - start-up error {me_tt}% (model bench, tt), missed and listed: the passive gate holds lag VRECT during the first 0.25 us, which the table does not see
+     - start-up error 19.8% (model bench, tt), missed and listed: the passive gate holds lag VRECT during the first 0.25 us, which the table does not see
    * - 4
      - With plain PMOS diodes, passive VRECT at 2.2 V peak and ss -20 C is 1.05 to 1.24 V, below the 1.6 V threshold, so low-range start-up stalls.
      - serious
      - Threshold-compensated passive mode. Each switch gate is held one replica drop, less about 120 mV, below VRECT.
      - rectifier_block bench (passive VRECT at 2.2 V peak, 32 uA), startup bench at every corner
-     - {pl_tt} V at 2.2 V peak, {ph_tt} V at 3.0 V peak (rectifier_block)
+     - 2.18 V at 2.2 V peak, 2.89 V at 3.0 V peak (rectifier_block)
    * - 5
      - At low VRECT the comparator is too slow, so late turn-off returns more charge than each half cycle delivers.
      - serious
@@ -50,19 +50,19 @@ The figure column gives the result at the typical corner, from the runs named in
      - moderate
      - The limiter regulates the peak with the clamp's in-cycle conductance. Ripple is budgeted at 39 V/A on 200 pF.
      - limit bench over a settled window of 5 us, every corner
-     - vrect_max_v {vm_tt} V (limit)
+     - vrect_max_v 3.08 V (limit)
    * - 7
      - sg13_hv gates are rated for 3.3 V only at L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and rf peaks above VRECT.
      - moderate
      - Every device uses at least those lengths. The whole-circuit benches print the largest gate voltage.
      - stress_v of the startup and limit benches, every corner
-     - stress_v {gs_tt} V (limit), {gss_tt} V (startup)
+     - stress_v 3.94 V (limit), 3.52 V (startup)
    * - 8
      - An NMOS-input amplifier cannot pull the shunt gate below about 0.68 V, which leaks about 0.18 mA at ff and 85 C.
      - moderate
      - The amplifier's output stage pulls the shunt gate to vss whenever the tap is below VREF.
      - limiter_block bench (shunt leakage), pce at fast_hot, iq at tt
-     - {sl_tt} pA (limiter_block, shunt_leak_ua)
+     - 35 pA (limiter_block, shunt_leak_ua)
    * - 9
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
@@ -74,7 +74,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - moderate
      - Bench loads are exact ideal elements. The iq bench ties RANGE to vss. The pce bench prints the load current.
      - pce (iload_ma), iq
-     - {il_tt} mA (pce), iq {iq_tt} uA (iq)
+     - 2.00 mA (pce), iq 8.65 uA (iq)
    * - 11
      - The CPU estimate was low by 2.5 to 4.5 times.
      - moderate
@@ -86,70 +86,70 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Not fixed yet. The limiter now holds the peak of VRECT near 2.8 V at 5 V peak (case 22), and the rf node still passes VRECT by about 1 V at each commutation (case 17).
      - gate_stress row of the project's own (stress_v of the limit bench at most 3.3 V), every corner, pending
-     - stress_v {gs_tt} V against 3.3 V, missed (limit)
+     - stress_v 3.94 V against 3.3 V, missed (limit)
    * - B
      - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
      - serious
      - The active diodes are enabled by PGOOD as well as by the hand-over level, so they never drop out while PGOOD is high. Their delay is sized at the 1.7 V hand-over level.
      - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.7 V is the table's second sizing point (7.90 ns at ss and -20 C against 4 ns, missed and listed).
-     - lowest held VRECT {hl_tt} V, against at most 1.6 V (hold_low)
+     - lowest held VRECT 1.445 (signoff sim of the same circuits outside CI; not judged in the CI run) V, against at most 1.6 V (hold_low)
    * - 12
      - At 5 V peak the rf nodes overstress the rectifier's gate oxides. The cross-coupled NMOS sees the whole rf swing from gate to drain, and the late turn-off of the active diode spikes rf at each commutation.
      - serious
      - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The architecture then changed (case 17), which lowered the stress but not under 3.3 V. Open and listed.
      - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
-     - stress_v {gs_tt} V (limit) and {gss_tt} V (startup) against 3.3 V, missed
+     - stress_v 3.94 V (limit) and 3.52 V (startup) against 3.3 V, missed
    * - 13
      - The whole circuit oscillates at the 3.1 MHz envelope resonance after the load is released at ff and 85 C.
      - serious
      - The comparator's built-in early trip (15 uA against 8.4 uA) put its trip about 0.1 V above VRECT at ff and 85 C, which is the switch drop at light load, so it cut the switch off in mid-conduction and the output current rose with VRECT. The sink is now 10 uA and the early trip a few tens of mV.
      - function and pce at every corner, and the vrect_envelope row (peak-to-peak of the cycle-mean VRECT over the last 2 us of power_up, at most 0.1 V)
-     - vout_min {vo_tt} V, envelope {envmv_tt} mV (power_up), pce {pce_tt}% (pce)
+     - vout_min 1.86 V, envelope 0.66 mV (power_up), pce 83.4% (pce)
    * - 14
      - PGOOD follows VRECT down when VRECT collapses under 2 mA after RF removal, so the load switch stays closed.
      - serious
      - A bias-free brown-out detector compares VRECT with VREF plus a PMOS drop less an NMOS drop and pulls PGOOD low at 1.35 to 1.42 V. Its inverter runs from an RC-held copy of VRECT.
      - rf_removal bench with its load through the load switch, and the brownout row (VRECT when PGOOD is low, at least 1.0 V), every corner
-     - {bo_tt} V with the extracted detector (rf_removal)
+     - 1.25 V with the extracted detector (rf_removal)
    * - 15
      - CI took 38 to 40 minutes before any layout or model.
      - moderate
      - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground.
      - CPU table of the README, from the CI run
-     - {ci_min} minutes (README, CPU time), missed
+     - more than 72 (the CI run of 25aaefb had not finished) minutes (README, CPU time), missed
    * - 16
      - A shunt on the rf nodes was proposed for case 12. It makes the rf swing soft, so the coil current rises to 60 to 105 mA and VRECT settles near 4 V.
      - serious
      - Rejected. The shunt stays on VRECT behind the rectifier.
      - vrect_max and gate_stress on the limit bench, limiter_stability at 1 and 48 mA with no load and with 2 mA, every corner
-     - vrect_max {vm_tt} V (limit), margin {pm_tt} deg (limiter_loop)
+     - vrect_max 3.08 V (limit), margin 81.7 deg (limiter_loop)
    * - 17
      - The first-cut rectifier cannot be brought under 3.3 V at 5 V peak. The off gate sits at VRECT, so the series-tuned source drives each rising rf node until its comparator fires, and the switch drops add to a VRECT peak of 3.1 V.
      - serious
      - The high side is segmented: a 160 um active PMOS for light load, a 2400 um segment driven only while the limiter's clamp flag is high, and a 320 um passive PMOS at the threshold-compensated hold beside them, on a 1000 um NMOS pair. A switched comparator sink moves the turn-off ahead while the large segment runs. The stress is still over 3.3 V: the turn-off comes 5 to 7 ns after the current zero at 70 mA (commutation), and the rising rf node then passes VRECT by about 1 V until the off-gated large segment conducts as a MOS diode. The passive PMOS does not bound this overshoot. Open and listed.
      - gate_stress and gate_stress_startup rows, the limit bench's 2.4 V range onset, pce, function and vrect_envelope at every corner; the commutation bench; the planted fault of the large segments wired to the small segments' gates, caught by passive_low
-     - stress_v {gs_tt} / {gs_sc} / {gs_fh} V (limit) and {gss_tt} / {gss_sc} / {gss_fh} V (startup), missed; pce {pce_tt} / {pce_sc} / {pce_fh}% (pce)
+     - stress_v 3.94 / not judged / 3.97 V (limit) and 3.52 / 3.53 / 3.46 V (startup), missed; pce 83.4 / not judged / 84.6% (pce)
    * - 20
      - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
      - serious
      - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 20 kohm bleed on the mirror node lets the gate go as soon as VRECT is back under its level, so no charge is held on the shunt gate after the first peak.
      - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
-     - onset_startup_high {osh_tt} / {osh_sc} / {osh_fh} us, lowest steady cycle mean {cm_tt} / {cm_sc} / {cm_fh} V (limit)
+     - onset_startup_high 0.74 / not judged / 0.46 us, lowest steady cycle mean 2.62 / not judged / 2.77 V (limit)
    * - 21
      - The passive devices cannot carry the 5 V overload, and the active switches came too late to, because their bias arrived about 0.5 us and their ready wait 1.7 us after the clamp fired.
      - serious
      - The early bias, a 0.5 uA current from VREF through rppd, is valid about 60 ns after VRECT passes 1.2 V. The active diodes are ready 55 to 85 ns after their enable, which comes at the hand-over level of 1.7 V, from PGOOD or from the clamp flag.
      - gate_stress and gate_stress_startup; vrect_envelope, pce and function at every corner; the early_bias_block bench (bias valid time, hand-over levels)
-     - bias valid 58 / 64 / 53 ns, hand-over 1.70 V rising and 1.62 V falling at every corner (early_bias_block); envelope {env_tt} / {env_sc} / {env_fh} V (power_up)
+     - bias valid 58 / 64 / 53 ns, hand-over 1.70 V rising and 1.62 V falling at every corner (early_bias_block); envelope 0.0007 / not judged / 0.0001 V (power_up)
    * - 22
      - A 2.7 V peak over a 2.55 V mean needs about 170 mS of in-cycle shunt conductance; a capacitive drive that strong also couples the start-up ramp into the shunt.
      - serious
      - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
      - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_block bench
-     - vrect_max {vm_tt} / {vm_sc} / {vm_fh} V (limit), margin {pm_tt} / {pm_sc} / {pm_fh} deg (limiter_loop)
+     - vrect_max 3.08 / not judged / 3.05 V (limit), margin 81.7 / 80.3 / 87.8 deg (limiter_loop)
    * - 23
      - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.
      - serious
      - The early bias enables the active diodes at the 1.7 V hand-over level in both ranges.
      - startup_high, passive_high and the threshold mismatch rows, every corner
-     - startup_high {sh_tt} / {sh_sc} / {sh_fh} us (startup), passive_high {ph_tt} / {ph_sc} / {ph_fh} V (rectifier_block)
+     - startup_high 0.86 / 1.19 / 0.69 us (startup), passive_high 2.89 / 3.12 / 2.67 V (rectifier_block)

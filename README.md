@@ -27,44 +27,45 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit ff50b3b (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model_agreement figures come from the CI run of commit 7f03244, which gave the same figures as `signoff sim signoff/patch_rectifier.toml model` on commit 12c8dba, and in which the whole CI took 48.0 minutes: the model bench compares the model's start-up with the transistor start-up of both ranges, which it runs itself on the same netlists as the startup bench.
+Every figure comes from the CI run of commit 25aaefb (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). That run had not finished when this table was written, 72 minutes after it started. A cell marked n/j is a figure that it had not judged yet, and in it the power_up and pce runs at slow_cold had passed their 60-minute limit, which is now 110 minutes. The detector's rows (rise, hysteresis, rise_low_extracted) had not been reached; its circuit and layout have not changed since the CI run of commit ff50b3b, which met them all. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, which it runs itself on the same netlists as the startup bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| startup_low | at most 10 us | 0.944 | 1.149 | 0.811 | startup | extracted | met |
-| startup_high | at most 10 us | 1.116 | 1.323 | 0.993 | startup | extracted | met |
-| function_typical | at least 1.6 V | 1.835 | | | power_up | extracted | met |
-| function | at least 1.6 V | 1.835 | 1.825 | 1.878 | power_up | extracted | met |
-| pce | at least 65 % | 83.66 | 82.65 | 85.42 | pce | extracted | met |
-| pce_typical_stretch | at least 75 % (stretch) | 83.66 | | | pce | extracted | met |
-| rise_low | 1.536 to 1.664 V | 1.616 | 1.619 | 1.615 | pgood | extracted | met |
-| rise_high | 2.304 to 2.496 V | 2.417 | 2.416 | 2.416 | pgood | extracted | met |
-| rise_low_mismatch | 1.536 to 1.664 V | 1.611 to 1.621 | 1.614 to 1.624 | 1.609 to 1.619 | pgood | extracted | met |
-| rise_high_mismatch | 2.304 to 2.496 V | 2.401 to 2.422 | 2.400 to 2.422 | 2.400 to 2.421 | pgood | extracted | met |
-| rise_low_extracted | 1.536 to 1.664 V | 1.611 to 1.621 | | | pgood (`pgood.toml`) | extracted, full | met |
-| hysteresis_low | 50 to 150 mV | 113.0 | 117.6 | 106.4 | pgood | extracted | met |
-| hysteresis_high | 50 to 150 mV | 129.2 | 127.9 | 127.7 | pgood | extracted | met |
-| vrect_max | at most 3.5 V | 3.207 | 3.232 | 3.049 | limit | extracted | met |
-| limiter_stability | at least 45 deg | 59.0 | 61.0 | 56.0 | limiter_loop | schematic | met |
-| iq | at most 10 uA | 6.22 | | | iq | extracted | met |
-| bias_start | at most 1 us | 0.234 | 0.244 | 0.225 | bias_startup | schematic | met |
-| model_agreement | at most 15 % | 2.55 | 8.29 | 2.96 | model | model against extracted | met |
-| pgood_fall_stretch | at most 2 us (stretch) | 0.145 | 0.135 | 0.152 | rf_removal | extracted | met |
-| passive_low (own) | at least 1.7 V | 1.804 | 1.808 | 1.793 | rectifier_block | schematic | met |
-| passive_high (own) | at least 2.5 V | 2.559 | 2.553 | 2.551 | rectifier_block | schematic | met |
-| gate_stress (own) | at most 3.3 V | 4.90 | 5.02 | 4.62 | limit | extracted | missed, pending |
-| gate_stress_startup (own) | at most 3.3 V | 4.58 | 4.93 | 3.27 | startup | extracted | missed at tt and slow_cold, pending |
-| shunt_leakage (own) | at most 20 uA | 2.7e-6 | 3.3e-9 | 6.1e-4 | limiter_block | schematic | met |
-| load_switch_drop (own) | at most 50 mV | 19.0 | 21.4 | 18.4 | load_switch_block | schematic | met |
-| hold_low (own) | at most 1.6 V | 1.426 | 1.429 | 1.463 | hold_low | extracted | met |
-| vrect_envelope (own) | at most 0.1 V | 0.0002 | 0.0003 | 0.0001 | power_up | extracted | met |
-| brownout (own) | at least 1.0 V | 1.241 | 1.209 | 1.228 | rf_removal | extracted | met |
+| startup_low | at most 10 us | 0.523 | 0.676 | 0.396 | startup | extracted | met |
+| startup_high | at most 10 us | 0.855 | 1.190 | 0.686 | startup | extracted | met |
+| function_typical | at least 1.6 V | 1.858 | - | - | power_up | extracted | met |
+| function | at least 1.6 V | 1.858 | n/j | 1.860 | power_up | extracted | met where judged; not judged at slow_cold |
+| pce | at least 65 % | 83.43 | n/j | 84.57 | pce | extracted | met where judged; not judged at slow_cold |
+| pce_typical_stretch | at least 75 % (stretch) | 83.43 | - | - | pce | extracted | met |
+| rise_low | 1.536 to 1.664 V | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| rise_high | 2.304 to 2.496 V | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| rise_low_mismatch | 1.536 to 1.664 V | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| rise_high_mismatch | 2.304 to 2.496 V | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| hysteresis_low | 50 to 150 mV | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| hysteresis_high | 50 to 150 mV | n/j | n/j | n/j | pgood | extracted | not judged at tt, slow_cold, fast_hot |
+| vrect_max | at most 3.5 V | 3.077 | n/j | 3.047 | limit | extracted | met where judged; not judged at slow_cold |
+| limiter_stability | at least 45 deg | 81.71 | 80.33 | 87.83 | limiter_loop | schematic | met |
+| iq | at most 10 uA | 8.653 | - | - | iq | extracted | met |
+| bias_start | at most 1 us | 0.168 | 0.176 | 0.162 | bias_startup | schematic | met |
+| model_agreement | at most 15 % | 19.75 | 19.51 | 19.16 | model | model against extracted | missed at tt, slow_cold, fast_hot, listed |
+| pgood_fall_stretch | at most 2 us (stretch) | 0.184 | n/j | 0.184 | rf_removal | extracted | met where judged; not judged at slow_cold |
+| passive_low (own) | at least 1.7 V | 2.183 | 2.470 | 1.834 | rectifier_block | schematic | met |
+| passive_high (own) | at least 2.5 V | 2.890 | 3.124 | 2.669 | rectifier_block | schematic | met |
+| gate_stress (own) | at most 3.3 V | 3.941 | n/j | 3.966 | limit | extracted | missed at tt, fast_hot, listed; not judged at slow_cold |
+| shunt_leakage (own) | at most 20 uA | 3.5e-05 | n/j | 0.008345 | limiter_block | schematic | met where judged; not judged at slow_cold |
+| load_switch_drop (own) | at most 50 mV | 19.00 | 21.44 | 18.41 | load_switch_block | schematic | met |
+| hold_low (own) | at most 1.6 V | n/j | n/j | n/j | hold_low | extracted | not judged at tt, slow_cold, fast_hot |
+| gate_stress_startup (own) | at most 3.3 V | 3.520 | 3.528 | 3.457 | startup | extracted | missed at tt, slow_cold, fast_hot, listed |
+| vrect_envelope (own) | at most 0.1 V | 0.00066 | n/j | 0.00011 | power_up | extracted | met where judged; not judged at slow_cold |
+| brownout (own) | at least 1.0 V | 1.248 | n/j | 1.256 | rf_removal | extracted | met where judged; not judged at slow_cold |
+| onset_startup_high (own) | at most 0.6 us | 0.738 | n/j | 0.458 | limit | extracted | missed at tt, listed; not judged at slow_cold |
+| rise_low_extracted | 1.536 to 1.664 V | n/j | n/j | n/j | pgood (`pgood.toml`) | extracted, full | not judged at tt, slow_cold, fast_hot |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults are caught: a wrong mirror ratio in the bias by bias_start and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), and the 2.4 V range's rising tap moved onto its falling tap by hysteresis_high, at 29.6 to 33.4 mV over the three corners (CI run of 7f03244). The tap fault also moves the model's rise_high figure, from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults of the CI run of 25aaefb: the wrong bias mirror ratio, the large PMOS segments wired to the small segments gate nets (caught by passive_low, 1.28 V at tt in a run of the patched copy outside CI) and the 2.4 V range rising tap moved onto its falling tap are planted; the CI run had not reached the fault checks when this was written, and the input pair dummies wired to the pair nets are caught by LVS in signoff/pgood.toml. On the circuit before the segmented high side the tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI), and the detector has not changed since.
 
-Other figures printed at tt: clamp_delay_ns is not printed by the limit bench because VRECT never passed 3.3 V; pgood_edges is 1 in power_up; iload_ma is 2.00 in pce; the release delay is 5.0 us and the open delay 7.7 ns in load_switch_block. The active-diode turn-off delay is 5.9 ns at VRECT 2.4 V against the 2 ns sizing point, and 8.3 ns at 1.5 V slow and cold against 4 ns (delay table of `make tables`), missed and pending.
+Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.62 V and 2.77 V in steady clamp, with troughs of 2.46 V and 2.62 V and peaks of 2.73 V and 2.88 V (tt and fast_hot), and VRECT never passes 3.3 V, so no clamp delay is printed. pgood_edges is 1 in power_up and iload_ma is 2.00 mA in pce at tt. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 3.89 V at fast_hot and a turn-off 5 to 7 ns after the current zero (signoff sim of the same circuits outside CI). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables`), missed and listed.
 
-The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, on commit ff50b3b) and `doc/power_up_high.rst` (the 2.4 V range with 2 mA, on commit ff50b3b: one clean release at 3.3 V peak at every corner, and PGOOD chatter at 3.0 V peak, below the range's holding amplitude). Every open row is listed, with its figure and reason, in `signoff/pending`.
+The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. They were made on the circuit before the segmented high side (commits ff50b3b and da94f9c) and have not been renewed for it; the detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
 
 ## Commands
 
