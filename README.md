@@ -124,6 +124,8 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 
 Elapsed time of each bench run in the CI run of commit ff50b3b, read from the time stamps of its run folder. Each run is one ngspice thread; the start-up and limit benches start their runs (two ranges, three onsets) as parallel threads, and their times are those of the slowest run. The runs shared the 8 cores, so each time is close to that run's CPU time. The whole CI run took 39.0 minutes from `.ci/run` to the verdict: about 2.4 minutes of `make tables`, the layout, its extraction and the unit tests, 36.1 minutes of sign-off simulations of `patch_rectifier.toml`, and about half a minute for `pgood.toml`. That is longer than the specification's aim of 30 minutes and is on the pending list. The CI run of commit 7f03244, with the model bench added, took 48.0 minutes, 44.7 of them in the sign-off of `patch_rectifier.toml`; the model row below comes from that run. The long runs are the loaded whole-circuit benches at slow_cold, which wait out the load switch's release delay of about 8 us before their figures are decided, and the hold run, which signoff starts last.
 
+The table below is of the circuit before the segmented high side. In the CI run of commit 25aaefb, on the present circuit, the loaded whole-circuit runs took about twice as long: at tt startup 326 s, limit 1749 s, power_up 1208 s, pce 1226 s, rf_removal 1148 s and the model bench 779 s; at slow_cold startup 1365 s, limiter_block 610 s and the model bench 1887 s, while power_up, pce and the 0 degree limit run passed their 60-minute limit there. That run had not finished 77 minutes after it started, so its whole time is not known (signoff/pending, ci_time).
+
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | startup (two ranges in parallel) | 163 s | 221 s | 144 s |
