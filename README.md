@@ -61,7 +61,7 @@ Every figure comes from the CI run of commit 25aaefb (`.ci/run` with an empty HO
 | onset_startup_high (own) | at most 0.6 us | 0.738 | n/j | 0.458 | limit | extracted | missed at tt, listed; not judged at slow_cold |
 | rise_low_extracted | 1.536 to 1.664 V | n/j | n/j | n/j | pgood (`pgood.toml`) | extracted, full | not judged at tt, slow_cold, fast_hot |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2). The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`). The planted faults of the CI run of 25aaefb: the wrong bias mirror ratio, the large PMOS segments wired to the small segments gate nets (caught by passive_low, 1.28 V at tt in a run of the patched copy outside CI) and the 2.4 V range rising tap moved onto its falling tap are planted; the CI run had not reached the fault checks when this was written, and the input pair dummies wired to the pair nets are caught by LVS in signoff/pgood.toml. On the circuit before the segmented high side the tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI), and the detector has not changed since.
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit ff50b3b, and its layout has not changed since. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, CI run of 25aaefb). Four faults are planted, and the CI run of 25aaefb had not reached their checks when this was written. On patched copies outside CI, the large PMOS segments wired to the small segments' gate nets fail passive_low (1.28 V at tt, 1.26 V at fast_hot, rectifier_block) and the wrong bias mirror ratio fails bias_start (21.2 us at tt). The 2.4 V range's rising tap moved onto its falling tap was caught by hysteresis_high (CI run of 7f03244) and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), on the detector as it is now. The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
 Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.62 V and 2.77 V in steady clamp, with troughs of 2.46 V and 2.62 V and peaks of 2.73 V and 2.88 V (tt and fast_hot), and VRECT never passes 3.3 V, so no clamp delay is printed. pgood_edges is 1 in power_up and iload_ma is 2.00 mA in pce at tt. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 3.89 V at fast_hot and a turn-off 5 to 7 ns after the current zero (signoff sim of the same circuits outside CI). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables`), missed and listed.
 
