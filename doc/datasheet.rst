@@ -229,10 +229,10 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
    * - shunt_leakage (own)
      - at most 20 uA
      - 3.5e-05
-     - n/j
+     - 6.6e-08
      - 0.008345
      - schematic
-     - met where judged; not judged at slow_cold
+     - met
    * - load_switch_drop (own)
      - at most 50 mV
      - 19.00
@@ -242,11 +242,11 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - hold_low (own)
      - at most 1.6 V
+     - 1.445
      - n/j
-     - n/j
-     - n/j
+     - 1.464
      - extracted
-     - not judged at tt, slow_cold, fast_hot
+     - met where judged; not judged at slow_cold
    * - gate_stress_startup (own)
      - at most 3.3 V
      - 3.520

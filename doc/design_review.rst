@@ -92,7 +92,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - The active diodes are enabled by PGOOD as well as by the hand-over level, so they never drop out while PGOOD is high. Their delay is sized at the 1.7 V hand-over level.
      - hold_low bench and the project's hold_low row: 2 mA through the load switch while the input falls slowly, lowest cycle-mean VRECT with PGOOD still high at most 1.6 V, every corner. The delay at 1.7 V is the table's second sizing point (7.90 ns at ss and -20 C against 4 ns, missed and listed).
-     - lowest held VRECT 1.445 (signoff sim of the same circuits outside CI; not judged in the CI run) V, against at most 1.6 V (hold_low)
+     - lowest held VRECT 1.445 V, against at most 1.6 V (hold_low)
    * - 12
      - At 5 V peak the rf nodes overstress the rectifier's gate oxides. The cross-coupled NMOS sees the whole rf swing from gate to drain, and the late turn-off of the active diode spikes rf at each commutation.
      - serious

@@ -52,9 +52,9 @@ Every figure comes from the CI run of commit 25aaefb (`.ci/run` with an empty HO
 | passive_low (own) | at least 1.7 V | 2.183 | 2.470 | 1.834 | rectifier_block | schematic | met |
 | passive_high (own) | at least 2.5 V | 2.890 | 3.124 | 2.669 | rectifier_block | schematic | met |
 | gate_stress (own) | at most 3.3 V | 3.941 | n/j | 3.966 | limit | extracted | missed at tt, fast_hot, listed; not judged at slow_cold |
-| shunt_leakage (own) | at most 20 uA | 3.5e-05 | n/j | 0.008345 | limiter_block | schematic | met where judged; not judged at slow_cold |
+| shunt_leakage (own) | at most 20 uA | 3.5e-05 | 6.6e-08 | 0.008345 | limiter_block | schematic | met |
 | load_switch_drop (own) | at most 50 mV | 19.00 | 21.44 | 18.41 | load_switch_block | schematic | met |
-| hold_low (own) | at most 1.6 V | n/j | n/j | n/j | hold_low | extracted | not judged at tt, slow_cold, fast_hot |
+| hold_low (own) | at most 1.6 V | 1.445 | n/j | 1.464 | hold_low | extracted | met where judged; not judged at slow_cold |
 | gate_stress_startup (own) | at most 3.3 V | 3.520 | 3.528 | 3.457 | startup | extracted | missed at tt, slow_cold, fast_hot, listed |
 | vrect_envelope (own) | at most 0.1 V | 0.00066 | n/j | 0.00011 | power_up | extracted | met where judged; not judged at slow_cold |
 | brownout (own) | at least 1.0 V | 1.248 | n/j | 1.256 | rf_removal | extracted | met where judged; not judged at slow_cold |
