@@ -142,3 +142,73 @@ def test_start_up_hands_over_at_the_level_after_the_ready_delay():
         assert rise is not None and rise > crossing + ready
         rises.append(rise)
     assert rises[1] > rises[0] + 0.5e-6
+
+
+def test_shunt_current_look_up():
+    typed = typed_sequence()
+    assert typed.shunt_current(2.5) == 0.0
+    assert typed.shunt_current(3.05) == pytest.approx(0.005)
+    assert typed.shunt_current(3.3) == pytest.approx(0.09)
+
+
+def test_sequence_file_failures(tmp_path):
+    path = tmp_path / "sequence.json"
+    typed_sequence().to_json(path)
+    assert sequence.Sequence.from_json(path).brownout_level == 1.2
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(tmp_path / "missing.json")
+    path.write_text("{\"corner\": \"tt\"")
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(path)
+    broken = typed_sequence()
+    broken.shunt_levels = [3.2, 3.1, 3.0]
+    broken.to_json(path)
+    with pytest.raises(sequence.SequenceError):
+        sequence.Sequence.from_json(path)
+
+
+def test_holding_amplitude_of_the_ideal_bridge():
+    # Idc = (2/pi) I carries 2 mA plus 5 uA at I = (pi/2) 2.005 mA, and A = Rcoil I + (4/pi) VRECT
+    current = math.pi / 2 * 2.005e-3
+    expected = 20.0 * current + 4 / math.pi * 1.5
+    assert bursts.holding_amplitude(loop.IdealRectifier(), 1.5, 2e-3, 5e-6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_grid_table_matches_the_table():
+    grid = bursts.GridTable(loop.IdealRectifier())
+    v1, quadrature, dc = grid.lookup(numpy.array([False, True]), numpy.array([1.23, 2.5]), numpy.array([3.3e-3, 0.0]))
+    assert not quadrature.any()
+    assert v1[0] == pytest.approx(4 / math.pi * 1.23, rel=1e-6)
+    assert dc[0] == pytest.approx(2 / math.pi * 3.3e-3, rel=1e-6)
+    assert dc[1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_worst_error_keeps_the_larger_magnitude_in_either_order():
+    assert agree.worst_error([-12.0, 5.0]) == -12.0
+    assert agree.worst_error([5.0, -12.0]) == -12.0
+    assert agree.worst_error([3.0, 7.0]) == 7.0
+    assert agree.worst_error([7.0, 3.0]) == 7.0
+    with pytest.raises(ValueError):
+        agree.worst_error([])
+
+
+def test_error_of_a_start_up_that_never_came_is_infinite():
+    assert agree.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert agree.error_pct(0.9, 1.0) == pytest.approx(-10.0)
+    assert math.isinf(agree.error_pct(None, 1.0))
+    assert math.isinf(agree.error_pct(1.0, None))
+
+
+def test_shunt_settles_by_implicit_euler():
+    typed = typed_sequence()
+    dt_over_c = 1e-9 / 200e-12
+    # Above the table's knee the settled level balances v + (dt/C) Ishunt(v) = start
+    settled = float(typed.settle_shunt(3.3, dt_over_c))
+    assert settled + dt_over_c * typed.shunt_current(settled) == pytest.approx(3.3, rel=1e-9)
+    assert 3.0 < settled < 3.3
+    # Below the shunt's first level nothing changes
+    assert float(typed.settle_shunt(2.5, dt_over_c)) == 2.5
+    levels = typed.settle_shunt(numpy.array([3.3, 2.9, 3.15]), dt_over_c)
+    assert levels[1] == 2.9 and levels[0] > levels[2] > 3.0
+    # A start on the corner between two pieces settles on the corner
+    assert levels[2] == pytest.approx(3.1)
