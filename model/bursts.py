@@ -153,9 +153,7 @@ def run(table, timing, sequence, detector_noise, settings, source=loop.Source(),
         release_at[falling] = math.inf
 
         # Active diodes, enabled above the hand-over level or by PGOOD, ready after their delay
-        enabled[:] = sequence.enabled(vrect, detector.pgood, enabled)
-        active_at[~enabled] = math.inf
-        active_at[enabled & numpy.isinf(active_at)] = time + ready_delay
+        enabled[:], active_at[:] = sequence.hand_over(vrect, detector.pgood, enabled, active_at, time, ready_delay)
         return rising, falling
 
     for burst in range(settings.bursts):

@@ -35,6 +35,13 @@ class Sequence:
         above = numpy.where(was_enabled, vrect >= self.handover_fall, vrect >= self.handover_rise)
         return above | numpy.asarray(pgood, dtype=bool)
 
+    def hand_over(self, vrect, pgood, was_enabled, active_at, now, ready_delay):
+        """The enable after one step, and when the active switches run: from ready_delay after the
+        enable rose, never while it is low."""
+        enabled = self.enabled(vrect, pgood, was_enabled)
+        active_at = numpy.where(enabled, numpy.where(numpy.isinf(active_at), now + ready_delay, active_at), numpy.inf)
+        return enabled, active_at
+
     def shunt_current(self, vrect):
         """Current of the limiter's shunt at a cycle-mean VRECT, none below the table."""
         vrect = numpy.asarray(vrect, dtype=float)

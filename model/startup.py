@@ -79,11 +79,9 @@ def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Sour
         current, vrect = loop.step(source, rectifier, mode, drive, current, vrect, drain, dt)
         if sequence is not None:
             vrect = float(sequence.settle_shunt(vrect, dt / source.storage))
-            enabled = bool(sequence.enabled(vrect, detector.pgood[0], enabled))
-            if not enabled:
-                active_at = math.inf
-            elif math.isinf(active_at):
-                active_at = time + dt + sequence.ready_delays[range_name]
+            enabled, active_at = (float(value) for value in sequence.hand_over(
+                vrect, detector.pgood[0], enabled, active_at, time + dt, sequence.ready_delays[range_name]))
+            enabled = bool(enabled)
         rising, _ = detector.advance(time + dt, vrect, dt)
         trace.times.append(time + dt)
         trace.currents.append(abs(current))

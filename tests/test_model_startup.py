@@ -212,3 +212,13 @@ def test_shunt_settles_by_implicit_euler():
     assert levels[1] == 2.9 and levels[0] > levels[2] > 3.0
     # A start on the corner between two pieces settles on the corner
     assert levels[2] == pytest.approx(3.1)
+
+
+def test_hand_over_starts_the_ready_delay_once_and_stops_on_a_low_enable():
+    typed = typed_sequence()
+    enabled, active_at = typed.hand_over(numpy.array([1.75, 1.65, 1.5]), numpy.array([False, False, False]),
+                                         numpy.array([False, True, True]), numpy.array([math.inf, 2e-6, 3e-6]),
+                                         5e-6, 1e-7)
+    # Rising above 1.7 V starts the delay now; held above 1.62 V keeps its start; below it stops
+    assert list(enabled) == [True, True, False]
+    assert active_at[0] == pytest.approx(5.1e-6) and active_at[1] == 2e-6 and math.isinf(active_at[2])
