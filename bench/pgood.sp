@@ -12,15 +12,11 @@ Vref vref_source 0 {vref}
 Rref_low vref_source vref_low 10k
 Rref_high vref_source vref_high 10k
 
-* Bias blocks, one per supply, spare outputs on diode loads
-xbias_low vrect_low spare_low1 spare_low2 spare_low3 ib_low 0 bias
-xbias_high vrect_high spare_high1 spare_high2 spare_high3 ib_high 0 bias
+* Bias blocks, one per supply, the limiter's output on a diode load
+xbias_low vrect_low spare_low1 ib_low 0 bias
+xbias_high vrect_high spare_high1 ib_high 0 bias
 XMspare_low1 spare_low1 spare_low1 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMspare_low2 spare_low2 spare_low2 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMspare_low3 spare_low3 spare_low3 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMspare_high1 spare_high1 spare_high1 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMspare_high2 spare_high2 spare_high2 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMspare_high3 spare_high3 spare_high3 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Detectors, one per range
 xlow vrect_low vref_low 0 ib_low pgood_low 0 pgood
