@@ -8,7 +8,8 @@ Rsupply supply vrect 1
 Cstore vrect 0 200p
 
 * Power-good drive: a long pulse, then a short one that must not release
-Vpgood pgood_source 0 pwl(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u 0)
+* The short pulse lasts 0.1 us, below the delay's trip at fast_hot (0.15 us).
+Vpgood pgood_source 0 pwl(0 0 1u 0 1.01u {vdd} 16u {vdd} 16.01u 0 20u 0 20.01u {vdd} 20.1u {vdd} 20.11u 0)
 Rpgood pgood_source pgood 1k
 
 * Switch and load

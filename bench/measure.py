@@ -265,8 +265,8 @@ def bench_rf_removal(folder):
 
 
 # The window of the hold run starts when the input begins to fall, or once VOUT has followed VRECT
-# after the release if that is later (the release delay is about 5 us at tt and 7.8 us at slow_cold)
-RAMP_START_S = 8e-6
+# after the release if that is later (3.2 us after onset at slow_cold)
+RAMP_START_S = 3.5e-6
 RELEASED_FRACTION = 0.95
 
 

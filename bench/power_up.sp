@@ -18,7 +18,7 @@ breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
 rreleased released 0 1e12
 
-.tran 0.5n 15u 0 0.5n
+.tran 0.5n 8u 0 0.5n
 
 .control
 set num_threads=1

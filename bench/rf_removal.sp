@@ -4,7 +4,7 @@ PGOOD fall after RF removal, 2 mA drawn through the load switch
 
 * Source: 1.6 V range at 3.0 V peak, as in power_up
 * The carrier is removed 1 us after VOUT has reached 90% of VRECT, because the release delay
-* runs from 5 us (tt) to about 8 us (slow_cold).
+* runs from 0.7 us (fast_hot) to 1.8 us (slow_cold).
 bsource drive rf2 v = 3.0 * sin(2 * pi * 13.56e6 * (time - 10n)) * min(1, max(0, (time - 10n) / 1n))
 + * v(carrier)
 xtank drive rf1 coil_tank
@@ -26,7 +26,7 @@ bafter 0 after i = 1u * u(0.5 - v(carrier))
 cafter after 0 1p
 rafter after 0 1e12
 
-.tran 0.5n 12u 0 0.5n
+.tran 0.5n 7u 0 0.5n
 
 .control
 set num_threads=1

@@ -10,15 +10,11 @@ XMN2 enable pgood_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4
 
 * Release delay
 * The reset switch empties the capacitor within tens of ns of PGOOD falling, so every release waits the full delay.
-XMP3 charge pgood_b vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 7 kohm (switch table, pmos, tt), small against the 1.8 Mohm
-XR1 charge delay1 vss rhigh w=0.5u l=95u b=0
-XR2 delay1 delay2 vss rhigh w=0.5u l=95u b=0
-XR3 delay2 delay3 vss rhigh w=0.5u l=95u b=0
-XR4 delay3 delay4 vss rhigh w=0.5u l=95u b=0
-XR5 delay4 delay5 vss rhigh w=0.5u l=95u b=0
-XR6 delay5 delay vss rhigh w=0.5u l=95u b=0
-XC1 delay vss cap_cmim w=36u l=36u $ about 2 pF
-XMN3 delay pgood_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset, 1.2 kohm (switch table, nmos, tt), 2 pF in about 20 ns
+XMP3 charge pgood_b vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 7 kohm (switch table, pmos, tt), small against the 0.62 Mohm
+XR1 charge delay1 vss rhigh w=0.5u l=95u b=0 $ with XR2 0.62 Mohm (tt) into XC1
+XR2 delay1 delay vss rhigh w=0.5u l=95u b=0 $ with XR1 0.62 Mohm (tt) into XC1
+XC1 delay vss cap_cmim w=16u l=16u $ about 0.39 pF, well above the Schmitt gates: trips 0.27 us after PGOOD at tt, 0.42 us at slow_cold, 0.15 us at fast_hot
+XMN3 delay pgood_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset, 1.2 kohm (switch table, nmos, tt), 0.39 pF in a few ns
 
 * Schmitt trigger on the delay node
 XMP4 upper delay vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Schmitt stack, minimum width
@@ -31,15 +27,14 @@ XMP7 release release_b vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.3
 XMN7 release release_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 
 * Gate driver
-* The switch opens through either pull-up at once. It closes through a pull-down limited by 680 kohm against the Miller capacitor, so VOUT rises at about 2 V/us.
-XMP8 gate enable vrect vrect sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 10 um in 5 um fingers: 760 ohm (switch table, pmos, tt) into 1.7 pF, switch gate to VRECT - 0.5 V within 15 ns
+* The switch opens through either pull-up at once. It closes through a pull-down limited by 230 kohm against the Miller capacitor, so VOUT rises at about 2.3 V/us
+* and the gate reaches the switch's threshold about 0.5 us after the trip at tt.
+XMP8 gate enable vrect vrect sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 10 um in 5 um fingers: 760 ohm (switch table, pmos, tt) into 1.7 pF and XC2, switch gate to VRECT - 0.5 V within 15 ns
 XMP9 gate release vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3.6 kohm (switch table, pmos, tt), holds the gate during the delay
-XMN8 gate release pull vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 2.5 kohm (switch table, nmos, tt), small against XR7 to XR9
-XMN9 pull enable limit vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 2.5 kohm (switch table, nmos, tt), small against XR7 to XR9
-XR7 limit limit1 vss rhigh w=0.5u l=70u b=0
-XR8 limit1 limit2 vss rhigh w=0.5u l=70u b=0
-XR9 limit2 vss vss rhigh w=0.5u l=70u b=0
-XC2 gate vout cap_cmim w=20u l=20u $ about 0.6 pF, sets the VOUT slope with the pull-down current
+XMN8 gate release pull vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 2.5 kohm (switch table, nmos, tt), small against XR3
+XMN9 pull enable limit vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, 2.5 kohm (switch table, nmos, tt), small against XR3
+XR3 limit vss vss rhigh w=0.5u l=70u b=0 $ 230 kohm (tt), sets the pull-down current
+XC2 gate vout cap_cmim w=35u l=35u $ about 1.8 pF, sets the VOUT slope with the pull-down current; large against the 1.7 pF switch gate, so little of the release goes before VOUT moves
 XCP1 gate vss cparasitic c=30f
 
 * Power switch

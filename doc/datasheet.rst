@@ -10,7 +10,7 @@ Operation
 
 When RF arrives, the rectifier starts in its passive mode. Each PMOS switch is held one replica drop, less about 0.2 V, below VRECT, so it conducts forward with a small drop and no bias. The early bias, a current referenced to VREF, is valid about 60 ns after VRECT passes 1.2 V, and once VRECT passes 1.7 V it enables the active diodes, which are ready about 60 to 80 ns later. The beta-multiplier bias starts from VRECT, and the detector compares a tap of its resistor divider with VREF. PGOOD rises when VRECT passes the selected rising threshold and falls when VRECT drops under the falling threshold, which is 84 mV (1.6 V range) or 96 mV (2.4 V range) lower by design. PGOOD also enables the active diodes, so they never drop out while PGOOD is high.
 
-The load switch connects VOUT to VRECT about 5 us after PGOOD rises, and VOUT rises over about 1 us. When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
+The load switch connects VOUT to VRECT about 1.2 us after PGOOD rises (0.7 us at fast_hot, 1.8 us at slow_cold), and VOUT rises over about 1 us, so a 2 mA load is carried 1.2 to 2.8 us after RF onset (power_up, 1.6 V range at 3.0 V peak). When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
 
 Above about 2.65 V of VRECT the shunt limiter clamps the storage. A comparator that needs no bias arms it, so it also catches a 5 V peak onset. Once armed, the shunt's gate follows VRECT within the carrier cycle, and its error amplifier holds the cycle mean of VRECT near 2.6 V at 5 V peak, above the 2.4 V range's rising threshold. While the shunt conducts, the rectifier's large PMOS segments are driven as well.
 
@@ -23,7 +23,7 @@ Port    Direction  Function
 rf1     inout      coil terminal, 2.2 V to 5 V peak differential with rf2
 rf2     inout      coil terminal
 vrect   output     rectified supply; connect the storage capacitor here
-vout    output     load supply, VRECT through the load switch about 5 us after PGOOD rises
+vout    output     load supply, VRECT through the load switch about 1.2 us after PGOOD rises
 pgood   output     high (VRECT level) while VRECT is above the selected threshold; drives 50 fF
 range   input      strap: vss selects the 1.6 V range, vrect selects the 2.4 V range
 vref    input      1.2 V reference through 10 kohm, present before RF onset
@@ -59,7 +59,7 @@ fast_hot   2.42 V peak      3.27 V peak
 
 These figures come from the model runs of ``make bursts`` on commit da94f9c, on the circuit before the segmented high side, and have not been renewed for it. By the model, the 1.6 V range does not hold 2 mA at its 2.2 V minimum, so plan on about 2.5 V peak for it and 3.3 V peak for the 2.4 V range, or draw less current. The transistor runs agree for the 2.4 V range, which holds 2 mA at 3.3 V peak and chatters at 3.0 V peak.
 
-Below the holding amplitude PGOOD rises unloaded, the load pulls VRECT under the falling threshold after each release, and the load switch's release delay paces the cycle. The 2.4 V range at 3.0 V peak does exactly that (doc/power_up_high.rst), and at 3.3 V peak it releases once and holds.
+Below the holding amplitude PGOOD rises unloaded, the load pulls VRECT under the falling threshold after each release, and the load switch's release delay paces the cycle. The 2.4 V range at 3.0 V peak does exactly that (doc/power_up_high.rst), and at 3.3 V peak it releases once and holds. That record was made with the earlier release delay of about 5 us and has not been renewed, so with the present delay of about 1.2 us expect the cycle to repeat several times faster.
 
 Results
 -------

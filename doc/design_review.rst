@@ -66,9 +66,9 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 9
      - The 2.4 V range cannot hold 2 mA at its 3.0 V minimum, so PGOOD and the load chatter.
      - moderate
-     - The datasheet gives each range's holding amplitude, from the model at every corner. The load switch releases about 5 us after PGOOD and opens at once when it falls.
+     - The datasheet gives each range's holding amplitude, from the model at every corner. The load switch releases about 1.2 us after PGOOD and opens at once when it falls, and every release waits the full delay.
      - load_switch_block bench, power_up bench (PGOOD edges), the two 2.4 V range runs of `make power-up-high`, recorded in doc/power_up_high.rst, and the holding amplitudes of the model records (`make bursts`)
-     - release 5.0 us, drop 19 mV at 2 mA (load_switch_block)
+     - release 1.15 / 1.80 / 0.67 us, drop 18.9 / 20.6 / 18.4 mV at 2 mA (load_switch_block, tt / slow_cold / fast_hot, signoff sim outside CI)
    * - 10
      - Kit resistors and capacitors as bench loads move by about 10% with the corners, and the iq bench left RANGE open.
      - moderate

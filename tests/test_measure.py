@@ -373,9 +373,9 @@ def test_hold_bench_prints_no_figure_without_a_release(tmp_path, capsys):
 
 
 def test_hold_bench_starts_its_window_at_the_ramp(tmp_path, capsys):
-    # Released at 6 us; VRECT is 1.5 V before the ramp start and falls slowly from 1.9 V after it
+    # Released at 2 us, before the ramp; VRECT is 1.5 V before the ramp start and falls slowly from 1.9 V after it
     vrect = numpy.where(TIME < measure.RAMP_START_S, 1.5, 1.9 - 0.05e6 * numpy.clip(TIME - measure.RAMP_START_S, 0, None))
-    vout = numpy.where(TIME > 6e-6, vrect, 0.0)
+    vout = numpy.where(TIME > 2e-6, vrect, 0.0)
     write_hold(tmp_path, vrect, vout, vrect)
     measure.bench_hold_low(tmp_path)
     out = capsys.readouterr().out

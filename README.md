@@ -91,7 +91,7 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 |---|---|---|
 | rf1, rf2 | inout | coil terminals, 2.2 V to 5 V peak differential |
 | vrect | output | rectified supply, storage capacitor outside the cell |
-| vout | output | load supply, VRECT through the load switch about 5 us after PGOOD rises |
+| vout | output | load supply, VRECT through the load switch about 1.2 us after PGOOD rises |
 | pgood | output | high (VRECT level) when VRECT is above the selected rising threshold, drives 50 fF |
 | range | input | strap, vss selects 1.6 V and vrect selects 2.4 V |
 | vref | input | 1.2 V reference behind 10 kohm |
