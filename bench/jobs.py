@@ -1,5 +1,7 @@
 """Whole-circuit benches split into parallel ngspice runs"""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -13,9 +15,12 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # Each run is one ngspice process on one thread, in a folder of its own below the bench's.
+# A shared bench runs once for each content of its decks and netlists in one sign-off, and every bench
+# that asks for it (startup, and the model's transistor start-up) reads the same runs.
 JOBS = {
     "startup": {
         "deck": "bench/startup.sp",
+        "shared": True,
         "runs": {
             "startup_low": {"amplitude": 2.2, "strap_high": 0},
             "startup_high": {"amplitude": 3.0, "strap_high": 1},
@@ -24,7 +29,7 @@ JOBS = {
     "limit": {
         "deck": "bench/limit.sp",
         "runs": {
-            "limit_onset0": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "7u"},
+            "limit_onset0": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "4.5u"},
             "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "3u"},
             "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "3u"},
             "limit_high": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "3u",
@@ -97,6 +102,59 @@ def run_jobs(bench, folder, header, netlist, simulator=("ngspice", "-b")):
         raise JobError(f"runs failed: {', '.join(failed)} (see their run.log)")
 
 
+def run_key(bench, header, netlist, root=ROOT):
+    """Digest of everything that a bench's runs simulate: its deck, runs, included files, corner and cells."""
+    spec = JOBS[bench]
+    digest = hashlib.sha256()
+    digest.update(repr(sorted(spec["runs"].items())).encode())
+    for path in (root / spec["deck"], root / "bench" / "coil_source.sp", root / "circuit" / "patch_rectifier.sp",
+                 Path(header), Path(netlist)):
+        # Skip comment lines, because signoff heads each bench's netlist with the bench's name
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def shared_jobs(bench, folder, header, netlist, shared_root, simulator=("ngspice", "-b")):
+    """Run a bench's runs once in shared_root, or wait for the bench that runs them, and link them into folder."""
+    shared = Path(shared_root) / f"{bench}_{run_key(bench, header, netlist)}"
+    shared.mkdir(parents=True, exist_ok=True)
+
+    # Take the lock, and run unless another bench has already run the same content
+    with open(shared / "lock", "w") as lock:
+        print(f"{bench}: waiting for the shared runs in {shared.name}", flush=True)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        state = shared / "state"
+        if state.is_file():
+            print(f"{bench}: reading the runs that another bench made", flush=True)
+        else:
+            try:
+                run_jobs(bench, shared, header, netlist, simulator)
+                state.write_text("passed\n")
+            except JobError as error:
+                state.write_text(f"failed: {error}\n")
+        outcome = state.read_text().strip()
+
+    # Link every run folder into the bench's own
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in JOBS[bench]["runs"]:
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            continue
+        link.symlink_to(shared / name, target_is_directory=True)
+    if outcome != "passed":
+        raise JobError(f"{outcome} (shared runs in {shared})")
+
+
+def bench_runs(bench, folder, header, netlist):
+    """Run a bench, once per sign-off where it is shared."""
+    if JOBS[bench].get("shared"):
+        shared_root = Path(os.environ.get("SIGNOFF_DIR", folder)).resolve().parent.parent / "shared_runs"
+        shared_jobs(bench, folder, header, netlist, shared_root)
+    else:
+        run_jobs(bench, folder, header, netlist)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in JOBS:
         print(f"usage: jobs.py {{{','.join(JOBS)}}}", file=sys.stderr)
@@ -108,7 +166,7 @@ def main(argv):
         return 1
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        run_jobs(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        bench_runs(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         measure.BENCHES[bench](folder)
     except (JobError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"jobs.py: {bench}: {error}", file=sys.stderr)

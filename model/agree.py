@@ -36,7 +36,7 @@ def worst_error(errors):
 def transistor_startups(folder, header, netlist, outcome):
     """Both ranges of the whole circuit from rest, as the startup bench runs them."""
     try:
-        jobs.run_jobs("startup", folder, str(header), str(netlist))
+        jobs.bench_runs("startup", folder, str(header), str(netlist))
         for range_name in AMPLITUDES:
             waves = measure.load(folder / f"startup_{range_name}" / "startup.dat")
             rise = measure.startup_time(waves["time"], waves["pgood"], waves["vrect"])

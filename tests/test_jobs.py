@@ -42,6 +42,47 @@ def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
     assert (tmp_path / "out" / "startup_low" / "run.sp").is_file()
 
 
+def shared_project(tmp_path, monkeypatch):
+    for name in ("bench/startup.sp", "bench/coil_source.sp", "circuit/patch_rectifier.sp", "header.spice", "cells.spice"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text(TEMPLATE if name.endswith("startup.sp") else f"* {name}\n.param {name[:4]}=1\n")
+    monkeypatch.setattr(jobs, "ROOT", tmp_path)
+    counter = tmp_path / "count.sh"
+    counter.write_text(f"#!/bin/sh\necho run >> {tmp_path / 'runs.txt'}\n")
+    counter.chmod(0o755)
+    return str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), (str(counter),)
+
+
+def test_shared_runs_are_made_once_and_read_by_both_benches(tmp_path, monkeypatch):
+    header, netlist, simulator = shared_project(tmp_path, monkeypatch)
+    shared = tmp_path / "spec" / "shared_runs"
+    jobs.shared_jobs("startup", tmp_path / "spec" / "startup", header, netlist, shared, simulator)
+    jobs.shared_jobs("startup", tmp_path / "spec" / "model" / "transistor", header, netlist, shared, simulator)
+    assert (tmp_path / "runs.txt").read_text().count("run") == len(jobs.JOBS["startup"]["runs"])
+    for bench in ("startup", "model/transistor"):
+        assert (tmp_path / "spec" / bench / "startup_low" / "run.sp").is_file()
+
+
+def test_other_cells_make_runs_of_their_own_and_comments_do_not(tmp_path, monkeypatch):
+    header, netlist, simulator = shared_project(tmp_path, monkeypatch)
+    shared = tmp_path / "shared_runs"
+    jobs.shared_jobs("startup", tmp_path / "first", header, netlist, shared, simulator)
+    Path(netlist).write_text("* The cells of bench model\n.param cell=1\n")
+    jobs.shared_jobs("startup", tmp_path / "second", header, netlist, shared, simulator)
+    assert (tmp_path / "runs.txt").read_text().count("run") == len(jobs.JOBS["startup"]["runs"])
+    Path(netlist).write_text(".param cell=2\n")
+    jobs.shared_jobs("startup", tmp_path / "third", header, netlist, shared, simulator)
+    assert (tmp_path / "runs.txt").read_text().count("run") == 2 * len(jobs.JOBS["startup"]["runs"])
+
+
+def test_a_failed_shared_run_fails_every_bench_that_reads_it(tmp_path, monkeypatch):
+    header, netlist, _ = shared_project(tmp_path, monkeypatch)
+    shared = tmp_path / "shared_runs"
+    for bench in ("startup", "model"):
+        with pytest.raises(jobs.JobError, match="runs failed"):
+            jobs.shared_jobs("startup", tmp_path / bench, header, netlist, shared, ("false",))
+
+
 def test_jobs_needs_the_signoff_folders(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert jobs.main(["jobs.py", "startup"]) == 1
