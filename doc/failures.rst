@@ -83,6 +83,15 @@ Passive level at ff and 85 C
 Ready wait of the active diode
    With the 0.5 uA early bias the ready wait was still 191 ns at tt, about 80 ns to recharge the gated bias node and the rest to discharge the comparator's common-gate node. Mirrors switched at their sources and a keeper on that node bring it to 56 to 82 ns (rectifier_block). Shrinking the common-gate capacitor instead cost 0.8 points of efficiency.
 
+Reverse current at 5 V peak at slow_cold (open)
+   The limit runs at slow_cold are clean for about 0.75 us after onset, with VRECT between 2.43 V and 2.70 V in clamp. From about 0.8 us the large segment turns off only after its current has reversed: in one half cycle rf1 passes below VRECT at 1517 ns and the switch gate rises at 1529 ns. The reverse current takes VRECT from about 2.5 V down to 1.25 to 1.4 V in every half cycle, the shunt's peaks grow from about 25 mA to 70 to 110 mA, and the peak of VRECT climbs to 3.90 V in the 90 degree onset run, 3.87 V in the restart run and 3.30 V in the 2.4 V range run, against the specification's 3.5 V (limit, slow_cold, on commit 2c1306b). At tt the same switch turns off before the current zero in every half cycle and VRECT stays between 2.49 V and 2.78 V (the limit bench's 2.4 V range deck run by hand to 1.3 us at tt). The commutation bench at slow_cold, with its ideal bias and VRECT held at 2.7 V, turns the large segment off 6.75 ns after the current zero (6.0 ns for the small one), and that much reverse charge takes about 1 V from the 200 pF storage. It is the failure of the first gate-stress attempt above, returning at one corner.
+
+Larger switched early trip at slow_cold (vrect_max, first attempt)
+   The large segment's switched sink grew from 2 um to 3 um, to move its turn-off ahead at slow_cold. It moved the turn-off by only 0.2 to 0.5 ns (6.6 ns late at slow_cold, 5.3 ns at tt, commutation). In the 2.4 V range run at slow_cold VRECT stayed between 2.41 V and 2.69 V until 1.75 us and then collapsed to 1.26 V as before, once the shunt's peaks passed about 31 mA, while tt stayed clean (limit, 2.4 V range and 90 degree onset runs, tt and slow_cold, on a copy of the project). Not taken.
+
+Switched early trip of 4 um (vrect_max, second attempt)
+   At 4 um the large segment turned off 22 ns before the current zero at tt, in mid-conduction, for an overshoot of 1.38 V, and still 6.1 ns after it at slow_cold (commutation). The sink's offset moves far more with process and temperature than the large segment's drop does, so no width of it serves both corners. Not taken. A turn-off that follows the current zero at every corner needs the comparator of another kind named under the gate-stress attempts.
+
 Bias
 ----
 
@@ -202,6 +211,12 @@ Restart precharge too fast
 
 Whole-circuit runs stopped at a relaxed tolerance
    At reltol 1e-4 the start-up deck had not finished after 23 CPU minutes with the first active diode, because the active diodes force steps of about 75 ps. At 1e-3, and again at 3e-4, the power-up run stopped on a time step too small within its first microsecond (power_up, tt), while at 1e-4 it ran through. The whole-circuit decks therefore keep the configuration's 1e-4 and pay the CPU time.
+
+Hold run cut off by its stop time
+   When the hold run's ramp moved from 8 us to 3.5 us with the shorter release, its stop time first kept the old 5.5 us after the ramp start. PGOOD falls about 5.3 us after the ramp at every corner, so the run at tt ended at 9.0 us, before its stop rule would have ended it at 9.11 us (hold_low, tt). The figure was still decided, because the hold window ends where PGOOD falls, but the margin was gone. The stop is now 10 us, and the rerun ended by its stop rule at 9.11 us with the same 1.4435 V.
+
+Looser solver tolerances for CI time
+   The first 3 us of the power-up run at tt took 350 s at reltol 1e-4 with 28753 time points, most of them steps of 10 to 50 ps at the active diodes' edges, and about 80% of the time went to device evaluation. trtol 50 stopped at 1.77 us on a time step too small at the source node, trtol 20 ran 1.19 times faster, chgtol 1e-13 1.30 times faster and the KLU solver about 1.1 times faster, with VRECT within 1 mV (the same deck run by hand with each option). None of them was worth its risk to the comparator timing, so the runs were shortened instead.
 
 Layout
 ------
