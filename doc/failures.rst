@@ -84,10 +84,10 @@ Ready wait of the active diode
    With the 0.5 uA early bias the ready wait was still 191 ns at tt, about 80 ns to recharge the gated bias node and the rest to discharge the comparator's common-gate node. Mirrors switched at their sources and a keeper on that node bring it to 56 to 82 ns (rectifier_block). Shrinking the common-gate capacitor instead cost 0.8 points of efficiency.
 
 Reverse current at 5 V peak at slow_cold (open)
-   The limit runs at slow_cold are clean for about 0.75 us after onset, with VRECT between 2.43 V and 2.70 V in clamp. From about 0.8 us the large segment turns off only after its current has reversed: in one half cycle rf1 passes below VRECT at 1517 ns and the switch gate rises at 1529 ns. The reverse current takes VRECT from about 2.5 V down to 1.25 to 1.4 V in every half cycle, the shunt's peaks grow from about 25 mA to 70 to 110 mA, and the peak of VRECT climbs to 3.90 V in the 90 degree onset run, 3.87 V in the restart run and 3.30 V in the 2.4 V range run, against the specification's 3.5 V (limit, slow_cold, on commit 2c1306b). At tt the same switch turns off before the current zero in every half cycle and VRECT stays between 2.49 V and 2.78 V (the limit bench's 2.4 V range deck run by hand to 1.3 us at tt). The commutation bench at slow_cold, with its ideal bias and VRECT held at 2.7 V, turns the large segment off 6.75 ns after the current zero (6.0 ns for the small one), and that much reverse charge takes about 1 V from the 200 pF storage. It is the failure of the first gate-stress attempt above, returning at one corner.
+   The limit runs at slow_cold are clean for about 0.75 us after onset, with VRECT between 2.43 V and 2.70 V in clamp. From about 0.8 us the large segment turns off only after its current has reversed: in one half cycle rf1 passes below VRECT at 1517 ns and the switch gate rises at 1529 ns. The reverse current takes VRECT from about 2.5 V down to 1.25 to 1.4 V in every half cycle, the shunt's peaks grow from about 25 mA to 70 to 110 mA, and the peak of VRECT climbs to 3.90 V in the 90 degree onset run, 3.87 V in the restart run and 3.30 V in the 2.4 V range run, against the specification's 3.5 V (limit, slow_cold, on commit 2c1306b). At tt the same switch turns off before the current zero in every half cycle and VRECT stays between 2.49 V and 2.78 V (the limit bench's 2.4 V range deck run by hand to 1.3 us at tt). The commutation bench at slow_cold, with its ideal bias and VRECT held at 2.7 V, turns the large segment off 6.75 ns after the current zero (6.0 ns for the small one), and that much reverse charge takes about 1 V from the 200 pF storage. It is the failure of the first gate-stress attempt above, returning at one corner. In the CI run of commit b5f0f03, with the shorter load switch release, the same collapse left a peak of 3.494 V, 6 mV inside the limit, and a lowest cycle mean of 2.32 V in steady clamp, so the row is met there by chance and the collapse stays on the pending list.
 
 Larger switched early trip at slow_cold (vrect_max, first attempt)
-   The large segment's switched sink grew from 2 um to 3 um, to move its turn-off ahead at slow_cold. It moved the turn-off by only 0.2 to 0.5 ns (6.6 ns late at slow_cold, 5.3 ns at tt, commutation). In the 2.4 V range run at slow_cold VRECT stayed between 2.41 V and 2.69 V until 1.75 us and then collapsed to 1.26 V as before, once the shunt's peaks passed about 31 mA, while tt stayed clean (limit, 2.4 V range and 90 degree onset runs, tt and slow_cold, on a copy of the project). Not taken.
+   The large segment's switched sink grew from 2 um to 3 um, to move its turn-off ahead at slow_cold. It moved the turn-off by only 0.2 to 0.6 ns (6.6 ns late at slow_cold, 5.3 ns at tt, commutation). In the 2.4 V range run at slow_cold VRECT stayed between 2.41 V and 2.69 V until 1.75 us and then collapsed to 1.26 V as before, once the shunt's peaks passed about 31 mA. The 90 degree onset run collapsed at the same time and its peak reached 3.24 V by the end of its 3 us, while both runs stayed clean at tt (limit, 2.4 V range and 90 degree onset runs, tt and slow_cold, signoff sim on a copy of the project). Not taken.
 
 Switched early trip of 4 um (vrect_max, second attempt)
    At 4 um the large segment turned off 22 ns before the current zero at tt, in mid-conduction, for an overshoot of 1.38 V, and still 6.1 ns after it at slow_cold (commutation). The sink's offset moves far more with process and temperature than the large segment's drop does, so no width of it serves both corners. Not taken. A turn-off that follows the current zero at every corner needs the comparator of another kind named under the gate-stress attempts.
