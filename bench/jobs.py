@@ -139,8 +139,8 @@ def shared_jobs(bench, folder, header, netlist, shared_root, simulator=("ngspice
     folder.mkdir(parents=True, exist_ok=True)
     for name in JOBS[bench]["runs"]:
         link = folder / name
-        if link.is_symlink() or link.exists():
-            continue
+        if link.is_symlink():
+            link.unlink()
         link.symlink_to(shared / name, target_is_directory=True)
     if outcome != "passed":
         raise JobError(f"{outcome} (shared runs in {shared})")
