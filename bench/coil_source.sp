@@ -15,9 +15,11 @@ bsource drive rf2 v = {amplitude} * sin(2 * pi * 13.56e6 * (time - {onset}) + {p
 xtank drive rf1 coil_tank
 .ends coil_source
 
-* The same network with the amplitude lowered at a fixed rate (V/s) from ramp_start on, down to lowest
-.subckt coil_source_ramp rf1 rf2 amplitude=3.0 onset=10n ramp_start=1 rate=0 lowest=0
-bsource drive rf2 v = max({lowest}, {amplitude} - {rate} * max(0, time - {ramp_start}))
+* The same network with the amplitude lowered from ramp_start on: first at fast_rate (V/s) down to knee,
+* then at rate (V/s) down to lowest
+.subckt coil_source_ramp rf1 rf2 amplitude=3.0 onset=10n ramp_start=1 rate=0 lowest=0 knee=3.0 fast_rate=1
+bsource drive rf2 v = max({lowest}, max({knee}, {amplitude} - {fast_rate} * max(0, time - {ramp_start}))
++ - {rate} * max(0, time - {ramp_start} - ({amplitude} - {knee}) / {fast_rate}))
 + * sin(2 * pi * 13.56e6 * (time - {onset})) * min(1, max(0, (time - {onset}) / 1n))
 xtank drive rf1 coil_tank
 .ends coil_source_ramp

@@ -3,10 +3,12 @@ Loaded hold of the 1.6 V range, 2 mA as VRECT falls towards the falling threshol
 .include coil_source.sp
 
 * Source: 3.0 V peak, as in power_up, brings PGOOD up and carries the release of the load;
-* from 3.5 us the amplitude falls by 0.15 V each microsecond (about 11 mV a carrier cycle), so VRECT
-* passes 1.6 V slowly with the active diodes carrying 2 mA. VOUT has followed VRECT by 3.2 us
-* after onset at slow_cold, the slowest corner, so the input falls only after the release.
-xsource rf1 rf2 coil_source_ramp amplitude=3.0 ramp_start=3.5u rate=1.5e5 lowest=1.8
+* from 3.5 us the amplitude falls at 1 V/us to 2.6 V, where VRECT is still about 0.3 V above the hold
+* figure, and from there by 0.15 V each microsecond (about 11 mV a carrier cycle), so VRECT passes
+* 1.6 V slowly with the active diodes carrying 2 mA. The slow part starts 2.7 us before PGOOD falls,
+* about six times the coil network's envelope time constant of 0.47 us. VOUT has followed VRECT by
+* 3.2 us after onset at slow_cold, the slowest corner, so the input falls only after the release.
+xsource rf1 rf2 coil_source_ramp amplitude=3.0 ramp_start=3.5u knee=2.6 fast_rate=1e6 rate=1.5e5 lowest=1.8
 xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier
 cstore vrect 0 200p
 * 2 mA at 1.6 V behind the load switch, with the decoupling of power_up
@@ -17,7 +19,7 @@ vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
 * Stop rule: the first timer runs while VOUT follows a powered VRECT, the second once PGOOD is low
-* after that, and the run ends 0.3 us after PGOOD falls, near 9 us at tt, slow_cold and fast_hot.
+* after that, and the run ends 0.3 us after PGOOD falls, near 7 us at tt, slow_cold and fast_hot.
 breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
 rreleased released 0 1e12

@@ -26,17 +26,30 @@ JOBS = {
             "startup_high": {"amplitude": 3.0, "strap_high": 1},
         },
     },
+    "power_up": {
+        "deck": "bench/power_up.sp",
+        "shared": True,
+        "runs": {
+            "power_up": {},
+        },
+    },
     "limit": {
         "deck": "bench/limit.sp",
         "runs": {
             "limit_onset0": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "4.5u"},
-            "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "3u"},
-            "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "3u"},
+            "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "1.5u"},
+            "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "1.5u"},
             "limit_high": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "3u",
                            "strap_high": 1, "held_rate": "1u"},
         },
     },
 }
+
+
+# Benches that read a job of another name, and the run folder that they measure in where it is one run
+# power_up and rf_removal read one run, up to the removal of the carrier and from it.
+BENCH_JOBS = {"rf_removal": "power_up"}
+MEASURED_IN = {"power_up": "power_up", "rf_removal": "power_up"}
 
 
 class JobError(Exception):
@@ -156,18 +169,20 @@ def bench_runs(bench, folder, header, netlist):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in JOBS:
-        print(f"usage: jobs.py {{{','.join(JOBS)}}}", file=sys.stderr)
+    benches = sorted(set(JOBS) | set(BENCH_JOBS))
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: jobs.py {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     bench = argv[1]
+    job = BENCH_JOBS.get(bench, bench)
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
     if missing:
         print(f"jobs.py: {bench}: {', '.join(missing)} not set", file=sys.stderr)
         return 1
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        bench_runs(bench, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        measure.BENCHES[bench](folder)
+        bench_runs(job, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        measure.BENCHES[bench](folder / MEASURED_IN[bench] if bench in MEASURED_IN else folder)
     except (JobError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"jobs.py: {bench}: {error}", file=sys.stderr)
         return 1

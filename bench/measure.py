@@ -213,8 +213,19 @@ def bench_startup(folder):
     report("stress_v", stress(devices))
 
 
+def before_removal(waves):
+    """The waves up to the removal of the carrier, or whole where the run has no carrier gate or keeps it."""
+    if "carrier" not in waves:
+        return waves
+    removal = removal_time(waves["time"], waves["carrier"])
+    if removal is None:
+        return waves
+    kept = waves["time"] <= removal
+    return {name: values[kept] for name, values in waves.items()}
+
+
 def bench_power_up(folder):
-    waves = load(folder / "power_up.dat")
+    waves = before_removal(load(folder / "power_up.dat"))
     time = waves["time"]
     report("vout_min_v", release_minimum(time, waves["vout"], waves["vrect"]))
     report("pgood_edges", edge_count(time, waves["pgood"], waves["vrect"]))
@@ -254,7 +265,7 @@ def vrect_at_fall(time, pgood, vrect, removal):
 
 
 def bench_rf_removal(folder):
-    waves = load(folder / "rf_removal.dat")
+    waves = load(folder / "power_up.dat")
     time, pgood, vrect = waves["time"], waves["pgood"], waves["vrect"]
     removal = removal_time(time, waves["carrier"])
     if removal is None:

@@ -1,9 +1,14 @@
-Power-up into the load, 1.6 V range
+Power-up into the load and RF removal, 1.6 V range
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Source and bench loads
-xsource rf1 rf2 coil_source amplitude=3.0
+* One run serves two benches: power_up reads it up to the removal of the carrier, and rf_removal
+* from there on, so the onset and the release of the load are simulated once.
+
+* Source: 3.0 V peak from rest, through the coil network, until the carrier gate closes
+bsource drive rf2 v = 3.0 * sin(2 * pi * 13.56e6 * (time - 10n)) * min(1, max(0, (time - 10n) / 1n))
++ * v(carrier)
+xtank drive rf1 coil_tank
 xdut rf1 rf2 vrect vout pgood 0 vref 0 patch_rectifier
 cstore vrect 0 200p
 cdecouple vout 0 100p
@@ -12,22 +17,26 @@ cpgood pgood 0 50f
 vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
-* Stop rule: the timer charges at 1 V/us once VOUT has reached 90% of a powered VRECT, and the run
-* ends 3.5 us after the release, so the last 2 us start after the release ring has decayed.
+* Removal timer: 1 V/us into 1 pF once VOUT has reached 90% of a powered VRECT, so released passes
+* 3.5 V 3.5 us after the release, and the last 2 us before it start after the release ring has decayed.
+* The carrier is then removed through a 10 ns edge, and a second timer ends the run 1.5 us later.
 breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
 rreleased released 0 1e12
+bcarrier carrier 0 v = min(1, max(0, (3.51 - v(released)) / 0.01))
+bafter 0 after i = 1u * u(0.5 - v(carrier))
+cafter after 0 1p
+rafter after 0 1e12
 
-.tran 0.5n 8u 0 0.5n
+.tran 0.5n 10u 0 0.5n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(vout) v(pgood)
-save v(released)
-stop when v(released) > 3.5
+save v(vrect) v(vout) v(pgood) v(carrier) v(after)
+stop when v(after) > 1.5
 run
-wrdata power_up.dat v(vrect) v(vout) v(pgood)
+wrdata power_up.dat v(vrect) v(vout) v(pgood) v(carrier)
 .endc
 .end

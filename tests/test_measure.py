@@ -251,6 +251,20 @@ def test_power_up_bench_prints_the_envelope_swing(tmp_path, capsys):
     assert 0.16 < float(out.split("vrect_envelope_pp_v =")[1].split()[0]) < 0.2
 
 
+def test_power_up_bench_reads_only_the_waves_before_the_removal(tmp_path, capsys):
+    # The load is held up to the removal at 8 us, and the swing after it must not count
+    vrect = numpy.where(TIME < 8e-6, 2.0, 0.5)
+    vout = numpy.where(TIME > 3e-6, vrect, 0.0)
+    carrier = numpy.where(TIME < 8e-6, 1.0, 0.0)
+    rows = "\n".join(f" {t:.6e} {a:.6f} {b:.6f} {a:.6f} {c:.6f}" for t, a, b, c in zip(TIME, vrect, vout, carrier))
+    (tmp_path / "power_up.dat").write_text(" time v(vrect) v(vout) v(pgood) v(carrier)\n" + rows + "\n")
+    measure.bench_power_up(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("vout_min_v =")[1].split()[0]) == pytest.approx(2.0, abs=1e-3)
+    assert float(out.split("vrect_envelope_pp_v =")[1].split()[0]) == pytest.approx(0.0, abs=1e-3)
+    assert int(out.split("pgood_edges =")[1].split()[0]) == 0
+
+
 def test_envelope_swing_needs_a_long_enough_run():
     with pytest.raises(measure.MeasureError):
         measure.envelope_swing(TIME[TIME < 1e-6], constant(2.0)[TIME < 1e-6])
@@ -405,7 +419,7 @@ def test_vrect_at_fall_when_pgood_follows_vrect_down():
 
 def write_removal(path, vrect, pgood, carrier):
     rows = "\n".join(f" {t:.6e} {a:.6f} {a:.6f} {b:.6f} {c:.6f}" for t, a, b, c in zip(TIME, vrect, pgood, carrier))
-    (path / "rf_removal.dat").write_text(" time v(vrect) v(vout) v(pgood) v(carrier)\n" + rows + "\n")
+    (path / "power_up.dat").write_text(" time v(vrect) v(vout) v(pgood) v(carrier)\n" + rows + "\n")
 
 
 def test_removal_bench_prints_both_figures(tmp_path, capsys):
@@ -420,6 +434,6 @@ def test_removal_bench_prints_both_figures(tmp_path, capsys):
 
 
 def test_removal_bench_needs_the_carrier_column(tmp_path):
-    (tmp_path / "rf_removal.dat").write_text(" time v(vrect) v(pgood)\n 0 1 1\n 1e-9 1 1\n 2e-9 1 1\n")
+    (tmp_path / "power_up.dat").write_text(" time v(vrect) v(pgood)\n 0 1 1\n 1e-9 1 1\n 2e-9 1 1\n")
     with pytest.raises(KeyError):
         measure.bench_rf_removal(tmp_path)
