@@ -23,9 +23,11 @@ plots: tables sim
 	cp build/startup_tt.png doc/startup_tt.png
 
 # Start-up of both ranges at the typical corner
+# The plot is drawn even when a row misses (gate_stress_startup is listed), and the recipe then exits
+# with signoff's status.
 sim: deps extracted
-	signoff sim $(CONFIG) startup --corner tt
-	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png
+	status=0; signoff sim $(CONFIG) startup --corner tt || status=$$?; \
+	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png && exit $$status
 
 # Power-good detector layout from the kit's PCells, and its committed picture
 layout: deps

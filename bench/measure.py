@@ -224,10 +224,27 @@ def before_removal(waves):
     return {name: values[kept] for name, values in waves.items()}
 
 
+# The power-up run's carrier starts 10 ns into the run, and VOUT carries the load once it holds 1.6 V.
+POWER_UP_ONSET_S = 10e-9
+VOUT_READY_V = 1.6
+
+
+def vout_ready_time(time, vout, level=VOUT_READY_V):
+    """Time of the last rise of VOUT through the level, or None unless VOUT is at or above it at the end."""
+    if vout[-1] < level:
+        return None
+    rises = crossings(time, vout - level, +1)
+    if len(rises) == 0:
+        return None
+    return float(rises[-1])
+
+
 def bench_power_up(folder):
     waves = before_removal(load(folder / "power_up.dat"))
     time = waves["time"]
     report("vout_min_v", release_minimum(time, waves["vout"], waves["vrect"]))
+    ready = vout_ready_time(time, waves["vout"])
+    report("vout_ready_us", None if ready is None else ready - POWER_UP_ONSET_S, 1e6)
     report("pgood_edges", edge_count(time, waves["pgood"], waves["vrect"]))
     report("vrect_envelope_pp_v", envelope_swing(time, waves["vrect"]))
 

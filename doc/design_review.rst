@@ -145,7 +145,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - A 2.7 V peak over a 2.55 V mean needs about 170 mS of in-cycle shunt conductance; a capacitive drive that strong also couples the start-up ramp into the shunt.
      - serious
      - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
-     - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_block bench
+     - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_onset bench (outside CI)
      - vrect_max 3.08 / 3.49 / 3.05 V (limit), margin 81.7 / 80.3 / 87.8 deg (limiter_loop), CI run of 9a2ecec; met at slow_cold by 6 mV while the clamp collapses there (clamp_slow_cold, listed)
    * - 23
      - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.

@@ -265,6 +265,18 @@ def test_power_up_bench_reads_only_the_waves_before_the_removal(tmp_path, capsys
     assert int(out.split("pgood_edges =")[1].split()[0]) == 0
 
 
+def test_vout_ready_is_the_last_rise_through_1_6_v():
+    # VOUT rises to 1.8 V at 2 us, dips to 1.5 V at 3 us and holds 1.9 V from 3.5 us
+    vout = numpy.interp(TIME, [0, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 10e-6], [0, 1.8, 1.8, 1.5, 1.9, 1.9])
+    assert measure.vout_ready_time(TIME, vout) == pytest.approx(3.125e-6, abs=2e-9)
+
+
+def test_vout_ready_needs_vout_at_the_level_at_the_end():
+    vout = numpy.interp(TIME, [0, 2e-6, 9e-6, 10e-6], [0, 1.8, 1.8, 1.5])
+    assert measure.vout_ready_time(TIME, vout) is None
+    assert measure.vout_ready_time(TIME, numpy.full_like(TIME, 1.8)) is None
+
+
 def test_envelope_swing_needs_a_long_enough_run():
     with pytest.raises(measure.MeasureError):
         measure.envelope_swing(TIME[TIME < 1e-6], constant(2.0)[TIME < 1e-6])

@@ -2,7 +2,7 @@
 
 patch-rectifier is a 13.56 MHz inductive-link rectifier and start-up IP for the power-management die of a wearable sensor patch, on IHP SG13G2. It turns the carrier from the patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT). The patch is woken in bursts, so the figure that matters most is the time from RF onset to a clean PGOOD. A static strap selects a 1.6 V or a 2.4 V power-good range.
 
-Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rhigh, rppd and cap_cmim, sized from gm/ID, switch and delay tables that the project generates from ngspice sweeps of the kit. The block testbenches include a current-driven commutation case of the high side (`bench/commutation.sp`).
+Every block is a hand-written SPICE subcircuit on sg13_hv MOS, rhigh, rppd and cap_cmim, sized from gm/ID, switch and delay tables that the project generates from ngspice sweeps of the kit. The block testbenches include a current-driven commutation case of the high side (`bench/commutation.sp`). The development benches that no row uses (commutation, early_bias_block, rectifier_active with the active and overload runs of the rectifier block, and limiter_onset with the limiter's 5 V onset) are in the configuration for `signoff sim`, and `signoff run` leaves them out.
 
 ```
           coil 4.7 uH, 20 ohm, tuned by 29.3 pF (off chip)
@@ -73,7 +73,7 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints both start-up times and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs. |
+| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints every figure of the bench and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs, and draws the plot before it exits with signoff's status, which is non-zero while gate_stress_startup is listed. |
 | `make test` | Builds the sizing tables and the detector's layout, runs the unit tests and the rule measurement on the layout, prints `signoff/pending` and runs `signoff run` whole on `signoff/patch_rectifier.toml` and `signoff/pgood.toml`. |
 | `make tables` | Writes the gm/ID, switch and active-diode delay tables to `build/sizing/`. |
 | `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
@@ -99,9 +99,9 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 
 ## Design
 
-The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_block). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
+The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_active, a development bench that CI does not run). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
 
-The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.6 V, above the 2.4 V range's rising threshold. A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 5 us after PGOOD rises and opens at once when PGOOD falls.
+The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.6 V, above the 2.4 V range's rising threshold. A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
 
 The detector's comparator cannot follow a supply that collapses at 10 V/us, which is what 2 mA through the load switch does to the 200 pF storage once RF is removed. A brown-out path that needs no bias therefore pulls PGOOD low while VRECT is still above 1.2 V. It compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, so no divider lag enters. The two drops track, which puts its trip at 1.35 to 1.42 V over process and temperature, below the 1.516 V falling threshold. Its inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT falls through 1.2 V. The path costs about 3 uA.
 
