@@ -288,7 +288,7 @@ The rows marked listed are not met and stand in signoff/pending with their reaso
 Limiter at 5 V peak
 -------------------
 
-At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.63 V and 2.78 V, troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. At slow_cold the clamp does not hold yet: from about 0.8 us after onset the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and its cycle mean sits near 2.3 V with peaks up to 3.49 V, below the 2.4 V range's rising threshold (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_block, same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
+At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.63 V and 2.78 V, troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. At slow_cold the clamp does not hold yet: from about 0.8 us after onset the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and its cycle mean sits near 2.3 V with peaks up to 3.49 V, below the 2.4 V range's rising threshold (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_onset, a development bench of the same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
 
 Start-up
 --------

@@ -142,6 +142,8 @@ def noise_body(range_name):
     """
     start, top, strap = SWEEP[range_name]
     return f"""
+* ngspice's .noise does not run on the configuration's KLU solver, so this deck uses the sparse one.
+.option sparse
 Vrect vrect 0 dc {start} ac 1
 Vref vref_source 0 {{vref}}
 Rref vref_source vref 10k

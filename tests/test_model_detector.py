@@ -157,3 +157,11 @@ def test_ramp_measures_both_edges_of_both_ranges():
         assert f"{edge}=1" in body
     assert "xhigh vrect_high vref_high vrect_high" in body
     assert "xlow vrect_low vref_low 0" in body
+
+
+def test_noise_decks_use_the_sparse_solver():
+    # The configuration solves with KLU, on which ngspice's .noise does not run
+    for range_name in ("low", "high"):
+        body = detector.noise_body(range_name)
+        assert ".option sparse" in body.splitlines()
+        assert "noise v(xpg.compare)" in body
