@@ -92,6 +92,9 @@ Larger switched early trip at slow_cold (vrect_max, first attempt)
 Switched early trip of 4 um (vrect_max, second attempt)
    At 4 um the large segment turned off 22 ns before the current zero at tt, in mid-conduction, for an overshoot of 1.38 V, and still 6.1 ns after it at slow_cold (commutation). The sink's offset moves far more with process and temperature than the large segment's drop does, so no width of it serves both corners. Not taken. A turn-off that follows the current zero at every corner needs the comparator of another kind named under the gate-stress attempts.
 
+Faster comparator branch for the large segment (vrect_max, third attempt)
+   In the CI run of commit 16172fb the clamp's collapse at slow_cold gave a VRECT peak of 3.549 V 2.8 us into the 0 degree onset run, over the specification's 3.5 V, so the 3.494 V of the CI run of b5f0f03 had met the row by chance. The commutation bench at slow_cold, with the switch nodes saved (deck of commit 16172fb run by hand), shows where the 6.75 ns go: rf1 passes VRECT 0.4 ns before the current zero, but n2 has to fall about 1.1 V from its level during conduction to the trip of the drop inverter, which takes until about 4.4 ns after the zero, and the drop inverter, the on and off latch, the large predriver and the 160 um driver take about 2.8 ns more. A sense PMOS four times the size (16 um) with a sink four times the size, both switched on with the large segment, was meant to slew n2 five times faster. With the early-trip share scaled with it (40 um sink) the large segment turned off 22 ns before the current zero at tt and at slow_cold, in mid-conduction, for an overshoot of 1.38 V and 1.44 V, and without that share (32 um) the same, because the rf kick through the larger sense gate moved the common-gate node. With that node's hold capacitor grown from 15 um to 33 um square, the turn-off came 5.35 ns late at tt and 6.52 ns at slow_cold, against 5.86 ns and 6.75 ns without the branch (commutation, tt and slow_cold, signoff sim on a copy of the project). Not taken. The late turn-off is set by the swing that n2 must make and by the logic after it, so a faster branch of the same comparator does not mend it; a comparator whose trip sits close to its node's level during conduction, or a sensed switch current, is the next step.
+
 Bias
 ----
 
