@@ -385,6 +385,10 @@ vdrive drive rf1 0
 * Allow the operating point more Newton iterations, because gmin and source stepping fail at some
 * held VRECT values (active at 2.2 V, tt)
 .option itl1=1000
+* The table runs use the sparse solver: on the configuration's KLU the operating point of the passive
+* run at 2.8 V came out as nan at slow_cold (model bench of the CI run of commit 158b277), and these
+* block runs do not suffer the whole circuit's fill-in at slow_cold.
+.option sparse
 
 .control
 set num_threads=1

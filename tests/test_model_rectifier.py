@@ -289,3 +289,11 @@ def test_drive_levels_rise_through_the_onset():
     levels = rectifier.drive_levels("passive", 1.8)
     assert list(levels) == sorted(levels)
     assert min(levels) < 1.8 + rectifier.ONSET_DROP["passive"] < max(levels)
+
+
+def test_table_decks_use_the_sparse_solver():
+    # KLU gave a nan operating point for a held-VRECT run at slow_cold
+    from model import rectifier as table_module
+    for mode in table_module.MODES:
+        body = table_module.deck_body(mode, 2.8, table_module.drive_levels(mode, 2.8))
+        assert ".option sparse" in body.splitlines()
