@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit, and every figure comes from the CI run of commit 9a2ecec, which had not ended when this table was written. The hold_low figure at slow_cold comes from signoff sim of the same circuit outside CI, and a cell marked n/j had not been judged.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit 592cfed. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
 
 .. list-table::
    :header-rows: 1
@@ -103,20 +103,20 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
    * - function
      - at least 1.6 V
      - 1.886
-     - 1.841
+     - 1.840
      - 1.847
      - extracted
      - met
    * - pce
      - at least 65 %
-     - 83.97
+     - 83.98
      - 82.04
      - 84.64
      - extracted
      - met
    * - pce_typical_stretch
      - at least 75 % (stretch)
-     - 83.97
+     - 83.98
      - -
      - -
      - extracted
@@ -151,25 +151,25 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - hysteresis_low
      - 50 to 150 mV
-     - 113.0
-     - 117.6
-     - 106.4
+     - 112.98
+     - 117.61
+     - 106.44
      - extracted
      - met
    * - hysteresis_high
      - 50 to 150 mV
-     - 129.2
-     - 127.9
-     - 127.7
+     - 129.18
+     - 127.88
+     - 127.74
      - extracted
      - met
    * - vrect_max
      - at most 3.5 V
      - 3.078
-     - 3.494
-     - 3.048
+     - 3.549
+     - 3.057
      - extracted
-     - met, by 6 mV at slow_cold (clamp_slow_cold in signoff/pending)
+     - missed at slow_cold, listed
    * - limiter_stability
      - at least 45 deg
      - 81.71
@@ -200,9 +200,9 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - missed at tt, slow_cold, fast_hot, listed
    * - pgood_fall_stretch
      - at most 2 us (stretch)
-     - 0.189
-     - 0.178
-     - 0.208
+     - 0.185
+     - 0.173
+     - 0.197
      - extracted
      - met
    * - passive_low (own)
@@ -222,7 +222,7 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
    * - gate_stress (own)
      - at most 3.3 V
      - 3.941
-     - 4.247
+     - 4.295
      - 3.966
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
@@ -230,7 +230,7 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - at most 20 uA
      - 3.5e-05
      - 6.6e-08
-     - 0.008345
+     - 0.0083
      - schematic
      - met
    * - load_switch_drop (own)
@@ -242,9 +242,9 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - hold_low (own)
      - at most 1.6 V
-     - 1.444
-     - 1.420
-     - 1.464
+     - 1.445
+     - 1.423
+     - 1.465
      - extracted
      - met
    * - gate_stress_startup (own)
@@ -256,16 +256,16 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - missed at tt, slow_cold, fast_hot, listed
    * - vrect_envelope (own)
      - at most 0.1 V
-     - 0.00095
-     - 0.00070
-     - 0.00015
+     - 0.00094
+     - 0.00071
+     - 0.00017
      - extracted
      - met
    * - brownout (own)
      - at least 1.0 V
-     - 1.261
-     - 1.234
-     - 1.260
+     - 1.250
+     - 1.238
+     - 1.257
      - extracted
      - met
    * - onset_startup_high (own)
@@ -275,20 +275,34 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - 0.459
      - extracted
      - missed at tt, slow_cold, listed
+   * - vout_ready (own)
+     - at most 3 us
+     - 1.750
+     - 2.742
+     - 1.166
+     - extracted
+     - met
+   * - pgood_response (own)
+     - at most 0.1 us
+     - 0.833
+     - 1.140
+     - 0.567
+     - extracted
+     - missed at tt, slow_cold, fast_hot, listed
    * - rise_low_extracted
      - 1.536 to 1.664 V
-     - n/j
-     - n/j
-     - n/j
+     - 1.610 to 1.622
+     - 1.612 to 1.625
+     - 1.608 to 1.620
      - extracted, full
-     - not judged at tt, slow_cold, fast_hot
+     - met
 
-The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt, 4.25 V at slow_cold and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up comes 14 to 20% early against the transistors, because its rectifier table does not hold the lag of the passive gate holds in the first 0.25 us (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt, 1.12 us at slow_cold and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it at tt in the detector's response. vrect_max is met at slow_cold by only 6 mV, because the clamp does not hold there, as the next section describes.
+The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt, 4.30 V at slow_cold and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up comes 14 to 20% early against the transistors, because its rectifier table does not hold the lag of the passive gate holds in the first 0.25 us (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt, 1.12 us at slow_cold and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it at tt in the detector's response. vrect_max is missed at slow_cold, 3.55 V against 3.5 V, because the clamp does not hold there, as the next section describes. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
 
 Limiter at 5 V peak
 -------------------
 
-At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.63 V and 2.78 V, troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. At slow_cold the clamp does not hold yet: from about 0.8 us after onset the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and its cycle mean sits near 2.3 V with peaks up to 3.49 V, below the 2.4 V range's rising threshold (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_onset, a development bench of the same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
+At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.63 V and 2.78 V, troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. At slow_cold the clamp does not hold yet: from about 0.8 us after onset the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and its cycle mean sits near 2.3 V, below the 2.4 V range's rising threshold, with peaks up to 3.55 V, over the 3.5 V of vrect_max (signoff/pending, vrect_max and clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_onset, a development bench of the same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
 
 Start-up
 --------

@@ -114,9 +114,9 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 15
      - CI took 38 to 40 minutes before any layout or model.
      - moderate
-     - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground. The load switch releases about 1.2 us after PGOOD, the pce bench decides in one run, and the model bench reads the startup bench's transistor runs.
+     - Start-up, power-up, hold and removal runs stop once their figures are decided, the start-up ranges and limit runs are parallel jobs, and the whole circuit carries the extracted detector with its small couplings moved to ground. The load switch releases about 1.2 us after PGOOD, the pce bench decides in one run, and the model bench reads the startup bench's transistor runs. The power-up and RF removal share one run, the block benches' development runs are out of CI, and the configurations solve with KLU, which removed the sparse solver's fill-in at slow_cold.
      - CPU table of the README, from the CI run
-     - more than 109 (not ended when this was written) minutes (CI run of 9a2ecec, README, CPU time), missed
+     - 74 minutes (CI run of 592cfed, README, CPU time), missed against 30
    * - 16
      - A shunt on the rf nodes was proposed for case 12. It makes the rf swing soft, so the coil current rises to 60 to 105 mA and VRECT settles near 4 V.
      - serious
@@ -128,25 +128,25 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - The high side is segmented: a 160 um active PMOS for light load, a 2400 um segment driven only while the limiter's clamp flag is high, and a 320 um passive PMOS at the threshold-compensated hold beside them, on a 1000 um NMOS pair. A switched comparator sink moves the turn-off ahead while the large segment runs. The stress is still over 3.3 V: the turn-off comes 5 to 7 ns after the current zero at 70 mA (commutation), and the rising rf node then passes VRECT by about 1 V until the off-gated large segment conducts as a MOS diode. The passive PMOS does not bound this overshoot. Open and listed.
      - gate_stress and gate_stress_startup rows, the limit bench's 2.4 V range onset, pce, function and vrect_envelope at every corner; the commutation bench; the planted fault of the large segments wired to the small segments' gates, caught by passive_low
-     - stress_v 3.94 / 4.25 / 3.97 V (limit) and 3.52 / 3.53 / 3.46 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of 9a2ecec
+     - stress_v 3.94 / 4.30 / 3.97 V (limit) and 3.52 / 3.53 / 3.46 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of 592cfed
    * - 20
      - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
      - serious
      - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 20 kohm bleed on the mirror node lets the gate go as soon as VRECT is back under its level, so no charge is held on the shunt gate after the first peak.
      - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
-     - onset_startup_high 0.74 / 1.12 / 0.46 us, missed; lowest steady cycle mean 2.63 / 2.32 / 2.78 V (limit, CI run of 9a2ecec); at slow_cold the clamp collapses each half cycle (clamp_slow_cold, listed)
+     - onset_startup_high 0.74 / 1.12 / 0.46 us, missed; lowest steady cycle mean 2.63 / 2.33 / 2.78 V (limit, CI run of 592cfed); at slow_cold the clamp collapses each half cycle (clamp_slow_cold, listed)
    * - 21
      - The passive devices cannot carry the 5 V overload, and the active switches came too late to, because their bias arrived about 0.5 us and their ready wait 1.7 us after the clamp fired.
      - serious
      - The early bias, a 0.5 uA current from VREF through rppd, is valid about 60 ns after VRECT passes 1.2 V. The active diodes are ready 55 to 85 ns after their enable, which comes at the hand-over level of 1.7 V, from PGOOD or from the clamp flag.
      - gate_stress and gate_stress_startup; vrect_envelope, pce and function at every corner; the early_bias_block bench (bias valid time, hand-over levels)
-     - bias valid 58 / 64 / 53 ns, hand-over 1.70 V rising and 1.62 V falling at every corner (early_bias_block); envelope 0.0010 / 0.0007 / 0.0002 V (power_up, CI run of 9a2ecec)
+     - bias valid 58 / 64 / 53 ns, hand-over 1.70 V rising and 1.62 V falling at every corner (early_bias_block); envelope 0.0009 / 0.0007 / 0.0002 V (power_up, CI run of 592cfed)
    * - 22
      - A 2.7 V peak over a 2.55 V mean needs about 170 mS of in-cycle shunt conductance; a capacitive drive that strong also couples the start-up ramp into the shunt.
      - serious
      - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
      - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_onset bench (outside CI)
-     - vrect_max 3.08 / 3.49 / 3.05 V (limit), margin 81.7 / 80.3 / 87.8 deg (limiter_loop), CI run of 9a2ecec; met at slow_cold by 6 mV while the clamp collapses there (clamp_slow_cold, listed)
+     - vrect_max 3.08 / 3.55 / 3.06 V (limit), margin 81.7 / 80.3 / 87.8 deg (limiter_loop), CI run of 592cfed; missed at slow_cold, where the clamp collapses (vrect_max and clamp_slow_cold, listed after three attempts)
    * - 23
      - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.
      - serious

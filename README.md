@@ -27,43 +27,45 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit 9a2ecec (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations). That run had not ended when this table was written, 109 minutes after it started: it had judged every row of `patch_rectifier.toml` but hold_low at slow_cold, whose figure here comes from signoff sim of the same circuit and deck outside CI, and it had not reached the faults or `pgood.toml` (n/j, not judged). The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches.
+Every figure comes from the CI run of commit 592cfed (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations), which ended after 74 minutes with SIGNOFF OPEN for `patch_rectifier.toml`, every failure on the pending list, and SIGNOFF PASS for `pgood.toml`. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | startup_low | at most 10 us | 0.523 | 0.676 | 0.396 | startup | extracted | met |
 | startup_high | at most 10 us | 0.855 | 1.190 | 0.685 | startup | extracted | met |
 | function_typical | at least 1.6 V | 1.886 | - | - | power_up | extracted | met |
-| function | at least 1.6 V | 1.886 | 1.841 | 1.847 | power_up | extracted | met |
-| pce | at least 65 % | 83.97 | 82.04 | 84.64 | pce | extracted | met |
-| pce_typical_stretch | at least 75 % (stretch) | 83.97 | - | - | pce | extracted | met |
+| function | at least 1.6 V | 1.886 | 1.840 | 1.847 | power_up | extracted | met |
+| pce | at least 65 % | 83.98 | 82.04 | 84.64 | pce | extracted | met |
+| pce_typical_stretch | at least 75 % (stretch) | 83.98 | - | - | pce | extracted | met |
 | rise_low | 1.536 to 1.664 V | 1.616 | 1.619 | 1.615 | pgood | extracted | met |
 | rise_high | 2.304 to 2.496 V | 2.417 | 2.416 | 2.416 | pgood | extracted | met |
 | rise_low_mismatch | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood | extracted | met |
 | rise_high_mismatch | 2.304 to 2.496 V | 2.407 to 2.428 | 2.407 to 2.428 | 2.407 to 2.427 | pgood | extracted | met |
-| hysteresis_low | 50 to 150 mV | 113.0 | 117.6 | 106.4 | pgood | extracted | met |
-| hysteresis_high | 50 to 150 mV | 129.2 | 127.9 | 127.7 | pgood | extracted | met |
-| vrect_max | at most 3.5 V | 3.078 | 3.494 | 3.048 | limit | extracted | met, by 6 mV at slow_cold (clamp_slow_cold in signoff/pending) |
+| hysteresis_low | 50 to 150 mV | 112.98 | 117.61 | 106.44 | pgood | extracted | met |
+| hysteresis_high | 50 to 150 mV | 129.18 | 127.88 | 127.74 | pgood | extracted | met |
+| vrect_max | at most 3.5 V | 3.078 | 3.549 | 3.057 | limit | extracted | missed at slow_cold, listed |
 | limiter_stability | at least 45 deg | 81.71 | 80.33 | 87.83 | limiter_loop | schematic | met |
 | iq | at most 10 uA | 8.653 | - | - | iq | extracted | met |
 | bias_start | at most 1 us | 0.168 | 0.176 | 0.162 | bias_startup | schematic | met |
 | model_agreement | at most 15 % | 19.75 | 19.51 | 19.16 | model | model against extracted | missed at tt, slow_cold, fast_hot, listed |
-| pgood_fall_stretch | at most 2 us (stretch) | 0.189 | 0.178 | 0.208 | rf_removal | extracted | met |
+| pgood_fall_stretch | at most 2 us (stretch) | 0.185 | 0.173 | 0.197 | rf_removal | extracted | met |
 | passive_low (own) | at least 1.7 V | 2.183 | 2.470 | 1.834 | rectifier_block | schematic | met |
 | passive_high (own) | at least 2.5 V | 2.890 | 3.124 | 2.669 | rectifier_block | schematic | met |
-| gate_stress (own) | at most 3.3 V | 3.941 | 4.247 | 3.966 | limit | extracted | missed at tt, slow_cold, fast_hot, listed |
-| shunt_leakage (own) | at most 20 uA | 3.5e-05 | 6.6e-08 | 0.008345 | limiter_block | schematic | met |
+| gate_stress (own) | at most 3.3 V | 3.941 | 4.295 | 3.966 | limit | extracted | missed at tt, slow_cold, fast_hot, listed |
+| shunt_leakage (own) | at most 20 uA | 3.5e-05 | 6.6e-08 | 0.0083 | limiter_block | schematic | met |
 | load_switch_drop (own) | at most 50 mV | 18.92 | 20.56 | 18.41 | load_switch_block | schematic | met |
-| hold_low (own) | at most 1.6 V | 1.444 | 1.420 | 1.464 | hold_low | extracted | met (slow_cold outside CI) |
+| hold_low (own) | at most 1.6 V | 1.445 | 1.423 | 1.465 | hold_low | extracted | met |
 | gate_stress_startup (own) | at most 3.3 V | 3.520 | 3.531 | 3.457 | startup | extracted | missed at tt, slow_cold, fast_hot, listed |
-| vrect_envelope (own) | at most 0.1 V | 0.00095 | 0.00070 | 0.00015 | power_up | extracted | met |
-| brownout (own) | at least 1.0 V | 1.261 | 1.234 | 1.260 | rf_removal | extracted | met |
+| vrect_envelope (own) | at most 0.1 V | 0.00094 | 0.00071 | 0.00017 | power_up | extracted | met |
+| brownout (own) | at least 1.0 V | 1.250 | 1.238 | 1.257 | rf_removal | extracted | met |
 | onset_startup_high (own) | at most 0.6 us | 0.738 | 1.124 | 0.459 | limit | extracted | missed at tt, slow_cold, listed |
-| rise_low_extracted | 1.536 to 1.664 V | n/j | n/j | n/j | pgood (`pgood.toml`) | extracted, full | not judged at tt, slow_cold, fast_hot |
+| vout_ready (own) | at most 3 us | 1.750 | 2.742 | 1.166 | power_up | extracted | met |
+| pgood_response (own) | at most 0.1 us | 0.833 | 1.140 | 0.567 | pgood_response | extracted | missed at tt, slow_cold, fast_hot, listed |
+| rise_low_extracted | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood (`pgood.toml`) | extracted, full | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit ff50b3b, and its layout has not changed since. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, CI run of 9a2ecec). Four faults are planted, and the CI run of 9a2ecec had not reached their checks when this was written. On patched copies outside CI, the large PMOS segments wired to the small segments' gate nets fail passive_low (1.28 V at tt, 1.26 V at fast_hot, rectifier_block) and the wrong bias mirror ratio fails bias_start (21.2 us at tt). The 2.4 V range's rising tap moved onto its falling tap was caught by hysteresis_high (CI run of 7f03244) and the input pair's dummies wired to the pair's nets by LVS (CI run of ff50b3b), on the detector as it is now. The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit 592cfed, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
-Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.63 V and 2.78 V over the last 2 us of the 0 degree onset run, with troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot). At slow_cold the clamp does not hold: the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and the same window gives a lowest cycle mean of 2.32 V, a trough of 1.37 V and a peak of 3.44 V, with VRECT passing 3.3 V and the shunt on within 0.1 ns of it (clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.15 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block). The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5 to 7 ns after the current zero (signoff sim of the same circuits outside CI). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
+Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.63 V and 2.78 V over the last 2 us of the 0 degree onset run, with troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot). At slow_cold the clamp does not hold: the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and the same window gives a lowest cycle mean of 2.33 V, a trough of 1.41 V and a peak of 3.55 V, which misses vrect_max, with VRECT passing 3.3 V and the shunt on within 0.06 ns of it (vrect_max and clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.14 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block), and VOUT carries the load for good 1.75 / 2.74 / 1.17 us after RF onset (vout_ready). signoff notes that the operating point of the rectifier_block deck converged only by ngspice's transient fallback; that deck starts from rest, and its passive figures are the same as before the solver change. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5.9 and 6.8 ns after the current zero (signoff sim of the same circuits outside CI, on commit 16172fb). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
 
 The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. They were made on the circuit before the segmented high side and the shorter load switch release (commits ff50b3b and da94f9c) and have not been renewed for them; the detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
 
@@ -122,18 +124,20 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 
 ## CPU time
 
-Elapsed time of each bench at each corner in the CI run of commit 9a2ecec, read from the time stamps of its run folders. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and two ngspice runs of their own, so up to about 18 runs shared the 8 cores and each time is well above that run's CPU time. The whole CI run had not ended 109 minutes after `.ci/run` started, against CI's limit of 120 minutes and the specification's aim of 30 (signoff/pending, ci_time). The loaded whole-circuit runs at slow_cold set the end: power_up, pce and the limit runs took 52 to 63 minutes each under that load, and the hold run, which signoff starts last because its row is among the project's own, ran alone at the end.
+Elapsed time of each bench at each corner in the CI run of commit 592cfed, read from the time stamps of its run folders. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and two ngspice runs of their own, so at times more runs than cores shared the 8 cores and each time is above that run's CPU time. The whole CI run took 74 minutes from the start of `.ci/run` to its end, of which the rows of `patch_rectifier.toml` took 3562 s and its faults 544 s by signoff's count, against the specification's aim of 30 (signoff/pending, ci_time). The rows ended with the model bench at slow_cold, whose rectifier table runs on ngspice's sparse solver (doc/failures.rst, Sparse fill-in at slow_cold); the whole-circuit runs solve with KLU.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| startup (two ranges in parallel, shared with the model bench) | 406 s | 2149 s | 344 s |
-| power_up | 749 s | 3755 s | 550 s |
-| pce (one run) | 615 s | 3128 s | 820 s |
-| limit (four runs in parallel) | 1622 s | 3434 s | 1612 s |
-| hold_low | 1209 s | more than 2850 s, not ended | 1122 s |
-| rf_removal | 673 s | 2424 s | 481 s |
-| model (block runs, two at a time) | 1525 s | 1899 s | 1176 s |
-| rectifier_block | 542 s | 1202 s | 449 s |
-| limiter_block | 340 s | 1016 s | 475 s |
-| iq | 40 s | tt alone | tt alone |
-| bias_startup, limiter_loop, load_switch_block | 9 s or less | 5 s or less | 4 s or less |
+| startup (two ranges in parallel, shared with the model bench) | 282 s | 364 s | 252 s |
+| power_up (one run, shared with rf_removal) | 1183 s | 1361 s | 876 s |
+| rf_removal (reads the power_up run) | 2 s | 2 s | 1 s |
+| pce (one run) | 1280 s | 1660 s | 1290 s |
+| limit (four runs in parallel) | 1787 s | 1508 s | 1757 s |
+| hold_low | 1420 s | 1357 s | 1303 s |
+| model (block runs, two at a time) | 1961 s | 2266 s | 1947 s |
+| rectifier_block | 485 s | 486 s | 379 s |
+| limiter_block | 142 s | 145 s | 154 s |
+| pgood_response | 28 s | 29 s | 27 s |
+| iq | 33 s | tt alone | tt alone |
+| limiter_loop, bias_startup, load_switch_block | 27 s or less | 28 s or less | 18 s or less |
+| pgood, each of 21 runs (nominal and 20 samples) | 10 s or less | 10 s or less | 10 s or less |
