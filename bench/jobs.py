@@ -32,6 +32,8 @@ JOBS = {
         "runs": {
             "power_up": {},
         },
+        # One run, whose figures are measured in its own folder
+        "measured_in": "power_up",
     },
     "limit": {
         "deck": "bench/limit.sp",
@@ -46,10 +48,8 @@ JOBS = {
 }
 
 
-# Benches that read a job of another name, and the run folder that they measure in where it is one run
-# power_up and rf_removal read one run, up to the removal of the carrier and from it.
+# Benches that read a job of another name: rf_removal reads the power_up run from the removal of the carrier on.
 BENCH_JOBS = {"rf_removal": "power_up"}
-MEASURED_IN = {"power_up": "power_up", "rf_removal": "power_up"}
 
 
 class JobError(Exception):
@@ -182,7 +182,7 @@ def main(argv):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         bench_runs(job, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        measure.BENCHES[bench](folder / MEASURED_IN[bench] if bench in MEASURED_IN else folder)
+        measure.BENCHES[bench](folder / JOBS[job].get("measured_in", ""))
     except (JobError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"jobs.py: {bench}: {error}", file=sys.stderr)
         return 1
