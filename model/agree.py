@@ -10,13 +10,15 @@ from pathlib import Path
 import numpy
 
 from bench import jobs
-from model import bursts, detector, rectifier, sequence, spice, startup, timing
+from model import bursts, detector, hold, rectifier, sequence, spice, startup, supply, timing
 
 # The waveform reader of the whole-circuit benches, the module object that jobs raises from
 measure = jobs.measure
 
 AMPLITUDES = {"low": 2.2, "high": 3.0}
 HOLD_LOAD = 2e-3
+# One block run at a time beside the two transistor runs, so the bench never runs more than three ngspice
+BLOCK_PARALLEL = 1
 
 
 def error_pct(model_us, transistor_us):
@@ -46,8 +48,8 @@ def transistor_startups(folder, header, netlist, outcome):
 
 
 def write_trace(path, trace):
-    numpy.savetxt(path, numpy.column_stack([trace.times, trace.currents, trace.vrects, trace.pgoods]),
-                  header="time_s loop_current_a vrect_v pgood", fmt="%.6e")
+    numpy.savetxt(path, numpy.column_stack([trace.times, trace.currents, trace.vrects, trace.pgoods, trace.holds]),
+                  header="time_s loop_current_a vrect_v pgood hold_v", fmt="%.6e")
 
 
 def main(argv=None):
@@ -66,20 +68,25 @@ def main(argv=None):
 
     # Block runs at this corner
     print(f"model: block runs at {corner}", flush=True)
-    detected = detector.measure(folder / "detector", header, netlist, samples=0, parallel=2)
+    detected = detector.measure(folder / "detector", header, netlist, samples=0, parallel=BLOCK_PARALLEL)
     detected.to_json(folder / "detector.json")
     thresholds = {name: getattr(detected, name) for name in detector.THRESHOLDS}
-    timed = timing.measure(folder / "timing", header, netlist, thresholds, corner, parallel=2)
+    timed = timing.measure(folder / "timing", header, netlist, thresholds, corner, parallel=BLOCK_PARALLEL)
     timed.to_json(folder / "timing.json")
-    sequenced = sequence.measure(folder / "sequence", header, netlist, corner, parallel=2)
+    sequenced = sequence.measure(folder / "sequence", header, netlist, corner, parallel=BLOCK_PARALLEL)
     sequenced.to_json(folder / "sequence.json")
-    table = rectifier.build(folder / "rectifier", header, netlist, parallel=2)
+    chain = hold.measure(folder / "hold", header, netlist, corner)
+    chain.to_json(folder / "hold.json")
+    own = supply.measure(folder / "supply", header, netlist, corner)
+    own.to_json(folder / "supply.json")
+    table = rectifier.build(folder / "rectifier", header, netlist, parallel=BLOCK_PARALLEL)
     table.save(folder / "rectifier_table.csv")
 
     # Model start-up of each range at its minimum amplitude
     model = {}
     for range_name, amplitude in AMPLITUDES.items():
-        rise, trace = startup.startup(table, timed, range_name, amplitude, sequence=sequenced)
+        rise, trace = startup.startup(table, timed, range_name, amplitude, sequence=sequenced, hold=chain,
+                                      supply=own)
         write_trace(folder / f"model_startup_{range_name}.txt", trace)
         model[range_name] = None if rise is None else rise * 1e6
         print(f"model: {range_name} range at {amplitude} V peak rises at {model[range_name]} us", flush=True)
@@ -100,13 +107,16 @@ def main(argv=None):
         print("model: a start-up did not complete, so no error is printed", file=sys.stderr)
         return 1
     measure.report("startup_error_pct", abs(worst))
+    for range_name, error in zip(AMPLITUDES, errors):
+        measure.report(f"startup_error_{range_name}_pct", error)
+    measure.report("block_cpu_s", spice.cpu_seconds)
     for name, value in thresholds.items():
         measure.report(f"{name}_v", value)
     for range_name in AMPLITUDES:
         measure.report(f"noise_{range_name}_uv", getattr(detected, f"noise_rms_{range_name}"), 1e6)
         if options.active:
-            hold = bursts.holding_amplitude(table, thresholds[f"fall_{range_name}"], HOLD_LOAD, timed.supply_current)
-            measure.report(f"holding_{range_name}_v", hold)
+            holding = bursts.holding_amplitude(table, thresholds[f"fall_{range_name}"], HOLD_LOAD, timed.supply_current)
+            measure.report(f"holding_{range_name}_v", holding)
     return 0
 
 

@@ -18,13 +18,13 @@ class Source:
 class IdealRectifier:
     """Full-wave bridge with no drop: V1 = (4/pi) VRECT in phase with the current, Idc = (2/pi) I."""
 
-    def v1(self, mode, vrect, current):
+    def v1(self, mode, vrect, current, offset=0.0):
         return 4 / math.pi * vrect if current > 0 else 0.0
 
-    def quadrature(self, mode, vrect, current):
+    def quadrature(self, mode, vrect, current, offset=0.0):
         return 0.0
 
-    def dc_current(self, mode, vrect, current):
+    def dc_current(self, mode, vrect, current, offset=0.0):
         return 2 / math.pi * current
 
 
@@ -43,22 +43,24 @@ def current_for_output(rectifier, mode, vrect, wanted, highest=0.2):
     return high
 
 
-def derivatives(source, rectifier, mode, amplitude, current, vrect, load):
+def derivatives(source, rectifier, mode, amplitude, current, vrect, load, offset=0.0, own=0.0):
     """2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current I as a phasor
     against the source. The rectifier's fundamental has an in-phase part V1 and a quadrature part,
-    which detunes the tank, both along the current's own phase."""
+    which detunes the tank, both along the current's own phase. offset is how far the passive gates'
+    holds lag below their settled level, and own is the IP's capacitance at VRECT beside the storage."""
     magnitude = abs(current)
     direction = current / magnitude if magnitude > 0 else 1.0
-    fundamental = complex(rectifier.v1(mode, vrect, magnitude), rectifier.quadrature(mode, vrect, magnitude))
+    fundamental = complex(rectifier.v1(mode, vrect, magnitude, offset), rectifier.quadrature(mode, vrect, magnitude, offset))
     current_rate = (amplitude - source.rcoil * current - fundamental * direction) / (2 * source.inductance)
-    vrect_rate = (rectifier.dc_current(mode, vrect, magnitude) - load(vrect)) / source.storage
+    vrect_rate = (rectifier.dc_current(mode, vrect, magnitude, offset) - load(vrect)) / (source.storage + own)
     return current_rate, vrect_rate
 
 
-def step(source, rectifier, mode, amplitude, current, vrect, load, dt, clamp=math.inf):
-    """One fourth-order Runge-Kutta step; VRECT stays between zero and clamp."""
+def step(source, rectifier, mode, amplitude, current, vrect, load, dt, clamp=math.inf, offset=0.0, own=0.0):
+    """One fourth-order Runge-Kutta step at a fixed hold offset and capacitance; VRECT stays between zero
+    and clamp."""
     def rates(i, v):
-        return derivatives(source, rectifier, mode, amplitude, i, max(v, 0.0), load)
+        return derivatives(source, rectifier, mode, amplitude, i, max(v, 0.0), load, offset, own)
 
     k1 = rates(current, vrect)
     k2 = rates(current + dt / 2 * k1[0], vrect + dt / 2 * k1[1])

@@ -11,6 +11,11 @@ from model import spice
 LEVELS = {"low": 1.8, "high": 2.6}
 SHUNT_LEVELS = (2.4, 2.5, 2.55, 2.6, 2.65, 2.7, 2.75, 2.8, 2.9, 3.0, 3.2, 3.6)
 ENABLE_AT = 0.5e-6
+# VRECT rises from rest about as fast as in the start-up at the minimum inputs, because the drivers'
+# bias follows VRECT through the comparator's hold capacitor and is ready later than on a held supply.
+RAMP_FROM = 10e-9
+RAMP_TO = 210e-9
+RELEASE_STOP = 14e-6
 
 
 class SequenceError(Exception):
@@ -102,21 +107,21 @@ class Sequence:
 
 
 def release_deck(header, netlist, range_name):
-    """Early bias, one active diode and the load switch on a held VRECT, the enable and PGOOD stepped
-    high through 1 kohm."""
+    """Early bias, one active diode and the load switch with VRECT ramped from rest as a start-up
+    ramps it, the diode enabled by the early bias itself, then PGOOD stepped high through 1 kohm."""
     level = LEVELS[range_name]
     body = f"""
-vsupply vrect 0 {level}
+vsupply vrect 0 pwl(0 0 {RAMP_FROM:.3e} 0 {RAMP_TO:.3e} {level})
 vref_source vref_in 0 {{vref}}
 rref vref_in vref 10k
-xearly vrect vref 0 0 ib_ad1 ib_ad2 handover 0 early_bias
+xearly vrect vref pgood 0 ib_ad1 ib_ad2 enable 0 early_bias
 xmload_ad2 ib_ad2 ib_ad2 0 0 sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-chandover handover 0 10f
+cenable enable 0 30f
 
 * The rf node sits at vss through the NMOS it would drive, and the switch gates carry their loads
 vpgood pgood_source 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 10e-9:.3e} {level})
 rpgood pgood_source pgood 1k
-xad rf vrect gsmall glarge hold pgood 0 ib_ad1 0 active_diode
+xad rf vrect gsmall glarge hold enable 0 ib_ad1 0 active_diode
 rrf rf 0 100
 cgsmall gsmall 0 0.35p
 cglarge glarge 0 5p
@@ -124,16 +129,18 @@ chold hold 0 0.7p
 xsw vrect pgood vout 0 load_switch
 rload vout 0 1.2k
 cload vout 0 100p
+.tran 5n {RELEASE_STOP:.3e} 0 10n
 
 .control
 set num_threads=1
 save v(vrect) v(vout) v(xad.ready)
-tran 5n 14u 0 10n
+* End the run once VOUT is well past its half level, because nothing is measured after it
+stop when v(vout) > {0.7 * level:.4f}
+run
 meas tran ready_at when v(xad.ready)={level / 2} rise=1
 meas tran release_at when v(vout)={level / 2} rise=1
-if ready_at > {ENABLE_AT:.3e}
-  let ready_delay = ready_at - {ENABLE_AT + 5e-9:.4e}
-  echo "ready_delay = $&ready_delay"
+if ready_at > {RAMP_FROM:.3e}
+  echo "ready_at = $&ready_at"
 end
 if release_at > {ENABLE_AT:.3e}
   let release_delay = release_at - {ENABLE_AT + 5e-9:.4e}
@@ -142,6 +149,11 @@ end
 .endc
 """
     return spice.deck(f"Hand-over and release, {range_name} range", header, netlist, body)
+
+
+def crossing(level, top):
+    """When the release deck's VRECT ramp passes a level."""
+    return RAMP_FROM + (RAMP_TO - RAMP_FROM) * min(level / top, 1.0)
 
 
 def handover_deck(header, netlist):
@@ -234,12 +246,15 @@ def measure(folder, header, netlist, corner, parallel=3):
     print(f"sequence: {len(decks)} block runs", flush=True)
     found = spice.run_decks(Path(folder), decks, parallel)
 
-    ready, release = {}, {}
-    for name in LEVELS:
-        ready[name], release[name] = spice.require(found[f"release_{name}"], ["ready_delay", "release_delay"], f"release_{name}")
     (brownout,) = spice.require(found["brownout"], ["brownout_level"], "brownout")
     currents = spice.require(found["shunt"], [f"shunt_{index}" for index in range(len(SHUNT_LEVELS))], "shunt")
     handover_rise, handover_fall = spice.require(found["handover"], ["handover_rise", "handover_fall"], "handover")
+
+    # Count the ready delay from where the ramp passes the hand-over level
+    ready, release = {}, {}
+    for name, level in LEVELS.items():
+        ready_at, release[name] = spice.require(found[f"release_{name}"], ["ready_at", "release_delay"], f"release_{name}")
+        ready[name] = ready_at - crossing(handover_rise, level)
 
     # Take the quiescent current at the lowest level as the limiter's own, so the table holds the shunt alone
     shunt = [max(current - currents[0], 0.0) for current in currents]

@@ -14,6 +14,10 @@ CORNER_LIBRARY = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES)\.lib\s+)(\w
 SEED = re.compile(r"\bseed\s*=\s*\d+")
 
 
+# CPU seconds of every block run of this process so far, the transistor runs of the benches excluded
+cpu_seconds = 0.0
+
+
 class SpiceError(Exception):
     pass
 
@@ -64,6 +68,7 @@ def figures(text):
 
 def run_decks(folder, decks, parallel=3, simulator=("ngspice", "-b")):
     """Run each deck in its own folder, at most `parallel` at once, and return each log's figures."""
+    global cpu_seconds
     folder = Path(folder)
     waiting = list(decks.items())
     running = {}
@@ -79,13 +84,18 @@ def run_decks(folder, decks, parallel=3, simulator=("ngspice", "-b")):
             process = subprocess.Popen([*simulator, "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
             running[name] = (process, log, time.monotonic())
         for name, (process, log, begin) in list(running.items()):
-            code = process.poll()
-            if code is None:
+            # Reap with wait4, which gives each run's own CPU time
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
                 continue
+            code = os.waitstatus_to_exitcode(status)
+            process.returncode = code
+            cpu = usage.ru_utime + usage.ru_stime
+            cpu_seconds += cpu
             log.close()
             del running[name]
             text = (folder / name / "run.log").read_text()
-            print(f"  {name}: ended with code {code} after {time.monotonic() - begin:.0f} s", flush=True)
+            print(f"  {name}: ended with code {code} after {time.monotonic() - begin:.0f} s, {cpu:.0f} CPU s", flush=True)
             if code != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
                 failed.append(name)
             logs[name] = text

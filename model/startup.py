@@ -58,14 +58,20 @@ class Trace:
     currents: list = field(default_factory=list)
     vrects: list = field(default_factory=list)
     pgoods: list = field(default_factory=list)
+    holds: list = field(default_factory=list)
 
 
-def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Source(), stop=12e-6, dt=2e-9, sequence=None):
+def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Source(), stop=12e-6, dt=2e-9, sequence=None,
+            hold=None, supply=None):
     """Time of the PGOOD rise after rest, RF on from ONSET; None if it never rises. The switches are
     passive until a sequence hands them over: once VRECT passes the hand-over level, the active
-    switches take over after the drivers' ready delay, and the limiter's shunt holds VRECT down."""
+    switches take over after the drivers' ready delay, and the limiter's shunt holds VRECT down.
+    With a hold chain the passive gates' hold is a state that starts at vss, and the rectifier is
+    read at its present lag below the settled level; without one the holds are taken as settled. With
+    a supply the IP's own capacitance at VRECT fills beside the storage."""
     detector = Detector(timing, range_name)
     current, vrect = 0j, 0.0
+    held = None if hold is None else hold.start()
     enabled, active_at = False, math.inf
     trace = Trace()
 
@@ -76,17 +82,23 @@ def startup(rectifier, timing, range_name, amplitude, load=0.0, source=loop.Sour
         time = index * dt
         drive = amplitude if time + dt / 2 >= ONSET else 0.0
         mode = "active" if time >= active_at else "passive"
-        current, vrect = loop.step(source, rectifier, mode, drive, current, vrect, drain, dt)
+        offset = 0.0 if hold is None else max(hold.settled(vrect) - held[0], 0.0)
+        own = 0.0 if supply is None else supply.capacitance(vrect)
+        before = vrect
+        current, vrect = loop.step(source, rectifier, mode, drive, current, vrect, drain, dt, offset=offset, own=own)
         if sequence is not None:
-            vrect = float(sequence.settle_shunt(vrect, dt / source.storage))
+            vrect = float(sequence.settle_shunt(vrect, dt / (source.storage + own)))
             enabled, active_at = (float(value) for value in sequence.hand_over(
                 vrect, detector.pgood[0], enabled, active_at, time + dt, sequence.ready_delays[range_name]))
             enabled = bool(enabled)
+        if hold is not None:
+            held = hold.step(held, vrect, (vrect - before) / dt, dt)
         rising, _ = detector.advance(time + dt, vrect, dt)
         trace.times.append(time + dt)
         trace.currents.append(abs(current))
         trace.vrects.append(vrect)
         trace.pgoods.append(bool(rising[0]))
+        trace.holds.append(0.0 if held is None else held[0])
         if rising[0]:
             return time + dt, trace
     return None, trace

@@ -247,7 +247,7 @@ def test_missing_data_file_fails(tmp_path):
 
 
 def test_garbled_data_file_fails(tmp_path):
-    (tmp_path / "staircase.dat").write_text("0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6\n")
+    (tmp_path / "staircase_0.dat").write_text("0 1 2 3 4 5 6\n1e-9 1 2 x 4 5 6\n")
     with pytest.raises(rectifier.spice.SpiceError, match="unreadable"):
         rectifier.read_run(tmp_path, 2.4, (1e-3, 2e-3))
 
@@ -260,7 +260,7 @@ def test_staircase_is_flat_over_every_window():
     # A B-source pwl extrapolates its last segment, so the last segment must be flat
     assert amplitudes[-1] == amplitudes[-2] == rectifier.CURRENT_LEVELS[-1]
     for current, end in zip(rectifier.CURRENT_LEVELS, rectifier.level_windows()):
-        window = numpy.linspace(end - 2 * rectifier.PERIOD, end, 50)
+        window = numpy.linspace(end - rectifier.HOLD_CYCLES * rectifier.PERIOD, end, 50)
         assert numpy.interp(window, times, amplitudes) == pytest.approx(current)
 
 
@@ -297,3 +297,51 @@ def test_table_decks_use_the_sparse_solver():
     for mode in table_module.MODES:
         body = table_module.deck_body(mode, 2.8, table_module.drive_levels(mode, 2.8))
         assert ".option sparse" in body.splitlines()
+
+
+def lagged_table():
+    """The small table with one lagged grid at 0.4 V, on the upper VRECT row only, whose output is 1 mA lower."""
+    vrect, current, values = small_grid()
+    lagged = {name: array[1:].copy() for name, array in values.items()}
+    lagged["idc_a"] = lagged["idc_a"] - 1e-3
+    return RectifierTable("tt", {"passive": (vrect, current, values)}, {"passive": {0.4: (vrect[1:], current, lagged)}})
+
+
+def test_lookup_at_a_hold_offset():
+    print("lookup at a hold offset")
+    table = lagged_table()
+    settled = table.dc_current("passive", 1.5, 2e-3)
+    assert table.dc_current("passive", 1.5, 2e-3, offset=0.0) == pytest.approx(settled)
+    # Halfway to the lagged grid, whose change is read at its one VRECT level, then clamped at 0.4 V
+    assert table.dc_current("passive", 1.5, 2e-3, offset=0.2) == pytest.approx(settled - 0.5e-3)
+    assert table.dc_current("passive", 1.5, 2e-3, offset=0.9) == pytest.approx(settled - 1e-3)
+    assert table.offsets("passive") == [0.0, 0.4]
+
+
+def test_lagged_table_round_trip(tmp_path):
+    print("save and load with hold offsets")
+    path = tmp_path / "table.csv"
+    lagged_table().save(path)
+    table = RectifierTable.load(path)
+    assert table.offsets("passive") == [0.0, 0.4]
+    assert table.dc_current("passive", 1.2, 1e-3, offset=0.3) == pytest.approx(
+        lagged_table().dc_current("passive", 1.2, 1e-3, offset=0.3))
+
+
+def test_table_without_offsets_reads_as_settled(tmp_path):
+    path = tmp_path / "table.csv"
+    small_table().save(path)
+    lines = path.read_text().splitlines()
+    rows = [",".join(field for index, field in enumerate(line.split(",")) if index != 1) for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    table = RectifierTable.load(path)
+    assert table.offsets("passive") == [0.0]
+    assert table.v1("passive", 1.5, 2e-3) == pytest.approx(small_table().v1("passive", 1.5, 2e-3))
+
+
+def test_table_decks_run_every_offset():
+    body = rectifier.deck_body("passive", 1.6, rectifier.drive_levels("passive", 1.6), (0.0, 0.3, 0.6))
+    assert body.count("\ntran ") == 3
+    assert "alter vsmall1 dc = 0.6" in body
+    active = rectifier.deck_body("active", 1.6, rectifier.drive_levels("active", 1.6), (0.0, 0.3))
+    assert "alter vsmall1 dc = 0.3" not in active

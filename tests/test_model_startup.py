@@ -122,7 +122,7 @@ def test_enable_follows_the_hand_over_level_with_its_hysteresis():
 class SteppedBridge(loop.IdealRectifier):
     """An ideal bridge behind a 0.4 V drop while passive and none while active."""
 
-    def v1(self, mode, vrect, current):
+    def v1(self, mode, vrect, current, offset=0.0):
         drop = 0.4 if mode == "passive" else 0.0
         return 4 / math.pi * (vrect + drop) if current > 0 else 0.0
 
