@@ -16,6 +16,7 @@ import measure
 
 GENERATOR = "bench/crossings_record.py"
 WATCHED = ("circuit/",)
+STOPPED = re.compile(r"timestep too small|singular matrix", re.IGNORECASE)
 LOG_LINE = re.compile(r"^(\S+) (\S+(?: \S+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
@@ -156,6 +157,45 @@ def cells_differ(folder):
         if len(texts) > 1:
             differ.append(bench.name)
     return differ
+
+
+def power_up_end(folder):
+    """Removal time of the carrier, end time and stop message of a whole-circuit power-up run. The
+    removal is None where the carrier never fell, and the message None where ngspice gave none."""
+    try:
+        waves = measure.load(Path(folder) / "power_up.dat")
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from None
+    if "carrier" not in waves:
+        raise RecordError(f"{folder}: the power-up run saved no carrier gate")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise RecordError(f"{log}: no log")
+    stopped = STOPPED.search(log.read_text())
+    return measure.removal_time(waves["time"], waves["carrier"]), float(waves["time"][-1]), stopped and stopped[0]
+
+
+def power_up_ends(runs, corners):
+    """A sentence on the whole-circuit power-ups that ran to their end, and a miss for each that stopped.
+
+    A run has ended when the carrier was removed within it and ngspice reported no stop."""
+    ended, misses = [], []
+    for folder in runs:
+        for corner in corners:
+            run = Path(folder) / "spec" / "power_up" / corner / "power_up"
+            if not run.is_dir():
+                continue
+            removal, end, stopped = power_up_end(run)
+            if removal is not None and stopped is None:
+                ended.append(corner)
+                continue
+            cause = f"with '{stopped}'" if stopped else "before the carrier was removed"
+            misses.append(f"power_up at {corner} stopped at {end * 1e6:.3f} us {cause}.")
+    lines = []
+    if ended:
+        lines.append("The whole-circuit power-up into 2 mA ran to its end, through the removal of the carrier, "
+                     f"at {listing(ended)}.")
+    return lines, misses
 
 
 def number(value):
@@ -325,6 +365,10 @@ def crossings_record(config, runs, state, now_state, root):
                  "Such a figure is judged below against that row's limit. The conditions of the block testbench "
                  "can differ from those of the row, so a miss here is a warning for the whole-circuit run.", ""]
         text += table(["Row", "Figure", "Limit", "Origin", *columns], shared) + [""]
+    ended, stopped = power_up_ends(runs, columns)
+    if ended:
+        text += ended + [""]
+    misses += stopped
     if misses:
         text += ["Every miss is listed below. The circuit was not changed for this record.", ""]
         text += [f"- {miss}" for miss in misses] + [""]

@@ -275,3 +275,44 @@ def test_shown_folder_inside_and_outside_the_checkout(tmp_path, monkeypatch):
     shown = record.shown_folder(outside, "model-run", depth=4)
     assert shown == "``model/spec/model_records/tt`` in the records folder of ``make model-run``"
     assert str(tmp_path) not in shown
+
+
+def write_removal_run(folder, end, removal, log):
+    """A power-up run to end, whose carrier falls at removal (never if None), with the given log text."""
+    time = numpy.linspace(0, end, 501)
+    carrier = numpy.ones_like(time) if removal is None else (time < removal).astype(float)
+    folder.mkdir(parents=True)
+    rows = "\n".join(f" {a:.6e} 2.0 1.9 2.0 {c:.1f}" for a, c in zip(time, carrier))
+    (folder / "power_up.dat").write_text(" time v(vrect) v(vout) v(pgood) v(carrier)\n" + rows + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_power_up_ends_and_stops_are_told_apart(tmp_path):
+    print("record: three power-up runs, one ended and two stopped")
+    run = tmp_path / "run"
+    write_removal_run(run / "spec" / "power_up" / "fast_cold" / "power_up", 7e-6, 5e-6, "No. of Data Rows : 501\n")
+    write_removal_run(run / "spec" / "power_up" / "slow_hot" / "power_up", 2.418e-6, None,
+                      "Error: Timestep too small; time = 2.418e-06\n")
+    write_removal_run(run / "spec" / "power_up" / "slow_cold" / "power_up", 3e-6, None, "No. of Data Rows : 501\n")
+    ended, misses = record.power_up_ends([str(run)], ["slow_cold", "fast_hot", "fast_cold", "slow_hot"])
+    assert ended == ["The whole-circuit power-up into 2 mA ran to its end, through the removal of the carrier, at fast_cold."]
+    assert misses == ["power_up at slow_cold stopped at 3.000 us before the carrier was removed.",
+                      "power_up at slow_hot stopped at 2.418 us with 'Timestep too small'."]
+
+
+def test_a_stop_after_the_removal_is_still_a_miss(tmp_path):
+    run = tmp_path / "run"
+    write_removal_run(run / "spec" / "power_up" / "fast_cold" / "power_up", 6e-6, 5e-6, "Timestep too small\n")
+    ended, misses = record.power_up_ends([str(run)], ["fast_cold"])
+    assert ended == [] and misses == ["power_up at fast_cold stopped at 6.000 us with 'Timestep too small'."]
+
+
+def test_a_power_up_run_without_its_waveform_or_log_fails(tmp_path):
+    run = tmp_path / "run" / "spec" / "power_up" / "fast_cold" / "power_up"
+    run.mkdir(parents=True)
+    with pytest.raises(record.RecordError):
+        record.power_up_ends([str(tmp_path / "run")], ["fast_cold"])
+    write_removal_run(tmp_path / "other" / "spec" / "power_up" / "fast_cold" / "power_up", 6e-6, 5e-6, "")
+    (tmp_path / "other" / "spec" / "power_up" / "fast_cold" / "power_up" / "run.log").unlink()
+    with pytest.raises(record.RecordError):
+        record.power_up_ends([str(tmp_path / "other")], ["fast_cold"])
