@@ -24,10 +24,16 @@ plots: tables sim
 
 # Start-up of both ranges at the typical corner
 # The plot is drawn even when a row misses (gate_stress_startup is listed), and the recipe then exits
-# with signoff's status.
-sim: deps extracted
-	status=0; signoff sim $(CONFIG) startup --corner tt || status=$$?; \
-	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png && exit $$status
+# with signoff's status. Each stage is timed, and the times are printed last.
+sim:
+	@begin=$$(date +%s); \
+	$(MAKE) --no-print-directory deps || exit $$?; installed=$$(date +%s); \
+	$(MAKE) --no-print-directory extracted || exit $$?; extracted=$$(date +%s); \
+	status=0; signoff sim $(CONFIG) startup --corner tt || status=$$?; simulated=$$(date +%s); \
+	$(PYTHON) bench/plot_startup.py $(STARTUP_RUN) build/startup_tt.png || exit $$?; plotted=$$(date +%s); \
+	echo "make sim: install $$((installed - begin)) s, layout and extraction $$((extracted - installed)) s," \
+	  "simulation $$((simulated - extracted)) s, plot $$((plotted - simulated)) s, $$((plotted - begin)) s in all"; \
+	exit $$status
 
 # Power-good detector layout from the kit's PCells, and its committed picture
 layout: deps
@@ -59,13 +65,15 @@ RECORDS ?= build/records
 CROSSINGS := bench/crossings.toml
 SUPPLY_CROSSINGS := slow_cold,slow_cold_low,fast_hot_low,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
 FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
+PROCESS_TEMPERATURE_CROSSINGS := slow_cold,fast_hot,fast_cold,slow_hot
 
 crossings: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/crossings.state
 	signoff sim $(CROSSINGS) bias_startup limiter_block load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
 	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
-	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --output doc/crossings.rst
+	signoff sim $(CROSSINGS) power_up rf_removal --corner $(PROCESS_TEMPERATURE_CROSSINGS) -j 4 --out $(RECORDS)/crossings_power_up 2>&1 | tee $(RECORDS)/crossings_power_up.log
+	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_power_up --output doc/crossings.rst
 
 power-up-high: extracted
 	mkdir -p $(RECORDS)

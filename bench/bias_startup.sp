@@ -66,6 +66,9 @@ if ifast > 0
   echo "ibias_na = $&ifast_na"
   echo "ibias_total_ua = $&itotal_ua"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

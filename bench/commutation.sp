@@ -180,5 +180,8 @@ while run <= runs
   end
   let run = run + 1
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

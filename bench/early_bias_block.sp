@@ -177,6 +177,9 @@ if (enable_idle > -1) & (enable_pgood > -1) & (enable_clamp > -1)
 else
   echo "pgood and clamp: a measure failed"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

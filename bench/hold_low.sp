@@ -19,7 +19,8 @@ vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
 * Stop rule: the first timer runs while VOUT follows a powered VRECT, the second once PGOOD is low
-* after that, and the run ends 0.3 us after PGOOD falls, near 7 us at tt, slow_cold and fast_hot.
+* after that, and the run ends 0.1 us after PGOOD falls, near 6.6 us at tt. The hold window ends where
+* PGOOD falls, so nothing after that is read.
 breleased 0 released i = 1u * u(v(vout) - 0.9 * v(vrect)) * u(v(vrect) - 1.5)
 creleased released 0 1p
 rreleased released 0 1e12
@@ -35,8 +36,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vrect) v(vout) v(pgood)
 save v(fallen)
-stop when v(fallen) > 0.3
+stop when v(fallen) > 0.1
 run
 wrdata hold_low.dat v(vrect) v(vout) v(pgood)
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

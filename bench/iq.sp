@@ -36,5 +36,8 @@ if iq < 0
   let iq_ua = -iq * 1e6
   echo "iq_ua = $&iq_ua"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

@@ -39,8 +39,8 @@ JOBS = {
         "deck": "bench/limit.sp",
         "runs": {
             "limit_onset0": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "4.5u"},
-            "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "1.5u"},
-            "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "1.5u"},
+            "limit_onset90": {"phase": 90, "onset": "10n", "precharge_current": 0, "stop_time": "0.75u"},
+            "limit_restart": {"phase": 0, "onset": "150n", "precharge_current": "5m", "stop_time": "0.75u"},
             "limit_high": {"phase": 0, "onset": "10n", "precharge_current": 0, "stop_time": "3u",
                            "strap_high": 1, "held_rate": "1u"},
         },
@@ -52,8 +52,25 @@ JOBS = {
 BENCH_JOBS = {"rf_removal": "power_up"}
 
 
+CPU_FILE = "cpu_s"
+
+
 class JobError(Exception):
     pass
+
+
+def cpu_seconds(bench, folder):
+    """CPU seconds summed over a bench's runs, from the file that each run leaves in its folder."""
+    total = 0.0
+    for name in JOBS[bench]["runs"]:
+        path = Path(folder) / name / CPU_FILE
+        if not path.is_file():
+            raise JobError(f"{path}: no CPU time of the run")
+        try:
+            total += float(path.read_text())
+        except ValueError:
+            raise JobError(f"{path}: unreadable CPU time") from None
+    return total
 
 
 def job_deck(template, header, netlist, params, root=ROOT):
@@ -98,16 +115,20 @@ def run_jobs(bench, folder, header, netlist, simulator=("ngspice", "-b")):
         started[name] = (process, log, time.monotonic())
         print(f"{bench}: started {name}", flush=True)
 
-    # Poll so that each run's time is taken when it ends, not when its turn to be waited for comes
+    # Reap each run with wait4 as it ends, which gives its time and its own CPU seconds
     failed = []
     while started:
         for name, (process, log, begin) in list(started.items()):
-            code = process.poll()
-            if code is None:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
                 continue
+            code = os.waitstatus_to_exitcode(status)
+            process.returncode = code
+            cpu = usage.ru_utime + usage.ru_stime
             log.close()
             del started[name]
-            print(f"{bench}: {name} ended with code {code} after {time.monotonic() - begin:.0f} s", flush=True)
+            (folder / name / CPU_FILE).write_text(f"{cpu:.1f}\n")
+            print(f"{bench}: {name} ended with code {code} after {time.monotonic() - begin:.0f} s, {cpu:.0f} CPU s", flush=True)
             if code != 0:
                 failed.append(name)
         time.sleep(0.5)
@@ -183,6 +204,7 @@ def main(argv):
         folder = Path(os.environ["SIGNOFF_DIR"])
         bench_runs(job, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         measure.BENCHES[bench](folder / JOBS[job].get("measured_in", ""))
+        measure.report("cpu_s", cpu_seconds(job, folder))
     except (JobError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"jobs.py: {bench}: {error}", file=sys.stderr)
         return 1

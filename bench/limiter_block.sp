@@ -37,6 +37,9 @@ if i_limiter > 0
   let iq_lim = i_limiter * 1e6
   echo "iq_lim_ua = $&iq_lim"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

@@ -136,6 +136,9 @@ end
 if margin > -1000
   echo "phase_margin_deg = $&margin"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

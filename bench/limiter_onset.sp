@@ -60,6 +60,9 @@ if shunt_mean > 0
   echo "clamp_current_ma = $&shunt_ma"
   echo "clamp_output_min_v = $&clamp_out_low"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

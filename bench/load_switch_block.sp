@@ -64,6 +64,9 @@ end
 if short_max > -1
   echo "short_pulse_vout_max_v = $&short_max"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

@@ -87,5 +87,8 @@ if abs(target - vrect_avg) < 0.01 & power_in > 0
 else
   echo "pce: no figure, as the mean VRECT over the window is $&vrect_avg V against 2.4 +- 0.01 V, or no power came in"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

@@ -58,6 +58,9 @@ if (rise_high > 0) & (fall_high > 0)
   let hyst_high = 1000*(rise_high - fall_high)
   echo "hyst_high_mv = $&hyst_high"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

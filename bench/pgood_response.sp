@@ -77,6 +77,9 @@ if (cross_low > 0) & (pgood_low_at > 0) & (cross_high > 0) & (pgood_high_at > 0)
 else
   echo "pgood_response: no figure, as VRECT did not pass a threshold or PGOOD did not rise in the start-up run"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 
 .end

@@ -97,5 +97,8 @@ end
 if vrmax > 0
   echo "vrect_overload_max_v = $&vrmax"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

@@ -32,5 +32,8 @@ meas tran vhigh avg v(vrect) from=3u to=4u
 if vhigh > 0
   echo "vrect_passive_high_v = $&vhigh"
 end
+
+* Print the run's CPU time
+shell python3 $ROOT/bench/cpu_seconds.py
 .endc
 .end

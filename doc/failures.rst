@@ -224,6 +224,15 @@ Looser solver tolerances for CI time
 Sparse fill-in at slow_cold
    The whole-circuit runs at slow_cold took about three times as long per simulated microsecond as at tt. Run by hand with ngspice's statistics (power_up deck of commit 7901309), the power-up run at slow_cold took 2728 s against 966 s at tt with only 1.2 times the Newton iterations: ngspice's default sparse solver had ordered the slow_cold matrix of 2860 equations with 18026 fill-in non-zeroes against 2715 at tt, so factoring took 1453 s against 113 s. With the KLU solver the first 1.5 us of the same run took 231 s at slow_cold against 572 s with the sparse solver, and 233 s against 247 s at tt, with the same time points within 0.1% and VRECT, VOUT and PGOOD within 0.4 mV of the sparse solver's at both corners. The configurations now solve with KLU. ngspice's .noise does not run on KLU ("Noise simulation is not (yet) supported with 'option KLU'", model bench of the first CI run with KLU, on commit 16172fb), so the model's detector noise decks select the sparse solver.
 
+Progress pauses moved the clamp at slow_cold
+   To find where the limit runs spend their CPU time, the runs were paused every 0.25 us (``stop when time``) to read ngspice's CPU time, and then resumed. ngspice ends a time step at each such pause, so the steps are no longer those of the plain run. At tt the figures stayed the same to four digits. At slow_cold, where the large segment turns off after its current has reversed, the 0 degree onset run peaked at 3.368 V at 2.40 us and gave a stress of 4.216 V, against 3.549 V and 4.295 V in the CI run of commit 592cfed (limit deck run by hand at slow_cold on the working tree of this issue, outside CI). The slow_cold clamp figures therefore follow the exact time steps. The limit runs are shortened only through their stop time, which leaves every step before it unchanged, and no whole-circuit run is paused for a reading.
+
+Hold run with an earlier fall
+   Two ways of lowering the hold run's input sooner were tried with signoff sim, outside CI on the working tree of this issue. The unchanged deck, run by hand, gives 1.44463 V at tt in 630 s. With the slow part of the fall begun at 2.3 V instead of 2.6 V, and the fall started 0.2 us after the release, the run took 377 s but gave 1.44374 V at tt, because PGOOD falls near 2.2 V of input and the slow part had lasted only 0.7 us. With the knee kept at 2.6 V and the fall started 0.3 us after VOUT had followed VRECT, on a grid of whole carrier cycles through 3.5 us so that the hold window kept its carrier phase, the figure held at tt (1.44465 V in 566 s) and at slow_cold (1.42304 V), but at fast_hot it gave 1.46274 V against 1.465 V in the CI run of commit 592cfed. At fast_hot the load switch releases early, and the fall then began 0.3 us after the release instead of 2.2 us, while the switch was still turning on. The fall still starts at 3.5 us, and the run now ends 0.1 us after PGOOD falls instead of 0.3 us, which leaves the figure unchanged (1.44463 V at tt from the unchanged run, read up to that point) and saves little.
+
+Precharged efficiency run
+   The pce run was tried from a storage brought to 2.4 V by a supply of at most 5 mA, with the amplitude seeded at 3.34101 V, which is what the secant steps reach from rest at tt. VRECT came within 0.6 mV of 2.4 V without a secant step. With the drive doubled at onset and brought back to the seed over 0.2 us to ring up the coil, VRECT overshot to 2.67 V, and the efficiency was 83.87% over carrier cycles 18 to 38 and 83.39% over cycles 48 to 68. Without the doubled drive, and with the supply held until 0.8 us, it was 83.94% over cycles 30 to 50 (487 s). The run from rest gives 83.98% over cycles 48 to 68 (703 s). All four runs are decks run by hand at tt, outside CI, on the working tree of this issue. The precharged start does not reach the state that the run from rest has at its window, so the pce run still starts from rest.
+
 Layout
 ------
 
@@ -250,4 +259,16 @@ Passive level creeps past the product's plateau
 
 Start-up on the segmented high side (open)
    The model's start-up now hands the switches to the active table once VRECT passes the hand-over level and the drivers' ready delay has passed, as the early bias does in the product, and the model bench tabulates both modes. It still came early against the transistors: 0.42 us against 0.52 us (1.6 V range, -19.8%) and 0.72 us against 0.86 us (2.4 V range, -16.0%) at tt (model bench run before CI). The transistor start-up shows why. The passive gate holds charge from vss through their replicas and lag VRECT by up to 0.9 V for the first 0.25 us, so the switches conduct in reverse as well, and the storage passes 1.6 V about 75 ns later than in the model, whose table is measured with settled holds. At the new start-up of about 0.5 us those 75 ns are 15 to 20%. Three attempts were made. The shunt table was begun at 2.4 V instead of 2.8 V, because the new clamp acts near 2.65 V, which moved the 2.4 V range to +12.3% and left the 1.6 V range at -19.8%; it was kept. Hold chains with ten times the replica current and width followed VRECT faster and gave -14.0% and -16.7%, but the passive level of the 3.0 V input at ff and 85 C fell to 2.48 V with the lift at b=6 and to 2.47 V at b=7 (rectifier_block, fast_hot, under the 2.5 V of passive_high), so they were not taken. The model needs the hold nodes as states of their own, or a hold that follows VRECT without a replica's lag.
+
+Hold as a state of the model (open)
+   The passive gate's hold is now a state of the model. Two block runs at the corner give its chain: a DC sweep of the hold node at 16 VRECT levels (the replica's current into the node, and its settled level), and the node's capacitance (about 2.8 pF) and coupling to VRECT (about 0.3 pF) at four levels. The rectifier table is measured with the passive gates, and the small segment's gate while passive, held 0.3 V and 0.6 V below their hold nodes, and the loop reads it at the model's present lag below the settled level. The first hold model took the replica's current from the DC sweep alone, and its node trailed a transistor run of the hold chain on a start-up ramp by up to 24% of the largest lag (tt). The replica's gate hangs between 0.5 and 4 Mohm with about 76 fF of its own, so on a fast rise it lags the node and the replica delivers more current than the DC sweep shows. With that gate as a second state, taken from the same sweep and the capacitance run, the model follows the transistor run within 5.3% of the largest lag, which the unit test now holds. The start-up agreement went the other way. With the first hold model the model bench gave -6.8% and +1.3% (1.6 V and 2.4 V range, tt), and with the validated hold the model gave -23.2% and +0.3% at tt (from the tt block runs, start-up integrated outside the bench) and the model bench -29.9% and -1.0% at slow_cold (working tree of this issue, outside CI). Fed with the transistors' own hold waveform, the model is still 10.6% early at tt, and its VRECT runs 0.17 V ahead at 0.1 us, before the hold matters. With the coil current rebuilt from rf1 - rf2 of the transistor run, the model's loop current grows to 7.9 mA at 0.14 us against 6.9 mA, and at the transistors' own VRECT, loop current and lag the table gives 18 to 47% more output than the storage takes (0.08 to 0.14 us, tt). So during the first 0.15 us the table, measured at a held VRECT through the 250 ohm drive, rectifies better than the product does, and the slower first hold model only hid that. Extra passive rows at 0.6, 1.3 and 1.9 V moved the figure by less than 0.4 points and were not kept. With the IP's own capacitance (next entry) the model bench gives 18.6%, 25.4% and 13.9% at tt, slow_cold and fast_hot (-18.6% and +1.3%, -25.4% and -0.4%, -8.5% and -13.9% for the two ranges), so model_agreement is met at fast_hot only.
+
+Storage filled by the IP's own capacitance
+   The loop charged the 200 pF storage alone. The IP holds about 45 to 50 pF of its own at VRECT between 0.9 V and 2.4 V, measured by an AC run of the whole IP with the rf nodes at VRECT/2 (tt). The rectifier, its active diodes and the early bias hold only 2 to 13 pF of it, so most sits in the limiter, bias, detector and load switch, which were not taken apart. The model now fills it beside the storage, from a block run at the corner. This moved the 1.6 V range from -23.2% to -18.6% at tt and from -29.9% to -25.4% at slow_cold (model bench).
+
+Drivers ready later on a rising VRECT
+   The hand-over's ready delay was measured on a held VRECT, where the comparator's bias had long settled: 54 ns at tt. In the start-up the small segment is first driven about 0.18 us (1.6 V range) and 0.15 us (2.4 V range) after VRECT passes the hand-over level (startup, tt), because the comparator's common gate follows VRECT through its hold capacitor and must come down to its working level first. The release run now ramps VRECT from rest in 0.2 us and lets the early bias enable the diode, as the start-up does, and gives 181 ns and 147 ns at tt. With the first hold model this moved the 1.6 V range from -13.6% to -6.8% at tt (start-up integrated outside the bench from the tt block runs, then confirmed by the model bench).
+
+Table from fewer and shorter runs
+   The table took about 3,900 CPU s a corner in CI. It now holds VRECT at five passive and two active levels with six drive levels each (four around the onset of conduction and 4 and 16 mA), an opening of two cycles and 1.5 cycles a level, of which the last whole cycle is measured, and each process runs every hold offset of its level in turn. The 40 mA level and the VRECT rows that the start-up at the minimum inputs does not visit were dropped. With settled holds and the earlier ready delay, the 1.6 V range went from -19.75% (CI run of 592cfed, full table) to -20.9% at tt, so the cuts cost about 1.2 points there (start-up integrated outside the bench from the tt block runs). The 2.4 V range was not compared, because the full table was not run here. The release runs now stop once VOUT has passed its half level, instead of running 14 us. The model's block runs took 536, 576 and 405 CPU s at tt, slow_cold and fast_hot (block_cpu_s of the model bench, working tree of this issue, outside CI), of which the capacitance run of the whole IP took 40, 74 and 29 s.
 

@@ -113,3 +113,25 @@ def test_startup_bench_reads_both_runs(tmp_path, capsys):
     assert float(out.split("startup_high_us =")[1].split()[0]) == pytest.approx(0.7, abs=0.002)
     # The cross-coupled NMOS sees rf1 - rf2 from gate to drain, twice the larger peak
     assert float(out.split("stress_v =")[1].split()[0]) == pytest.approx(5.0, abs=0.01)
+
+
+def test_each_run_leaves_its_cpu_time_and_the_bench_sums_them(tmp_path, monkeypatch):
+    print("jobs: two runs of a shell stand-in, then their CPU seconds summed")
+    header, netlist, simulator = shared_project(tmp_path, monkeypatch)
+    jobs.run_jobs("startup", tmp_path / "out", header, netlist, simulator)
+    for name in ("startup_low", "startup_high"):
+        assert float((tmp_path / "out" / name / jobs.CPU_FILE).read_text()) >= 0
+    (tmp_path / "out" / "startup_low" / jobs.CPU_FILE).write_text("12.5\n")
+    (tmp_path / "out" / "startup_high" / jobs.CPU_FILE).write_text("30.25\n")
+    assert jobs.cpu_seconds("startup", tmp_path / "out") == pytest.approx(42.75)
+
+
+def test_a_missing_or_garbled_cpu_time_fails(tmp_path):
+    for name in ("startup_low", "startup_high"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "startup_low" / jobs.CPU_FILE).write_text("3.0\n")
+    with pytest.raises(jobs.JobError):
+        jobs.cpu_seconds("startup", tmp_path)
+    (tmp_path / "startup_high" / jobs.CPU_FILE).write_text("three\n")
+    with pytest.raises(jobs.JobError):
+        jobs.cpu_seconds("startup", tmp_path)
