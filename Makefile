@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high model-run bursts yield curves clean
+.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high model-run bursts yield curves hold-case clean
 
 all: tables sim
 
@@ -70,8 +70,8 @@ PROCESS_TEMPERATURE_CROSSINGS := slow_cold,fast_hot,fast_cold,slow_hot
 crossings: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/crossings.state
-	signoff sim $(CROSSINGS) bias_startup limiter_block load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
-	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
+	signoff sim $(CROSSINGS) bias_startup load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
+	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block limiter_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
 	signoff sim $(CROSSINGS) power_up rf_removal --corner $(PROCESS_TEMPERATURE_CROSSINGS) -j 4 --out $(RECORDS)/crossings_power_up 2>&1 | tee $(RECORDS)/crossings_power_up.log
 	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_power_up --output doc/crossings.rst
 
@@ -97,6 +97,11 @@ yield: extracted
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/yield.state
 	signoff sim $(CROSSINGS) threshold_yield --corner tt,slow_cold,fast_hot -j 1 --out $(RECORDS)/yield 2>&1 | tee $(RECORDS)/yield.log
 	$(PYTHON) -m model.records yield --log $(RECORDS)/yield.log --run $(RECORDS)/yield --state $(RECORDS)/yield.state --output doc/yield.rst --plot doc/yield.png
+
+# Case of the model's hold test, written into tests/cases by its generator
+hold-case: extracted
+	mkdir -p $(RECORDS)
+	signoff sim $(CROSSINGS) hold_case --corner tt --out $(RECORDS)/hold_case 2>&1 | tee $(RECORDS)/hold_case.log
 
 # Datasheet curves: the model's start-up and efficiency, the extracted detector over temperature
 curves: model-run

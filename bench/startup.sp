@@ -18,16 +18,18 @@ vref_source vref_in 0 {vref}
 rref vref_in vref 10k
 
 * Stop rule: one timer charges at 1 V/us while PGOOD is high, the other while the first active diode
-* is out of its passive mode, and the run ends once PGOOD has been high for 1 us, as the limit bench's
-* 2.4 V range onset holds it, and the active diodes have run for 0.5 us. A rise after 10 us prints no figure and fails its row. The timers only run above
-* 1 V of VRECT, because at the operating point every node is a few microvolts and either can be the larger.
+* is out of its passive mode, and the run ends once PGOOD has been high for 0.3 us and the active diodes
+* have run for 0.5 us, so PGOOD has held through the hand-over to active rectification. The largest
+* stress of either range comes before that at every corner. A rise after 10 us prints no figure and
+* fails its row. The timers only run above 1 V of VRECT, because at the operating point every node is
+* a few microvolts and either can be the larger.
 bheld 0 held i = 1u * u(v(pgood) - 0.5 * v(vrect)) * u(v(vrect) - 1)
 cheld held 0 1p
 rheld held 0 1e12
 bactive 0 active i = 1u * u(v(xdut.xad1.ready) - 0.5 * v(vrect)) * u(v(vrect) - 1)
 cactive active 0 1p
 ractive active 0 1e12
-bdecided decided 0 v = min(v(held) / 1, v(active) / 0.5)
+bdecided decided 0 v = min(v(held) / 0.3, v(active) / 0.5)
 
 .tran 0.5n 10.5u 0 0.5n
 

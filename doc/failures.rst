@@ -230,6 +230,9 @@ Progress pauses moved the clamp at slow_cold
 Hold run with an earlier fall
    Two ways of lowering the hold run's input sooner were tried with signoff sim, outside CI on the working tree of this issue. The unchanged deck, run by hand, gives 1.44463 V at tt in 630 s. With the slow part of the fall begun at 2.3 V instead of 2.6 V, and the fall started 0.2 us after the release, the run took 377 s but gave 1.44374 V at tt, because PGOOD falls near 2.2 V of input and the slow part had lasted only 0.7 us. With the knee kept at 2.6 V and the fall started 0.3 us after VOUT had followed VRECT, on a grid of whole carrier cycles through 3.5 us so that the hold window kept its carrier phase, the figure held at tt (1.44465 V in 566 s) and at slow_cold (1.42304 V), but at fast_hot it gave 1.46274 V against 1.465 V in the CI run of commit 592cfed. At fast_hot the load switch releases early, and the fall then began 0.3 us after the release instead of 2.2 us, while the switch was still turning on. The fall still starts at 3.5 us, and the run now ends 0.1 us after PGOOD falls instead of 0.3 us, which leaves the figure unchanged (1.44463 V at tt from the unchanged run, read up to that point) and saves little.
 
+Stop at ff and -20 C not reproduced
+   A whole-circuit run at 3.0 V peak in the 1.6 V range with 1.2 kohm on VOUT, at ff, -20 C and bcs passives, had been reported to stop on a time step too small in steady operation, at 2.418 us with the configuration's KLU options and at 14.29 us with the sparse solver, and to warn of a singular matrix at the passive hold's tap node (xad1.taph). On the netlist of commit 15400ba the same case ran to its end here: the power_up deck through the removal of the carrier (6.53 us), and a 20 us run of the power_up_high deck with the strap at vss, once with the configuration's KLU options and once with the sparse solver, each to 20 us with no stop and no warning (signoff sim of bench/crossings.toml at its fast_cold corner, outside CI, ngspice-45). The operating point of the power_up deck with the sparse solver gave no singular matrix either. No node stalled the step, so the netlist was not changed. The whole-circuit power-up now runs in ``make crossings`` at the four crossings of ss and ff with -20 C and 85 C, and the record says whether each run reached its end.
+
 Precharged efficiency run
    The pce run was tried from a storage brought to 2.4 V by a supply of at most 5 mA, with the amplitude seeded at 3.34101 V, which is what the secant steps reach from rest at tt. VRECT came within 0.6 mV of 2.4 V without a secant step. With the drive doubled at onset and brought back to the seed over 0.2 us to ring up the coil, VRECT overshot to 2.67 V, and the efficiency was 83.87% over carrier cycles 18 to 38 and 83.39% over cycles 48 to 68. Without the doubled drive, and with the supply held until 0.8 us, it was 83.94% over cycles 30 to 50 (487 s). The run from rest gives 83.98% over cycles 48 to 68 (703 s). All four runs are decks run by hand at tt, outside CI, on the working tree of this issue. The precharged start does not reach the state that the run from rest has at its window, so the pce run still starts from rest.
 

@@ -54,7 +54,7 @@ wrdata ramp.dat v(vrect) v(hold1)
 def write_case(path, chain, times, vrects, holds, corner):
     record = {"chain": chain.__dict__, "time_s": list(times), "vrect_v": list(vrects), "hold_v": list(holds)}
     first = (f"# written by {GENERATOR} from its ngspice runs of the hold chain at {corner} "
-             f"(DC sweep, capacitance and start-up ramp, with the corner files of signoff's model bench)")
+             f"(DC sweep, capacitance and start-up ramp, through signoff's corner files; make hold-case)")
     Path(path).write_text(first + "\n" + json.dumps(record) + "\n")
 
 

@@ -75,11 +75,11 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints every figure of the bench and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs, and draws the plot before it exits with signoff's status, which is non-zero while gate_stress_startup is listed. |
+| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints every figure of the bench and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs, draws the plot, prints the seconds that the install, the layout and extraction, the simulation and the plot took, and then exits with signoff's status, which is non-zero while gate_stress_startup is listed. |
 | `make test` | Builds the sizing tables and the detector's layout, runs the unit tests and the rule measurement on the layout, prints `signoff/pending` and runs `signoff run` whole on `signoff/patch_rectifier.toml` and `signoff/pgood.toml`. |
 | `make tables` | Writes the gm/ID, switch and active-diode delay tables to `build/sizing/`. |
 | `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges and writes `doc/crossings.rst`. It takes about 25 minutes. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges, and the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, and writes `doc/crossings.rst`. |
 | `make power-up-high` | Runs the 2.4 V range power-up at 3.0 V and 3.3 V peak with 2 mA at three corners and writes `doc/power_up_high.rst`. It takes about an hour. |
 | `make yield` | Measures the detector's offset and divider spreads from 20 mismatch samples each at three corners, draws 10^5 detectors and writes `doc/yield.rst` and `doc/yield.png`. |
 | `make bursts` | Runs the model bench with the active switches tabulated at three corners (`make model-run`), then a burst train of 10^4 bursts in each range on the tt parameters, and writes `doc/bursts.rst` and `doc/bursts.png`. |
@@ -109,6 +109,8 @@ The detector's comparator cannot follow a supply that collapses at 10 V/us, whic
 
 The detector is drawn by `layout/pgood.py` from the kit's PCells and its own netlist. The 48 divider units lie in one row between grounded dummies, with the units above and below each tap on a common centroid, and the input pair is drawn ABBA between grounded dummy gates. You sign the drawn cell off alone in `signoff/pgood.toml` on Magic's extraction. The whole-circuit benches carry the same extraction with each coupling under 1 fF moved to ground at both of its nets (`layout/ground_couplings.py`), because the 599 couplings made a whole-circuit run at slow_cold about four times slower. The 55 larger couplings are kept.
 
+The model integrates the averaged loop of the coil and the storage over a rectifier table, with the loop current as a phasor. The passive gates' holds start at vss and lag VRECT by up to 0.9 V during a start-up, so each hold is a state of the model: its replica current into the hold node comes from a DC sweep of the hold chain at the corner, its capacitance and its coupling to VRECT from a second block run, and the replica's own gate is a second state behind its divider. The rectifier table is measured with the holds held at 0, 0.3 and 0.6 V below their hold nodes, one ngspice process for each VRECT level, and the loop reads it at the hold's present lag. The storage is filled beside the IP's own 45 to 50 pF at VRECT, and the active table takes over after the drivers' ready delay measured on a rising VRECT. `tests/test_model_hold.py` holds the model's hold against a transistor run of the hold chain on a start-up ramp, whose case `make hold-case` writes.
+
 ## Files
 
 | Folder | Content |
@@ -118,7 +120,7 @@ The detector is drawn by `layout/pgood.py` from the kit's PCells and its own net
 | sizing/ | table generators (`make tables`) and the plot script of `doc/gmid_tt.png` and `doc/switch_tt.png` |
 | layout/ | the detector's layout script, the grounded-coupling netlist writer, the own rule measurement (LU.b, wide-metal spacing) and the layout picture |
 | signoff/ | the two sign-off configurations (`patch_rectifier.toml` of kind models, `pgood.toml` of kind analog), the specification's locked limits and the pending list |
-| model/ | the model: rectifier table, detector thresholds and noise, detector timing, hand-over and release, averaged start-up loop, burst train, threshold yield, the model bench (`agree.py`) and the record writer |
+| model/ | the model: rectifier table at held hold offsets, passive gate hold, the IP's own capacitance at VRECT, detector thresholds and noise, detector timing, hand-over and release, averaged start-up loop, burst train, threshold yield, the model bench (`agree.py`) and the record writer |
 | tests/ | unit tests of the measurement, job, layout and model code with their cases, and the planted faults in `tests/faults/` |
 | doc/ | the datasheet, design review table, design failure notes, the crossings, 2.4 V range power-up, threshold yield and burst train records, and plots |
 
