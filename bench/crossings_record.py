@@ -38,7 +38,9 @@ def tree_state(root):
     """Commit, changed files in circuit/, and a digest of their changes."""
     commit = git(root, "rev-parse", "HEAD").strip()
     changed = sorted(line[3:] for line in git(root, "status", "--porcelain", "--untracked-files=all", "--", *WATCHED).splitlines())
-    digest = hashlib.sha256(git(root, "diff", "HEAD", "--", *WATCHED).encode())
+    # Digest the watched files as committed and as changed, so a later commit that leaves them alone keeps it
+    digest = hashlib.sha256(git(root, "ls-tree", "-r", "HEAD", "--", *WATCHED).encode())
+    digest.update(git(root, "diff", "HEAD", "--", *WATCHED).encode())
     for name in changed:
         path = Path(root) / name
         if path.is_file():
@@ -240,7 +242,7 @@ def provenance(state, now_state, runs):
             lines.append(f"The runs of {listing(benches)} in ``{Path(folder).name}`` simulated different cell netlists.")
 
     # Cells are read once when the runs start, so a later change reaches no run
-    if now_state["commit"] != state["commit"] or now_state["digest"] != state["digest"]:
+    if now_state["digest"] != state["digest"]:
         lines.append("circuit/ changed after the runs started.")
         if not any(benches for _, benches in differ):
             lines.append("Every run of a testbench simulated the same cell netlists, which were read when the runs started.")
@@ -338,7 +340,9 @@ def crossings_record(config, runs, state, now_state, root):
             shared.append(cells)
 
     # Name the benches that set their own supply
-    taking = sorted(bench for bench in ran if "{vdd}" in (Path(root) / benches[bench]["deck"]).read_text())
+    # A command bench writes its own decks, so only a deck bench can take the corner's supply
+    taking = sorted(bench for bench in ran if "deck" in benches[bench]
+                    and "{vdd}" in (Path(root) / benches[bench]["deck"]).read_text())
     fixed = sorted(set(ran) - set(taking))
 
     text = header("Crossings", "crossings")

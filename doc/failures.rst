@@ -40,7 +40,7 @@ Active mode oscillated at ff and 85 C
    With 1.2 kohm on VOUT at 3.0 V peak, the cycle-mean VRECT swung between about 1.65 V and 2.1 V once the load was released, VOUT fell to 1.49 V (power_up, fast_hot) and efficiency to 61.9% (pce, fast_hot). The comparator's early trip was too large. Its 15 uA sink against the 8.4 uA that its rf-side device carries at rf = vrect put the turn-off point about 0.1 V above VRECT at ff and 85 C, while the switch drop at 2 to 3 mA is about the same. The comparator therefore turned the switch off in mid-conduction, the arm latch kept it off for the rest of the half cycle, and the coil current flowed through the switch as a MOS diode with rf about 1.2 V above VRECT. Whether a half cycle ended this way depended on VRECT, so the rectifier's output current rose with VRECT and fed the envelope resonance. The sink is now 10 uA (XMN2 8 um), an early trip of a few tens of millivolts, and the envelope settles. At fast_hot VOUT now stays above 1.88 V, the cycle-mean VRECT varies by 0.1 mV over the last 2 us (power_up) and efficiency is 85.5% (pce). The smaller early trip costs turn-off delay at the delay table's slow and cold point, which grew from 5.7 ns to 8.3 ns at VRECT 1.5 V (5.9 ns at 2.4 V, tt).
 
 Rf overshoot at each commutation
-   In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - |Vtp|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.
+   In steady clamp at 5 V peak, the switch turns off about 3.3 ns after the current reverses, with 5.5 mA of reverse current, and the opposite switch turns on about 1 ns late, so rf reaches VRECT + 1.84 V at every commutation (limiter_block, tt). A phase-lead capacitor from rf into the comparator loaded its output node and made the overshoot worse (+2.43 V). A gate pull-up through a diode-connected PMOS, to rest the gate at VRECT - \|Vtp\|, slowed turn-off and gave 5.45 V. A wider comparator pull-down cut the steady overshoot to about 1.45 V but was not taken without an efficiency check. Even with clean commutation the forward drop at the 14 mA peak is about 0.55 V, so the rf peak cannot stay under 3.3 V with these switch sizes while VRECT peaks at 3.1 V.
 
 Gate stress during start-up (open)
    The start-up runs reach 3.65 V in the low range and 4.37 V in the high range, both after the hand-over to active rectification (startup, tt). With the load off, the forward drop at a few microamperes never exceeds the early trip, so the switches hardly conduct and each rf node rises as a MOS diode about 0.5 V above VRECT, a swing of 3.26 to 3.47 V once VRECT sits at the clamp level. In the first active cycles a switch also stays off for whole half cycles, and its rf node rises 1.6 V above VRECT (4.26 V at VRECT 2.62 V).
@@ -49,7 +49,7 @@ Gate stress at 5 V peak, first attempt: larger switches (open)
    Counted as the largest gate-drain voltage, the stress is the whole rf swing across the cross-coupled NMOS, 4.72 V at 5 V peak (onset run of the limiter block deck, tt) and 4.62 V to 5.02 V in the limit bench (fast_hot, slow_cold). PMOS switches of 1200 um and NMOS of 600 um (about 8 ohm together at 5 V peak), eight times wider gate drivers, a 8.7 pF hold capacitor and the clamp moved to a 2.9 V peak cut the steady swing to 3.44 V, with 27 mA in the shunt and 59 mA of coil current. During the hand-over it still reached 4.46 V. The switch turned off about 5 ns after the current reversed, so the reverse current pulled VRECT from 3.0 V down to 1.3 V in every half cycle, and the opposite switch turned on 2.7 ns late with its rf node 1.3 V above VRECT. Passive VRECT also fell to 1.64 V and 2.22 V (rectifier_block, tt), because the replica sets the gate for a switch of 160 um. Not taken.
 
 Gate stress, second attempt: smaller early trip and faster driver logic (open)
-   A replica of 15 um restores the passive gate level for the larger switch. With the 10 uA comparator sink and the decision and driver logic about twice as wide, the steady swing was 3.40 V and 3.91 V over the whole onset run, and VRECT still fell to 1.30 V each half cycle (same deck, tt). The turn-off came 8.5 ns after the current reversed. The comparator output falls only about 6 V per volt of rf below VRECT and slews at 0.3 V/ns, and the decision stage switches at VRECT - |Vtp|, which moves down as VRECT collapses. Not taken.
+   A replica of 15 um restores the passive gate level for the larger switch. With the 10 uA comparator sink and the decision and driver logic about twice as wide, the steady swing was 3.40 V and 3.91 V over the whole onset run, and VRECT still fell to 1.30 V each half cycle (same deck, tt). The turn-off came 8.5 ns after the current reversed. The comparator output falls only about 6 V per volt of rf below VRECT and slews at 0.3 V/ns, and the decision stage switches at VRECT - \|Vtp\|, which moves down as VRECT collapses. Not taken.
 
 Gate stress, third attempt: four times the in-cycle shunt conductance (open)
    The second attempt with the 15 uA sink, a shunt of 800 um, a 3.75 pF coupling capacitor and a 400 um mirror gave 3.51 V in steady clamp and 3.85 V over the run, with VRECT between 1.66 V and 2.94 V (same deck, tt). The switch still turned off 6.5 ns late with 29 mA of reverse current. Not taken.
@@ -274,4 +274,26 @@ Drivers ready later on a rising VRECT
 
 Table from fewer and shorter runs
    The table took about 3,900 CPU s a corner in CI. It now holds VRECT at five passive and two active levels with six drive levels each (four around the onset of conduction and 4 and 16 mA), an opening of two cycles and 1.5 cycles a level, of which the last whole cycle is measured, and each process runs every hold offset of its level in turn. The 40 mA level and the VRECT rows that the start-up at the minimum inputs does not visit were dropped. With settled holds and the earlier ready delay, the 1.6 V range went from -19.75% (CI run of 592cfed, full table) to -20.9% at tt, so the cuts cost about 1.2 points there (start-up integrated outside the bench from the tt block runs). The 2.4 V range was not compared, because the full table was not run here. The release runs now stop once VOUT has passed its half level, instead of running 14 us. The model's block runs took 536, 576 and 405 CPU s at tt, slow_cold and fast_hot (block_cpu_s of the model bench, working tree of this issue, outside CI), of which the capacitance run of the whole IP took 40, 74 and 29 s.
+
+Table settling at light load
+   Each light drive level was held for eight carrier cycles instead of one and a half at 1.6 V and 2.2 V (passive staircase run at tt, outside CI). The DC output still fell for about six cycles after each step, and the settled figures differ from the table by 10 to 35 uA. Fed into the table, they left the model's start-up at 0.426 us, as before, because the start-up is decided in the second to fourth carrier cycles, where the loop current is 3 to 7 mA. The staircase was not changed.
+
+Detector on the transistors' own VRECT
+   The model's detector was driven with the cycle-mean VRECT of the transistor start-up (block and transistor runs of the model bench on the previous entry's code, outside CI). PGOOD rose 3% early at tt, 8% early at slow_cold and 5% late at fast_hot for the 1.6 V range. The detector therefore accounts for about 8 of the 25 points at slow_cold, and the rest comes from the VRECT trajectory.
+
+Charge that the storage never sees
+   With the coil current rebuilt from rf1 - rf2, the product delivers 1.98 mA to the storage in the second carrier cycle at tt against 2.91 mA from the table at the same VRECT, loop current and hold lag (1.91 mA against 2.97 mA at slow_cold). Two block runs account for part of it. On a VRECT ramp from rest to 2.2 V in 0.25 us, the blocks outside the rectifier draw up to 1.1 mA near 1 V against about 0.4 mA of capacitive current, because the limiter's shunt gate rides up to 0.6 V on its 35 pF before the gate's hold switch has a supply. The model now adds that current over the ramp's rate to the rectifier's own small-signal capacitance, in place of the whole IP's small-signal figure. The current grows with the rate (207 pC over a 125 ns ramp against 120 pC over 250 ns, slow_cold), but a look-up in the model's own rate gave no further gain, so a single ramp is run. The hold node, run with the rf nodes swinging as a lossless full-wave input, follows the model best with its capacitance scaled by 1.1 at every corner, a load that the small-signal run with the rf nodes held misses. Both were kept. The model bench outside CI on the working tree of this issue then gave the figures below, so model_agreement is still missed at tt and slow_cold.
+
+   ==========  =================  =================  ============  ==============
+   Corner      1.6 V range        2.4 V range        Worst before  Block CPU (s)
+   ==========  =================  =================  ============  ==============
+   tt          -15.9%             +1.7%              -18.6%        554
+   slow_cold   -23.4%             -0.02%             -25.4%        743
+   fast_hot    -5.5%              -13.3%             -13.9%        469
+   ==========  =================  =================  ============  ==============
+
+   The block CPU of slow_cold is over the specification's 600 s in that run because the machine was shared. The unchanged rectifier table runs took 1.35 to 1.7 times the CPU of the previous entry's run, while the new supply and swing runs take 46 s in place of the 79 s of the whole-IP capacitance run.
+
+Start-up at slow_cold (open)
+   With the transistors' own hold waveform fed in, the model is still 16% early at slow_cold (the model integrated offline on the block runs of the previous entry's model bench), and the detector alone is 8% early there. The small segment's gate sits near VRECT for the first carrier cycle and then lags the hold node by a further 0.1 to 0.14 V at 0.2 us, in the product and in the swing run, while the table moves both gates by one offset. The limiter's draw also grows with the rate, and VRECT rises in steps on each conducting half cycle. Both are left for the next attempt, which needs the small segment's gate as a state of its own and a table axis for it.
 

@@ -17,6 +17,17 @@ CAPACITANCE_LEVELS = (0.6, 1.4, 2.2, 3.0)
 ABOVE_SETTLED = 0.05
 FREQUENCY = 1e6
 
+# Swing run
+# VRECT rises from rest to the 1.6 V range's minimum peak input while the rf nodes swing as a lossless
+# full-wave input, and the capacitances are scaled to follow the node over the rise and the approach.
+CARRIER_HZ = 13.56e6
+SWING_START = 10e-9
+SWING_RISE = 300e-9
+SWING_TOP = 2.2
+SWING_STOP = 1e-6
+FIT_WINDOW = (0.1e-6, 0.45e-6)
+SCALES = tuple(round(1.0 + 0.05 * step, 2) for step in range(13))
+
 
 class HoldError(Exception):
     pass
@@ -31,7 +42,9 @@ class HoldChain:
     node and vss on the upper and lower resistors, and its own capacitance makes it lag the node on
     a fast rise, which raises the replica's current. The node's capacitance to vss, its coupling to
     VRECT and the gate's capacitance are read at the VRECT levels of capacitance_axis, with the rf
-    nodes at their cycle mean of VRECT/2.
+    nodes at their cycle mean of VRECT/2, then scaled by swing_scale, so that the node follows a run
+    with the rf nodes swinging at the carrier. The passive gate inverts on the conducting half cycles,
+    so it loads the node more than the small-signal figure shows.
     """
     corner: str
     vrect_axis: list
@@ -44,6 +57,7 @@ class HoldChain:
     capacitances: list
     couplings: list
     gate_capacitances: list
+    swing_scale: float = 1.0
 
     def check(self):
         vrect, hold = numpy.asarray(self.vrect_axis, float), numpy.asarray(self.hold_axis, float)
@@ -232,6 +246,54 @@ alter vsupply ac = 0
     return spice.deck("Passive gate hold, capacitance", header, netlist, body)
 
 
+def swing_deck(header, netlist):
+    """The capacitance run's circuit on a VRECT ramp from rest, the rf nodes swinging as a lossless full-wave
+    input of amplitude VRECT."""
+    body = f"""
+xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
+xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
+xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
+xwire_rf1 rf1 0 cparasitic c=120f
+xwire_rf2 rf2 0 cparasitic c=120f
+xwire_ad1 ib_ad1 0 cparasitic c=30f
+xwire_ad2 ib_ad2 0 cparasitic c=30f
+vsupply vrect 0 pwl(0 0 {SWING_START:.3e} 0 {SWING_START + SWING_RISE:.3e} {SWING_TOP:g})
+brf1 rf1 0 v = max(0, v(vrect) * sin({2 * math.pi * CARRIER_HZ:.10e} * time))
+brf2 rf2 0 v = max(0, -v(vrect) * sin({2 * math.pi * CARRIER_HZ:.10e} * time))
+.option sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(vrect) v(hold1)
+tran 0.5n {SWING_STOP:.3e} 0 0.5n
+linearize v(vrect) v(hold1)
+wrdata swing.dat v(vrect) v(hold1)
+.endc
+"""
+    return spice.deck("Passive gate hold, swinging rf nodes", header, netlist, body)
+
+
+def fit_scale(chain, path, scales=SCALES, window=FIT_WINDOW):
+    """The capacitance scale at which the chain follows the swing run closest over the window."""
+    path = Path(path)
+    if not path.is_file():
+        raise HoldError(f"{path}: no swing file")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise HoldError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != 3 or data[-1, 0] < window[1]:
+        raise HoldError(f"{path}: expected 3 columns up to {window[1]:g} s")
+    time, vrect, node = data.T
+    inside = (time >= window[0]) & (time <= window[1])
+    errors = []
+    for scale in scales:
+        trial = HoldChain(**{**asdict(chain), "capacitances": [value * scale for value in chain.capacitances]})
+        errors.append(float(numpy.sqrt(numpy.mean((trial.follow(time, vrect)[inside] - node[inside]) ** 2))))
+    return float(scales[int(numpy.argmin(errors))])
+
+
 def read_sweep(path, vrect_axis):
     """The node's current grid from the appended DC sweeps, VRECT outer and the node inner."""
     path = Path(path)
@@ -252,7 +314,8 @@ def read_sweep(path, vrect_axis):
 
 
 def measure(folder, header, netlist, corner, vrect_axis=VRECT_AXIS):
-    """Two block runs at the corner: the chain's current grid, then its capacitances and coupling."""
+    """Three block runs at the corner: the chain's current grid, its capacitances and coupling, and the
+    swing run that scales the capacitances."""
     folder = Path(folder)
     print(f"hold: DC sweeps at {len(vrect_axis)} VRECT levels", flush=True)
 
@@ -287,5 +350,12 @@ def measure(folder, header, netlist, corner, vrect_axis=VRECT_AXIS):
     omega = 2 * math.pi * FREQUENCY
     imaginary = spice.require(found, [f"gate_imag_{index}" for index in range(count)], "capacitance")
     chain.gate_capacitances = [value / (omega * upper) for value in imaginary]
+    chain.check()
+
+    # Scale the capacitances to the run with swinging rf nodes
+    spice.run_decks(folder, {"swing": swing_deck(header, netlist)}, parallel=1)
+    chain.swing_scale = fit_scale(chain, folder / "swing" / "swing.dat")
+    chain.capacitances = [value * chain.swing_scale for value in chain.capacitances]
+    print(f"hold: capacitances scaled by {chain.swing_scale:g} to the swing run", flush=True)
     chain.check()
     return chain

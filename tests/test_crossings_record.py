@@ -316,3 +316,10 @@ def test_a_power_up_run_without_its_waveform_or_log_fails(tmp_path):
     (tmp_path / "other" / "spec" / "power_up" / "fast_cold" / "power_up" / "run.log").unlink()
     with pytest.raises(record.RecordError):
         record.power_up_ends([str(tmp_path / "other")], ["fast_cold"])
+
+
+def test_a_later_commit_with_the_same_circuit_is_not_a_change():
+    later = dict(state(), commit="f" * 40)
+    text = record.provenance(state(), later, [])
+    assert "circuit/ changed" not in text
+    assert "circuit/ changed after the runs started." in record.provenance(state(), dict(later, digest="other"), [])

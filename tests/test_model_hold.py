@@ -109,3 +109,26 @@ def test_hold_deck_sweeps_every_level():
     body = hold.sweep_deck("header.spice", "cells.spice", (1.0, 2.0))
     assert body.count("dc vforce") == 2
     assert "set num_threads=1" in body
+
+
+def test_swing_fit_finds_the_scale_of_a_heavier_node(tmp_path):
+    print("capacitance scale from a swing run")
+    chain = typed_chain()
+    time = numpy.arange(0.0, 1e-6, 1e-9)
+    vrect = numpy.clip((time - 10e-9) / 300e-9, 0.0, 1.0) * 2.2
+    heavier = HoldChain(**{**chain.__dict__, "capacitances": [value * 1.3 for value in chain.capacitances]})
+    path = tmp_path / "swing.dat"
+    numpy.savetxt(path, numpy.column_stack([time, vrect, heavier.follow(time, vrect)]))
+    assert hold.fit_scale(chain, path) == pytest.approx(1.3)
+    numpy.savetxt(path, numpy.column_stack([time[:100], vrect[:100], vrect[:100]]))
+    with pytest.raises(HoldError, match="expected 3 columns"):
+        hold.fit_scale(chain, path)
+    with pytest.raises(HoldError, match="no swing file"):
+        hold.fit_scale(chain, tmp_path / "absent.dat")
+
+
+def test_swing_deck_swings_both_rf_nodes():
+    body = hold.swing_deck("header.spice", "cells.spice")
+    assert "brf1 rf1 0 v = max(0, v(vrect)" in body
+    assert "brf2 rf2 0 v = max(0, -v(vrect)" in body
+    assert "set num_threads=1" in body

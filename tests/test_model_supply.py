@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -44,3 +45,36 @@ def test_own_capacitance_slows_the_fill():
                                  supply=Supply("typed", [0.0, 3.0], [50e-12, 50e-12]))
     assert heavier > alone
     assert not math.isclose(heavier, alone)
+
+
+def test_ramp_current_adds_to_the_capacitance():
+    print("ramp capacitance beside the small-signal one")
+    own = Supply("typed", [0.5, 1.5], [20e-12, 40e-12], [0.5, 1.0, 1.5], [10e-12, 100e-12, 50e-12])
+    assert own.capacitance(1.0) == pytest.approx(130e-12)
+    assert own.capacitance(0.0) == pytest.approx(30e-12)
+    with pytest.raises(SupplyError, match="ramp levels must rise"):
+        Supply("typed", [0.5, 1.5], [20e-12, 40e-12], [1.0, 0.5], [1e-12, 1e-12]).check()
+
+
+def test_ramp_file_reads_current_over_rate(tmp_path):
+    print("ramp file")
+    rate = supply.RAMP_TOP / supply.RAMP_TIME
+    time = numpy.linspace(0.0, supply.RAMP_START + supply.RAMP_TIME, 600)
+    vrect = numpy.clip((time - supply.RAMP_START) * rate, 0.0, supply.RAMP_TOP)
+    # A 40 pF load draws its current out of the source, so the source current is negative
+    path = tmp_path / "ramp.dat"
+    numpy.savetxt(path, numpy.column_stack([time, vrect, -40e-12 * rate * numpy.ones_like(time)]))
+    assert supply.read_ramp(path) == pytest.approx([40e-12] * len(supply.RAMP_LEVELS))
+    numpy.savetxt(path, numpy.column_stack([time[:50], vrect[:50], vrect[:50]]))
+    with pytest.raises(SupplyError, match="does not reach"):
+        supply.read_ramp(path)
+    with pytest.raises(SupplyError, match="no ramp file"):
+        supply.read_ramp(tmp_path / "absent.dat")
+
+
+def test_supply_decks_run_the_core_and_the_other_blocks():
+    core = supply.deck("header.spice", "cells.spice")
+    ramp = supply.ramp_deck("header.spice", "cells.spice")
+    assert "xrect" in core and "xlim" not in core
+    assert "xlim" in ramp and "xrect" not in ramp
+    assert "set num_threads=1" in core and "set num_threads=1" in ramp
