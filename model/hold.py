@@ -1,6 +1,5 @@
 """Passive gate hold from block runs"""
 
-import json
 import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -34,7 +33,7 @@ class HoldError(Exception):
 
 
 @dataclass
-class HoldChain:
+class HoldChain(spice.JsonRecord):
     """The hold node of one passive gate at one corner, and the gate of its replica.
 
     currents[i][j] is the chain's current into the node with VRECT at vrect_axis[i] and the node held
@@ -46,6 +45,9 @@ class HoldChain:
     with the rf nodes swinging at the carrier. The passive gate inverts on the conducting half cycles,
     so it loads the node more than the small-signal figure shows.
     """
+    error = HoldError
+    kind = "hold"
+
     corner: str
     vrect_axis: list
     hold_axis: list
@@ -163,22 +165,6 @@ class HoldChain:
             state = self.step(state, levels[index], rate, dt)
             trace.append(state[0])
         return numpy.interp(times, grid, trace)
-
-    # Files
-    def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
-
-    @classmethod
-    def from_json(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise HoldError(f"{path}: no hold file")
-        try:
-            chain = cls(**json.loads(path.read_text()))
-        except (ValueError, TypeError) as error:
-            raise HoldError(f"{path}: garbled ({error})") from None
-        chain.check()
-        return chain
 
 
 def sweep_deck(header, netlist, vrect_axis=VRECT_AXIS):

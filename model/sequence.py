@@ -1,7 +1,6 @@
 """Active diode hand-over, load release, brown-out and shunt from block runs"""
 
-import json
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -23,8 +22,11 @@ class SequenceError(Exception):
 
 
 @dataclass
-class Sequence:
+class Sequence(spice.JsonRecord):
     """What happens after PGOOD rises, at one corner."""
+    error = SequenceError
+    kind = "sequence"
+
     corner: str
     ready_delays: dict
     release_delays: dict
@@ -76,21 +78,6 @@ class Sequence:
             inside = (solution >= low - 1e-9) & (solution <= high + 1e-9) & (vrect > levels[0])
             result = numpy.where(inside, solution, result)
         return result
-
-    def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
-
-    @classmethod
-    def from_json(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise SequenceError(f"{path}: no sequence file")
-        try:
-            sequence = cls(**json.loads(path.read_text()))
-        except (ValueError, TypeError) as error:
-            raise SequenceError(f"{path}: garbled ({error})") from None
-        sequence.check()
-        return sequence
 
     def check(self):
         for table in (self.ready_delays, self.release_delays):

@@ -1,9 +1,11 @@
 """ngspice runs of the model's block decks"""
 
+import json
 import os
 import re
 import subprocess
 import time
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy
@@ -20,6 +22,28 @@ cpu_seconds = 0.0
 
 class SpiceError(Exception):
     pass
+
+
+class JsonRecord:
+    """Parameters of a dataclass kept as a JSON file. A subclass names its error and its file, and
+    checks itself on loading."""
+    error = SpiceError
+    kind = "parameter"
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise cls.error(f"{path}: no {cls.kind} file")
+        try:
+            record = cls(**json.loads(path.read_text()))
+        except (ValueError, TypeError) as error:
+            raise cls.error(f"{path}: garbled ({error})") from None
+        record.check()
+        return record
 
 
 def corner_files(environment=os.environ):

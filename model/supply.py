@@ -1,8 +1,7 @@
 """Capacitance of the IP at VRECT from a block run"""
 
-import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -26,7 +25,7 @@ class SupplyError(Exception):
 
 
 @dataclass
-class Supply:
+class Supply(spice.JsonRecord):
     """What the IP's own nodes add to the storage at VRECT, at one corner.
 
     The segmented high side's wells, the large segments' gates and the drivers all hang on VRECT, so
@@ -37,6 +36,9 @@ class Supply:
     its coupling capacitors until the gate's hold switch has a supply, so the shunt conducts
     for a few tens of ns near 1 V and takes far more than its small-signal capacitance.
     """
+    error = SupplyError
+    kind = "supply"
+
     corner: str
     levels: list
     capacitances: list
@@ -62,21 +64,6 @@ class Supply:
         if len(self.ramp_levels):
             own += float(numpy.interp(vrect, self.ramp_levels, self.ramp_capacitances))
         return own
-
-    def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
-
-    @classmethod
-    def from_json(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise SupplyError(f"{path}: no supply file")
-        try:
-            supply = cls(**json.loads(path.read_text()))
-        except (ValueError, TypeError) as error:
-            raise SupplyError(f"{path}: garbled ({error})") from None
-        supply.check()
-        return supply
 
 
 def deck(header, netlist, levels=LEVELS):

@@ -1,8 +1,7 @@
 """Bias start and detector delays from block runs"""
 
-import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -26,8 +25,11 @@ class TimingError(Exception):
 
 
 @dataclass
-class Timing:
+class Timing(spice.JsonRecord):
     """Detector timing at one corner: delays against overdrive for each range and edge."""
+    error = TimingError
+    kind = "timing"
+
     corner: str
     thresholds: dict
     overdrives: list
@@ -66,22 +68,6 @@ class Timing:
         rise = numpy.exp(numpy.interp(logs, axis, numpy.log(self.comparator_delays("rise", range_name))))
         fall = numpy.exp(numpy.interp(logs, axis, numpy.log(self.comparator_delays("fall", range_name))))
         return numpy.where(overdrives < self.overdrives[0], numpy.inf, numpy.where(falling, fall, rise))
-
-    def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
-
-    @classmethod
-    def from_json(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TimingError(f"{path}: no timing file")
-        try:
-            fields = json.loads(path.read_text())
-            timing = cls(**fields)
-        except (ValueError, TypeError) as error:
-            raise TimingError(f"{path}: garbled ({error})") from None
-        timing.check()
-        return timing
 
     def check(self):
         if len(self.overdrives) < 2 or list(self.overdrives) != sorted(self.overdrives) or self.overdrives[0] <= 0:
