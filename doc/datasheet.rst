@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit, and every figure comes from the CI run of commit 592cfed. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit c69d4cc. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
 
 .. list-table::
    :header-rows: 1
@@ -193,11 +193,11 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - model_agreement
      - at most 15 %
-     - 19.75
-     - 19.51
-     - 19.16
+     - 15.93
+     - 23.36
+     - 13.31
      - model against extracted
-     - missed at tt, slow_cold, fast_hot, listed
+     - missed at tt, slow_cold, listed
    * - pgood_fall_stretch
      - at most 2 us (stretch)
      - 0.185
@@ -297,7 +297,7 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - extracted, full
      - met
 
-The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt, 4.30 V at slow_cold and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up comes 14 to 20% early against the transistors, because its rectifier table does not hold the lag of the passive gate holds in the first 0.25 us (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt, 1.12 us at slow_cold and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it at tt in the detector's response. vrect_max is missed at slow_cold, 3.55 V against 3.5 V, because the clamp does not hold there, as the next section describes. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
+The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt, 4.30 V at slow_cold and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up in the 1.6 V range comes 15.9% early at tt and 23.4% early at slow_cold against the transistors, and agrees within 13.3% at fast_hot (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt, 1.12 us at slow_cold and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it at tt in the detector's response. vrect_max is missed at slow_cold, 3.55 V against 3.5 V, because the clamp does not hold there, as the next section describes. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
 
 Limiter at 5 V peak
 -------------------
@@ -349,6 +349,6 @@ No burst at or above the holding amplitude missed its power-good, and no PGOOD r
 The model
 ---------
 
-The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The switches follow the passive table until VRECT passes the hand-over level, and the active table from the drivers' ready delay on, as the early bias sequences them. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
+The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT, with the passive gates held at 0, 0.3 and 0.6 V below their holds. Each passive gate's hold is a state of the model, charged by its replica into the hold capacitance as block runs of the hold chain give them, and the loop reads the table at the hold's present lag. The storage is filled beside the IP's own capacitance and start-up current at VRECT, also from a block run. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The switches follow the passive table until VRECT passes the hand-over level, and the active table from the drivers' ready delay on, as the early bias sequences them. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
 
-Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the model comes early, by 19.8% in the 1.6 V range at tt (model bench of the CI run of commit 25aaefb), because the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which a table measured with settled holds cannot show. This row is listed in signoff/pending.
+Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which the hold state now carries. The model still comes early in the 1.6 V range, by 15.9% at tt and 23.4% at slow_cold, and agrees within 13.3% at fast_hot (model bench of the CI run of commit c69d4cc). In the second to fourth carrier cycles its table gives about 1.5 times the charge that reaches the storage in the transistors. This row is listed in signoff/pending.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases (A and B). The review of the first cut found cases 12 to 16, and the review of the drawn detector and the model found cases 17 to 23, entered at the end of the table. Cases 18 and 19 (detector response and time to VOUT) are still open and are listed in signoff/pending.
+The plan was reviewed before any circuit was drawn. Reviewers who had no part in it worked concrete cases through the plan by hand, and each fault below was then checked against the plan and the kit. The plan carries every fix. A second review of the plan found two more cases (A and B). The review of the first cut found cases 12 to 16, the review of the drawn detector and the model found cases 17 to 23, and the review of the segmented high side found cases 24 to 32, entered at the end of the table. Cases 24 and 28 to 31 are planned and not built yet. Cases 18 and 19 (detector response and time to VOUT) are still open and are listed in signoff/pending.
 
-The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one; cases 17 and 20 to 23 give it at tt, slow_cold and fast_hot, in that order. A dash means that no bench gives a figure for the case yet.
+The figure column gives the result at the typical corner, from the runs named in the README's results table, where a bench prints one; cases 17, 20 to 26 and 32 give it at tt, slow_cold and fast_hot or at their crossings, in that order. A dash means that no bench gives a figure for the case yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 12
      - At 5 V peak the rf nodes overstress the rectifier's gate oxides. The cross-coupled NMOS sees the whole rf swing from gate to drain, and the late turn-off of the active diode spikes rf at each commutation.
      - serious
-     - The stress figure takes the largest |Vgs| and |Vgd| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The architecture then changed (case 17), which lowered the stress but not under 3.3 V. Open and listed.
+     - The stress figure takes the largest \|Vgs\| and \|Vgd\| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The architecture then changed (case 17), which lowered the stress but not under 3.3 V. Open and listed.
      - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
      - stress_v 3.94 V (limit) and 3.52 V (startup) against 3.3 V, missed
    * - 13
@@ -153,3 +153,57 @@ The figure column gives the result at the typical corner, from the runs named in
      - The early bias enables the active diodes at the 1.7 V hand-over level in both ranges.
      - startup_high, passive_high and the threshold mismatch rows, every corner
      - startup_high 0.86 / 1.19 / 0.69 us (startup), passive_high 2.89 / 3.12 / 2.67 V (rectifier_block)
+   * - 24
+     - Each active diode decides 2 to 7 ns late on both edges. At 70 mA and slow_cold the switch turns off 6.5 ns after the current zero with 37 mA flowing backwards, the opposite rf node rises about 1.2 V above VRECT, and in the whole circuit VRECT falls to 1.41 V every half cycle and peaks at 3.549 V.
+     - serious
+     - Planned: both edges timed, the turn-off anticipated by the decision delay held as a time and tracked from the sign of rf - VRECT after each turn-off, per segment, and the turn-on pre-driven and gated on the opposite NMOS being off. Not built yet.
+     - gate_stress, gate_stress_startup, vrect_max, onset_startup_high and clamp_slow_cold, listed; commutation rows of the project's own once the commutation bench becomes a row bench
+     - vrect_max 3.08 / 3.55 / 3.06 V, stress_v 3.94 / 4.30 / 3.97 V (limit, CI run of c69d4cc), missed
+   * - 25
+     - The model's start-up came 19 to 20% early at every corner once the passive holds came, because the holds start at vss and lag VRECT by up to 0.9 V in the first 0.25 us, which a table measured with settled holds does not see.
+     - serious
+     - The hold is a state of the model, from block runs of the hold chain (replica current, node capacitance and coupling, the replica gate as a second state), and the rectifier table is measured at 0, 0.3 and 0.6 V below the hold, read at the hold's present lag. The IP's own capacitance at VRECT and the drivers' ready delay on a rising VRECT were added from block runs too.
+     - model_agreement at every corner; tests/test_model_hold.py against a transistor run of the hold chain on a start-up ramp, within 10%
+     - startup error 15.93 / 23.36 / 13.31% (model, CI run of c69d4cc), missed at tt and slow_cold; hold test within 5.3% of the hold chain run
+   * - 26
+     - CI took 74 to 86 minutes, with one corner at about 13,000 CPU seconds summed over its runs, within 35 minutes of CI's 2-hour limit.
+     - serious
+     - The model's table from seven shorter runs, one per VRECT level with every hold offset, the limit bench's 90 degree and restart runs ended once their onset peaks have passed, the power-up run ended once PGOOD is low after the removal, the start-up runs ended 0.3 us after PGOOD has held through the hand-over; every bench prints its CPU seconds.
+     - the README's CPU table from each issue's CI run; ci_time on the pending list while CI takes over 30 minutes
+     - 45 minutes, 4915 / 5284 / 4443 CPU s a corner (CI run of c69d4cc), ci_time listed
+   * - 27
+     - The records outside CI (crossings, 2.4 V range power-up, burst train, model curves) describe the circuit before the segmented high side.
+     - moderate
+     - Each record is renewed by its make target once the circuit of case 24 holds. The crossings record was renewed on the present circuit.
+     - the records, each naming its commit; records_renewal, listed
+     - crossings renewed on fd5cfa5; the other records still on da94f9c and ff50b3b
+   * - 28
+     - A turn-off offset held as a voltage and moved in fixed steps needs about 2 us to acquire after a 5 V onset, while the onset's current reaches 46 mA within 0.5 us, so the stress stays near 3.7 V in the onset window.
+     - serious
+     - Planned with case 24: the anticipation held as a time, preset at enable from a replica of the decision delay and acquired by halving steps within about six cycles.
+     - the commutation bench's ramp and restart cases, and the limit bench's onset stress, once built
+     - -
+   * - 29
+     - One regulation state for both segments is sixteen times wrong after the clamp flag toggles near 3.45 to 3.65 V peak at slow_cold.
+     - serious
+     - Planned with case 24: a time-valued anticipation, or one state per segment, frozen while the other runs.
+     - the commutation bench with the clamp flag toggled every 2 us, once built
+     - -
+   * - 30
+     - A turn-on timed by a learnt dead time turns the large PMOS on while the opposite NMOS is fully on when the current falls, about 1 V off the storage per commutation.
+     - serious
+     - Planned with case 24: every turn-on waits until the opposite rf node is below the NMOS threshold, with the gate pre-driven to about one threshold below VRECT.
+     - the commutation bench with the drive stepped from 70 to 10 to 2 mA, once built
+     - -
+   * - 31
+     - An anticipation at its target blinds the comparator at the start of every half cycle, when the drop is as small as at its end.
+     - serious
+     - Planned with case 24: the switch stays on until its own comparator has reported forward current once in that half cycle, with a timeout of about a quarter period, and only turn-offs after that arm feed the regulation.
+     - the commutation bench at 10 mA and 70 mA, once built
+     - -
+   * - 32
+     - A whole-circuit run at 3.0 V peak in the 1.6 V range with 2 mA on VOUT, at ff and -20 C, was reported to stop on a time step too small in steady operation, with a singular matrix warned at the passive hold's tap node.
+     - moderate
+     - Not reproduced on the present netlist: the power-up deck and a 20 us run at that crossing ran to their end with KLU and with the sparse solver, and no singular matrix was warned (doc/failures.rst, Stop at ff and -20 C not reproduced). The netlist was not changed.
+     - the whole-circuit power-up at the four crossings of ss and ff with -20 C and 85 C in make crossings, each run to its end
+     - ran to its end at slow_cold, fast_hot, fast_cold and slow_hot (make crossings on fd5cfa5)

@@ -27,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit 592cfed (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations), which ended after 74 minutes with SIGNOFF OPEN for `patch_rectifier.toml`, every failure on the pending list, and SIGNOFF PASS for `pgood.toml`. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it.
+Every figure comes from the CI run of commit c69d4cc (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations), which ended after 45 minutes with SIGNOFF OPEN for `patch_rectifier.toml`, every failure on the pending list, and SIGNOFF PASS for `pgood.toml`. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it. Every figure is the same as in the CI run of commit 592cfed before it, but for model_agreement. The model's start-up comes 15.9% early in the 1.6 V range and 1.7% late in the 2.4 V range at tt, 23.4% and 0.02% early at slow_cold, and 5.5% and 13.3% early at fast_hot (0.440 us against 0.523 us in the 1.6 V range at tt), where the CI run of 592cfed gave 19.75 / 19.51 / 19.16%. It is met at fast_hot and missed at tt and slow_cold, where the 1.6 V range got closer at tt and further off at slow_cold (doc/failures.rst, Model).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure comes from the CI run of commit 592cfed (`.ci/run` with an empty HO
 | limiter_stability | at least 45 deg | 81.71 | 80.33 | 87.83 | limiter_loop | schematic | met |
 | iq | at most 10 uA | 8.653 | - | - | iq | extracted | met |
 | bias_start | at most 1 us | 0.168 | 0.176 | 0.162 | bias_startup | schematic | met |
-| model_agreement | at most 15 % | 19.75 | 19.51 | 19.16 | model | model against extracted | missed at tt, slow_cold, fast_hot, listed |
+| model_agreement | at most 15 % | 15.93 | 23.36 | 13.31 | model | model against extracted | missed at tt, slow_cold, listed |
 | pgood_fall_stretch | at most 2 us (stretch) | 0.185 | 0.173 | 0.197 | rf_removal | extracted | met |
 | passive_low (own) | at least 1.7 V | 2.183 | 2.470 | 1.834 | rectifier_block | schematic | met |
 | passive_high (own) | at least 2.5 V | 2.890 | 3.124 | 2.669 | rectifier_block | schematic | met |
@@ -63,11 +63,11 @@ Every figure comes from the CI run of commit 592cfed (`.ci/run` with an empty HO
 | pgood_response (own) | at most 0.1 us | 0.833 | 1.140 | 0.567 | pgood_response | extracted | missed at tt, slow_cold, fast_hot, listed |
 | rise_low_extracted | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood (`pgood.toml`) | extracted, full | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit 592cfed, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit c69d4cc, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
 Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.63 V and 2.78 V over the last 2 us of the 0 degree onset run, with troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot). At slow_cold the clamp does not hold: the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and the same window gives a lowest cycle mean of 2.33 V, a trough of 1.41 V and a peak of 3.55 V, which misses vrect_max, with VRECT passing 3.3 V and the shunt on within 0.06 ns of it (vrect_max and clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.14 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block), and VOUT carries the load for good 1.75 / 2.74 / 1.17 us after RF onset (vout_ready). signoff notes that the operating point of the rectifier_block deck converged only by ngspice's transient fallback; that deck starts from rest, and its passive figures are the same as before the solver change. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5.9 and 6.8 ns after the current zero (signoff sim of the same circuits outside CI, on commit 16172fb). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
 
-The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. They were made on the circuit before the segmented high side and the shorter load switch release (commits ff50b3b and da94f9c) and have not been renewed for them; the detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
+The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, and the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, each run to its end), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. The crossings record was renewed on commit fd5cfa5, whose circuit is that of the CI run, and it finds the quiescent current over 10 uA at the hot crossings (iq_crossings in signoff/pending). The other records were made on the circuit before the segmented high side and the shorter load switch release (commits ff50b3b and da94f9c) and have not been renewed for them. The detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
 
 ## Commands
 
@@ -75,7 +75,7 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints every figure of the bench and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs, draws the plot, prints the seconds that the install, the layout and extraction, the simulation and the plot took, and then exits with signoff's status, which is non-zero while gate_stress_startup is listed. |
+| `make sim` | Runs the start-up bench at the typical corner, both ranges as parallel runs, prints every figure of the bench and writes `build/startup_tt.png` (VRECT and PGOOD against time). It installs the Python packages it needs, draws the plot, prints the seconds that the install, the layout and extraction, the simulation and the plot took, and then exits with signoff's status, which is non-zero while gate_stress_startup is listed. On a fresh clone of commit c69d4cc with an empty HOME it took 125 s: install 2 s, layout and extraction 5 s, simulation 116 s and plot 2 s. |
 | `make test` | Builds the sizing tables and the detector's layout, runs the unit tests and the rule measurement on the layout, prints `signoff/pending` and runs `signoff run` whole on `signoff/patch_rectifier.toml` and `signoff/pgood.toml`. |
 | `make tables` | Writes the gm/ID, switch and active-diode delay tables to `build/sizing/`. |
 | `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
@@ -126,20 +126,21 @@ The model integrates the averaged loop of the coil and the storage over a rectif
 
 ## CPU time
 
-Elapsed time of each bench at each corner in the CI run of commit 592cfed, read from the time stamps of its run folders. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and two ngspice runs of their own, so at times more runs than cores shared the 8 cores and each time is above that run's CPU time. The whole CI run took 74 minutes from the start of `.ci/run` to its end, of which the rows of `patch_rectifier.toml` took 3562 s and its faults 544 s by signoff's count, against the specification's aim of 30 (signoff/pending, ci_time). The rows ended with the model bench at slow_cold, whose rectifier table runs on ngspice's sparse solver (doc/failures.rst, Sparse fill-in at slow_cold); the whole-circuit runs solve with KLU.
+Elapsed time and CPU seconds of each bench at each corner in the CI run of commit c69d4cc. The elapsed time is read from the time stamps of the bench's run folders. The CPU seconds are summed over the bench's ngspice runs, which each bench prints as cpu_s (the model bench as block_cpu_s for its own block runs), and the CPU budget is that of the architecture for one corner. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and up to three ngspice runs of their own, so at times more runs than cores shared the 8 cores. The whole CI run took 2682 s (45 minutes) from the start of `.ci/run` to its end, of which `make tables` took about 4 minutes, the rows of `patch_rectifier.toml` 2035 s and its faults 384 s by signoff's count, against the specification's aim of 30 minutes (signoff/pending, ci_time). The rows ended with hold_low at fast_hot, which signoff starts only after the benches of the specification's rows.
 
-| Bench | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| startup (two ranges in parallel, shared with the model bench) | 282 s | 364 s | 252 s |
-| power_up (one run, shared with rf_removal) | 1183 s | 1361 s | 876 s |
-| rf_removal (reads the power_up run) | 2 s | 2 s | 1 s |
-| pce (one run) | 1280 s | 1660 s | 1290 s |
-| limit (four runs in parallel) | 1787 s | 1508 s | 1757 s |
-| hold_low | 1420 s | 1357 s | 1303 s |
-| model (block runs, two at a time) | 1961 s | 2266 s | 1947 s |
-| rectifier_block | 485 s | 486 s | 379 s |
-| limiter_block | 142 s | 145 s | 154 s |
-| pgood_response | 28 s | 29 s | 27 s |
-| iq | 33 s | tt alone | tt alone |
-| limiter_loop, bias_startup, load_switch_block | 27 s or less | 28 s or less | 18 s or less |
-| pgood, each of 21 runs (nominal and 20 samples) | 10 s or less | 10 s or less | 10 s or less |
+| Bench | Budget | tt elapsed | tt CPU | slow_cold elapsed | slow_cold CPU | fast_hot elapsed | fast_hot CPU |
+|---|---|---|---|---|---|---|---|
+| startup (two ranges in parallel, read by the model bench too) | 600 s | 163 s | 216 s | 231 s | 282 s | 133 s | 173 s |
+| power_up (one run, read by rf_removal too) | 600 s | 874 s | 690 s | 1078 s | 810 s | 748 s | 584 s |
+| pce (one run) | 400 s | 1077 s | 810 s | 1230 s | 999 s | 963 s | 743 s |
+| limit (four runs in parallel) | 2000 s | 1166 s | 1549 s | 966 s | 1354 s | 928 s | 1365 s |
+| hold_low | 600 s | 738 s | 734 s | 687 s | 685 s | 715 s | 712 s |
+| model (block runs, one at a time beside the start-up runs) | 600 s | 552 s | 514 s | 735 s | 710 s | 488 s | 465 s |
+| rectifier_block | 700 s | 192 s | 191 s | 230 s | 228 s | 196 s | 194 s |
+| limiter_block | 700 s | 66 s | 66 s | 80 s | 80 s | 93 s | 92 s |
+| pgood (nominal and 20 samples) | | 100 s | 95 s | 106 s | 101 s | 98 s | 92 s |
+| pgood_response, iq, limiter_loop, bias_startup, load_switch_block | | 24 s or less each | 50 s | 23 s or less each | 35 s | 17 s or less each | 23 s |
+| rf_removal (reads the power_up run) | | 1 s | | 1 s | | 1 s | |
+| Sum of the corner | | | 4915 s | | 5284 s | | 4443 s |
+
+pce (all three corners), hold_low (all three), power_up (tt and slow_cold) and the model bench (slow_cold) are over their budgets. The pce run cannot start from a precharged storage without moving its figure, and the hold run's fall cannot start earlier without moving its figure at fast_hot (doc/failures.rst, Benches).
