@@ -28,6 +28,16 @@ FIT_WINDOW = (0.1e-6, 0.45e-6)
 SCALES = tuple(round(1.0 + 0.05 * step, 2) for step in range(13))
 
 
+# Rectifier and both active diodes, disabled as before the hand-over, with the top level's wire loads
+DISABLED_RECTIFIER = """xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
+xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
+xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
+xwire_rf1 rf1 0 cparasitic c=120f
+xwire_rf2 rf2 0 cparasitic c=120f
+xwire_ad1 ib_ad1 0 cparasitic c=30f
+xwire_ad2 ib_ad2 0 cparasitic c=30f"""
+
+
 class HoldError(Exception):
     pass
 
@@ -196,13 +206,7 @@ def capacitance_deck(header, netlist, settled, levels=CAPACITANCE_LEVELS):
     node's capacitance to vss and its coupling to VRECT."""
     omega = 2 * math.pi * FREQUENCY
     body = f"""
-xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
-xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
-xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
-xwire_rf1 rf1 0 cparasitic c=120f
-xwire_rf2 rf2 0 cparasitic c=120f
-xwire_ad1 ib_ad1 0 cparasitic c=30f
-xwire_ad2 ib_ad2 0 cparasitic c=30f
+{DISABLED_RECTIFIER}
 vsupply vrect 0 1 ac 0
 erf1 rf1 0 vrect 0 0.5
 erf2 rf2 0 vrect 0 0.5
@@ -236,13 +240,7 @@ def swing_deck(header, netlist):
     """The capacitance run's circuit on a VRECT ramp from rest, the rf nodes swinging as a lossless full-wave
     input of amplitude VRECT."""
     body = f"""
-xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
-xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
-xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
-xwire_rf1 rf1 0 cparasitic c=120f
-xwire_rf2 rf2 0 cparasitic c=120f
-xwire_ad1 ib_ad1 0 cparasitic c=30f
-xwire_ad2 ib_ad2 0 cparasitic c=30f
+{DISABLED_RECTIFIER}
 vsupply vrect 0 pwl(0 0 {SWING_START:.3e} 0 {SWING_START + SWING_RISE:.3e} {SWING_TOP:g})
 brf1 rf1 0 v = max(0, v(vrect) * sin({2 * math.pi * CARRIER_HZ:.10e} * time))
 brf2 rf2 0 v = max(0, -v(vrect) * sin({2 * math.pi * CARRIER_HZ:.10e} * time))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from model import spice
+from model import hold, spice
 
 LEVELS = (0.4, 0.8, 1.2, 1.8, 2.4)
 FREQUENCY = 1e6
@@ -71,14 +71,8 @@ def deck(header, netlist, levels=LEVELS):
     nodes at VRECT/2: the small-signal capacitance at VRECT."""
     omega = 2 * math.pi * FREQUENCY
     body = f"""
-xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
-xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
-xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
-xwire_rf1 rf1 0 cparasitic c=120f
-xwire_rf2 rf2 0 cparasitic c=120f
+{hold.DISABLED_RECTIFIER}
 xwire_vrect vrect 0 cparasitic c=250f
-xwire_ad1 ib_ad1 0 cparasitic c=30f
-xwire_ad2 ib_ad2 0 cparasitic c=30f
 vsupply vrect 0 1 ac 1
 erf1 rf1 0 vrect 0 0.5
 erf2 rf2 0 vrect 0 0.5

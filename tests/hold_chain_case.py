@@ -26,13 +26,7 @@ def ramp_deck(header, netlist):
     """The hold chain and its passive gate, as in the capacitance run, with VRECT ramped from rest."""
     points = " ".join(f"{time:.4e} {level:.4f}" for time, level in RAMP)
     body = f"""
-xrect rf1 rf2 vrect gs1 gs2 gl1 gl2 hold1 hold2 0 rectifier
-xad1 rf1 vrect gs1 gl1 hold1 0 0 ib_ad1 0 active_diode
-xad2 rf2 vrect gs2 gl2 hold2 0 0 ib_ad2 0 active_diode
-xwire_rf1 rf1 0 cparasitic c=120f
-xwire_rf2 rf2 0 cparasitic c=120f
-xwire_ad1 ib_ad1 0 cparasitic c=30f
-xwire_ad2 ib_ad2 0 cparasitic c=30f
+{hold.DISABLED_RECTIFIER}
 
 * VRECT ramped from rest, the rf nodes at their cycle mean
 vsupply vrect 0 pwl({points})
