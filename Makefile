@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/patch_rectifier.toml
 STARTUP_RUN := build/signoff/patch_rectifier.sim.startup/spec/startup/tt
 
-.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings power-up-high model-run bursts yield curves hold-case clean
+.PHONY: all deps tables plots sim layout extracted layout-png test unit signoff crossings limiter-grid power-up-high model-run bursts yield curves hold-case clean
 
 all: tables sim
 
@@ -66,14 +66,28 @@ CROSSINGS := bench/crossings.toml
 SUPPLY_CROSSINGS := slow_cold,slow_cold_low,fast_hot_low,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
 FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot
 PROCESS_TEMPERATURE_CROSSINGS := slow_cold,fast_hot,fast_cold,slow_hot
+LIMITER_CROSSINGS := $(FIXED_CROSSINGS),fast_cold,slow_hot
+CLAMP_CROSSINGS := fast_wcs_hot,fast_wcs_cold,fast_cold
 
 crossings: extracted
 	mkdir -p $(RECORDS)
 	$(PYTHON) bench/crossings_record.py state $(RECORDS)/crossings.state
 	signoff sim $(CROSSINGS) bias_startup load_switch_block --corner $(SUPPLY_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_supply 2>&1 | tee $(RECORDS)/crossings_supply.log
-	signoff sim $(CROSSINGS) pgood limiter_loop rectifier_block limiter_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
+	signoff sim $(CROSSINGS) pgood rectifier_block limiter_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
+	signoff sim $(CROSSINGS) limiter_loop limiter_step --corner $(LIMITER_CROSSINGS) --samples 0 -j 4 --out $(RECORDS)/crossings_limiter 2>&1 | tee $(RECORDS)/crossings_limiter.log
 	signoff sim $(CROSSINGS) power_up rf_removal --corner $(PROCESS_TEMPERATURE_CROSSINGS) -j 4 --out $(RECORDS)/crossings_power_up 2>&1 | tee $(RECORDS)/crossings_power_up.log
-	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_power_up --output doc/crossings.rst
+	signoff sim $(CROSSINGS) limit clamp_range --corner $(CLAMP_CROSSINGS) -j 2 --out $(RECORDS)/crossings_clamp 2>&1 | tee $(RECORDS)/crossings_clamp.log
+	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_limiter --run $(RECORDS)/crossings_power_up --run $(RECORDS)/crossings_clamp --output doc/crossings.rst
+
+# The limiter's loop and stepped clamp at every combination of process, passives and temperature
+LIMITER_GRID := bench/limiter_grid.toml
+GRID_CORNERS := tt,slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,slow_bcs_hot,fast_cold,slow_hot,typical_bcs_cold,typical_bcs,typical_bcs_hot,typical_cold,typical_hot,typical_wcs_cold,typical_wcs,typical_wcs_hot,slow_bcs,slow_typical_cold,slow_typical,slow_typical_hot,slow,fast,fast_typical_cold,fast_typical,fast_typical_hot,fast_wcs
+
+limiter-grid: deps
+	mkdir -p $(RECORDS)
+	$(PYTHON) bench/crossings_record.py state $(RECORDS)/limiter_grid.state
+	signoff sim $(LIMITER_GRID) limiter_loop limiter_step --corner $(GRID_CORNERS) --samples 0 -j 8 --out $(RECORDS)/limiter_grid 2>&1 | tee $(RECORDS)/limiter_grid.log
+	$(PYTHON) bench/crossings_record.py grid --config $(LIMITER_GRID) --state $(RECORDS)/limiter_grid.state --run $(RECORDS)/limiter_grid --output doc/limiter_grid.rst
 
 power-up-high: extracted
 	mkdir -p $(RECORDS)

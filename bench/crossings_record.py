@@ -384,6 +384,70 @@ def crossings_record(config, runs, state, now_state, root):
     return "\n".join(text), misses
 
 
+def grid_record(config, runs, state, now_state, root):
+    rows, corners, benches = load_config(config, root)
+    values, figures, failures = {}, {}, {}
+    for folder in runs:
+        print(f"record: reading {folder}")
+        values.update(read_values(folder))
+        run_figures, run_failures = read_log(f"{folder}.log", set(benches))
+        figures.update(run_figures)
+        failures.update(run_failures)
+    ran = {}
+    for bench, where in list(figures) + list(failures):
+        ran.setdefault(bench, set()).add(where)
+    judged = [row for row in rows if row["figure"].partition(".")[0] in ran
+              and not row.get("samples") and not row.get("stretch")]
+    if not judged:
+        raise RecordError("no row of the specification or of the project is printed by these runs")
+
+    # One line a corner, in the order of the configuration
+    places = set().union(*ran.values())
+    unknown = places - {corner["name"] for corner in corners}
+    if unknown:
+        raise RecordError(f"runs at {', '.join(sorted(unknown))} are not at a corner of {config}")
+    lines, misses = [], []
+    for corner in corners:
+        if corner["name"] not in places:
+            continue
+        cells = [corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['temp']} C"]
+        for row in judged:
+            bench = row["figure"].partition(".")[0]
+            value = values.get((row["name"], corner["name"]))
+            if corner["name"] not in ran[bench]:
+                cells.append("not run")
+            elif value is None:
+                cells.append("no value, missed")
+                reason = failures.get((bench, corner["name"]), f"{row['figure']} was not printed")
+                misses.append(f"{row['name']} at {corner['name']}: no value ({reason}).")
+            else:
+                verdict = "met" if meets(row, value) else "missed"
+                cells.append(f"{number(value)} {verdict}")
+                if verdict == "missed":
+                    misses.append(f"{row['name']} at {corner['name']}: {number(value)} against {limit_text(row)}.")
+        lines.append(cells)
+
+    text = header("Limiter over process, passives and temperature", "limiter-grid")
+    text += ["The limiter's loop-gain and stepped-clamp testbenches are run at every combination of process "
+             "(tt, ss, ff), passives (bcs, typical, wcs) and temperature (-20, 27 and 85 C), outside CI. "
+             "Both testbenches set their own supply and feed the limiter through the envelope equivalent of the "
+             "rectifier and the coil.", ""]
+    text += ["Rows", "----", ""]
+    text += table(["Row", "Figure", "Limit", "Origin", "What it holds"],
+                  [[row["name"], row["figure"], limit_text(row), row["origin"], row.get("about", "")] for row in judged]) + [""]
+    text += ["Results", "-------", ""]
+    text += table(["Corner", "Process", "Passives", "Temperature", *[row["name"] for row in judged]], lines) + [""]
+    if misses:
+        text += ["Every miss is listed below.", ""]
+        text += [f"- {miss}" for miss in misses] + [""]
+    else:
+        text += ["Every row is met at every corner.", ""]
+    text += ["Runs", "----", ""]
+    text += [provenance(state, now_state, runs), ""]
+    text += [f"The runs are in {listing(shown_folder(folder, 'limiter-grid') for folder in runs)}. You renew this record with ``make limiter-grid``.", ""]
+    return "\n".join(text), misses
+
+
 def waveform_detail(folder):
     """Highest VOUT, and lowest cycle-mean VRECT from the first PGOOD rise on, of a power-up run, or None."""
     try:
@@ -482,7 +546,7 @@ def main(argv):
     commands = parser.add_subparsers(dest="command", required=True)
     state_command = commands.add_parser("state", help="write the commit and work tree state before the runs")
     state_command.add_argument("state")
-    for name in ("crossings", "power-up-high"):
+    for name in ("crossings", "power-up-high", "grid"):
         record_command = commands.add_parser(name, help=f"write the record of make {name}")
         record_command.add_argument("--config", required=True)
         record_command.add_argument("--state", required=True)
@@ -498,7 +562,7 @@ def main(argv):
             return 0
         state = read_state(arguments.state)
         now_state = tree_state(root)
-        write = crossings_record if arguments.command == "crossings" else power_up_record
+        write = {"crossings": crossings_record, "power-up-high": power_up_record, "grid": grid_record}[arguments.command]
         text, misses = write(arguments.config, arguments.run, state, now_state, root)
     except RecordError as error:
         print(f"crossings_record.py: {error}", file=sys.stderr)

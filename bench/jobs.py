@@ -45,6 +45,15 @@ JOBS = {
                            "strap_high": 1, "held_rate": "1u"},
         },
     },
+    # Steady clamp below 5 V peak, from the lightest clamp at 3.3 V up, each read over its last 2 us
+    "clamp_range": {
+        "deck": "bench/limit.sp",
+        "runs": {
+            "clamp_3v3": {"amplitude": 3.3, "stop_time": "3.5u"},
+            "clamp_3v6_high": {"amplitude": 3.6, "stop_time": "3.5u", "strap_high": 1},
+            "clamp_4v2": {"amplitude": 4.2, "stop_time": "3.5u"},
+        },
+    },
 }
 
 

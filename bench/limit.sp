@@ -2,17 +2,17 @@ Limiter at 5 V peak, one onset
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 
-* Onset phase, onset time, precharge, range and length of the run
+* Amplitude, onset phase, onset time, precharge, range and length of the run
 * The onset at 0 degrees runs 4.5 us, and its last 2 us are read as steady clamp. The onset at
 * 90 degrees and the restart from a 2.5 V precharge end at 0.75 us, once their onset peaks have passed
 * (within 0.25 us of onset at tt and slow_cold). Steady clamp is read in the 0 degree run alone,
 * which also holds the largest stress at tt and slow_cold.
 * strap_high = 1 moves the RANGE strap from vss to VRECT, and held_rate = 1u then ends the run
 * once PGOOD has been high for 1 us.
-.param phase=0 onset=10n precharge_current=0 stop_time=4.5u strap_high=0 held_rate=0
+.param amplitude=5.0 phase=0 onset=10n precharge_current=0 stop_time=4.5u strap_high=0 held_rate=0
 
 * Source and bench loads, VOUT unloaded
-xsource rf1 rf2 coil_source amplitude=5.0 phase={phase} onset={onset}
+xsource rf1 rf2 coil_source amplitude={amplitude} phase={phase} onset={onset}
 xdut rf1 rf2 vrect vout pgood range vref 0 patch_rectifier
 rstrap_low range 0 {1e-3 + 1e12 * strap_high}
 rstrap_high range vrect {1e12 - (1e12 - 1e-3) * strap_high}

@@ -1,4 +1,4 @@
-Limiter loop gain at 1 mA and at the full clamp current, unloaded and loaded
+Limiter loop gain from 1 mA to the full clamp current, unloaded and loaded
 .include ../circuit/bias.sp
 .include ../circuit/limiter.sp
 
@@ -35,52 +35,26 @@ Cclamp clamp 0 20f
 .control
 set num_threads=1
 
-* Four operating points: 1 mA and 48 mA of shunt current, the largest steady sink at 5 V peak,
-* each without and with 2 mA in a resistor, which damps as the product's load does.
-let margin = 180
+* Shunt currents from 1 mA to 48 mA, the largest steady sink at 5 V peak, and the two ends again with
+* 2 mA in a resistor, which damps as the product's load does
+* Each op opens a new plot, so the search keeps its values in the const plot.
+setplot const
+compose targets values 1m 2m 5m 15m 48m 1m 48m
+compose loads values 0 0 0 0 0 2m 2m
 let point = 0
-while point < 4
-  if point = 0
-    let target = 1m
-    let load_now = 0
-    set label = "1 mA, unloaded"
-    set level_name = "vrect_1ma_v"
-    set unity_name = "unity_1ma_mhz"
-    set margin_name = "margin_1ma_deg"
-  end
-  if point = 1
-    let target = 1m
-    let load_now = 2m
-    set label = "1 mA, 2 mA of load"
-    set level_name = "vrect_1ma_loaded_v"
-    set unity_name = "unity_1ma_loaded_mhz"
-    set margin_name = "margin_1ma_loaded_deg"
-  end
-  if point = 2
-    let target = 48m
-    let load_now = 0
-    set label = "48 mA, unloaded"
-    set level_name = "vrect_48ma_v"
-    set unity_name = "unity_48ma_mhz"
-    set margin_name = "margin_48ma_deg"
-  end
-  if point = 3
-    let target = 48m
-    let load_now = 2m
-    set label = "48 mA, 2 mA of load"
-    set level_name = "vrect_48ma_loaded_v"
-    set unity_name = "unity_48ma_loaded_mhz"
-    set margin_name = "margin_48ma_loaded_deg"
-  end
+let margin = 1000
+let failed = 0
+foreach name 1ma 2ma 5ma 15ma 48ma 1ma_loaded 48ma_loaded
+  let target = targets[point]
+  let load_now = loads[point]
   if load_now > 0
     alter Rload = 1.3k
   else
     alter Rload = 1e12
   end
-  echo "run: operating point at $label"
+  echo "run: operating point at $name"
 
   * set the envelope for the target current by bisection
-  * Each op opens a new plot, so the search keeps its values in the const plot.
   let supply_low = 2.3 + 31 * load_now
   let supply_high = 3.2 + 31 * (load_now + target)
   let step = 0
@@ -102,39 +76,56 @@ while point < 4
   let shunt_ma = @n.xlim.xms.nsg13_hv_nmos[ids] * 1e3
   echo "shunt current $&shunt_ma mA at VRECT $level V"
   if abs(error) < 1e-2 * target
-    echo "$level_name = $level"
+    echo "vrect_{$name}_v = $level"
   else
-    echo "the search missed $label"
-    let margin = -1000
+    echo "the search missed $name"
+    let failed = failed + 1
   end
 
   * loop gain from the injection at sense back to vrect
+  * A margin is read only where the loop is negative feedback above unity at the lowest frequency,
+  * because the phase of an inverted loop crosses unity above 0 deg and would read as over 180 deg.
   ac dec 40 1k 1g
   let gain = db(-v(vrect) / v(sense))
   let phase = 180 / pi * cph(-v(vrect) / v(sense))
+  let low_gain = real(-v(vrect)[0] / v(sense)[0])
+  set low_gain = "$&low_gain"
   let crossing_hz = -1
   let crossing_phase_deg = -1000
   meas ac crossing_hz when gain=0 fall=last
   meas ac crossing_phase_deg find phase when gain=0 fall=last
-  if (crossing_hz > 0) & (crossing_phase_deg > -1000)
-    let unity_mhz = crossing_hz / 1e6
-    let point_margin = 180 + crossing_phase_deg
-    echo "$unity_name = $&unity_mhz"
-    echo "$margin_name = $&point_margin"
-    set point_margin = "$&point_margin"
-    setplot const
-    if $point_margin < margin
-      let margin = $point_margin
-    end
+  set crossing_hz = "$&crossing_hz"
+  set crossing_phase_deg = "$&crossing_phase_deg"
+  setplot const
+  echo "loop_gain_{$name} = $low_gain"
+  if $low_gain <= 0
+    echo "the loop is inverted at 1 kHz at $name (loop gain $low_gain), so it is positive feedback"
+    let failed = failed + 1
   else
-    echo "no unity-gain crossing at $label"
-    setplot const
-    let margin = -1000
+    if $low_gain <= 1
+      echo "the loop gain is below unity at 1 kHz at $name, so it never crosses unity"
+      let failed = failed + 1
+    else
+      if ($crossing_hz > 0) & ($crossing_phase_deg > -1000)
+        let unity_mhz = $crossing_hz / 1e6
+        let point_margin = 180 - abs($crossing_phase_deg)
+        echo "unity_{$name}_mhz = $&unity_mhz"
+        echo "margin_{$name}_deg = $&point_margin"
+        if point_margin < margin
+          let margin = point_margin
+        end
+      else
+        echo "no unity-gain crossing at $name"
+        let failed = failed + 1
+      end
+    end
   end
   let point = point + 1
 end
-if margin > -1000
+if failed = 0
   echo "phase_margin_deg = $&margin"
+else
+  echo "phase_margin_deg not printed: $&failed of the operating points gave no margin"
 end
 
 * Print the run's CPU time

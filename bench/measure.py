@@ -347,11 +347,12 @@ def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAM
     return float(time[on[0]] - passes[0])
 
 
-# Steady clamp is read over the last 2 us of the 0 degree onset run, and the 2.4 V range's start-up from
-# the onset of its own run
+# Steady clamp is read over the last 2 us of the 0 degree onset run (its lowest cycle mean, trough, peak
+# and the spread of its cycle means), and the 2.4 V range's start-up from the onset of its own run
 CLAMP_WINDOW_S = 2e-6
 LIMIT_ONSET_S = 10e-9
 LIMIT_RUNS = ("onset0", "onset90", "restart", "high")
+CLAMP_RANGE_RUNS = ("clamp_3v3", "clamp_3v6_high", "clamp_4v2")
 
 
 def clamp_levels(time, vrect, window=CLAMP_WINDOW_S):
@@ -375,6 +376,7 @@ def bench_limit(folder):
             delays.append(delay)
         if run == "onset0":
             mean, trough, peak = clamp_levels(time, vrect)
+            spread = envelope_swing(time, vrect, CLAMP_WINDOW_S)
         if run == "high":
             rise = startup_time(time, waves["pgood"], vrect)
             onset_startup = None if rise is None else rise - LIMIT_ONSET_S
@@ -383,11 +385,25 @@ def bench_limit(folder):
     report("vrect_clamp_mean_v", mean)
     report("vrect_clamp_trough_v", trough)
     report("vrect_clamp_peak_v", peak)
+    report("vrect_clamp_spread_v", spread)
     report("onset_startup_high_us", onset_startup, 1e6)
     if delays:
         report("clamp_delay_ns", max(delays), 1e9)
     else:
         print("note: clamp_delay_ns not printed, VRECT stayed below 3.3 V in every run")
+
+
+def bench_clamp_range(folder):
+    spreads, peaks = [], []
+    for run in CLAMP_RANGE_RUNS:
+        waves = load(folder / run / "limit.dat")
+        time, vrect = waves["time"], waves["vrect"]
+        spread = envelope_swing(time, vrect, CLAMP_WINDOW_S)
+        print(f"{run}: cycle means of VRECT spread over {spread:.4f} V, peak {numpy.max(vrect):.4f} V")
+        spreads.append(spread)
+        peaks.append(float(numpy.max(vrect)))
+    report("clamp_range_spread_v", max(spreads))
+    report("clamp_range_max_v", max(peaks))
 
 
 BENCHES = {
@@ -396,6 +412,7 @@ BENCHES = {
     "rf_removal": bench_rf_removal,
     "hold_low": bench_hold_low,
     "limit": bench_limit,
+    "clamp_range": bench_clamp_range,
 }
 
 

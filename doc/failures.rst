@@ -236,6 +236,9 @@ Stop at ff and -20 C not reproduced
 Precharged efficiency run
    The pce run was tried from a storage brought to 2.4 V by a supply of at most 5 mA, with the amplitude seeded at 3.34101 V, which is what the secant steps reach from rest at tt. VRECT came within 0.6 mV of 2.4 V without a secant step. With the drive doubled at onset and brought back to the seed over 0.2 us to ring up the coil, VRECT overshot to 2.67 V, and the efficiency was 83.87% over carrier cycles 18 to 38 and 83.39% over cycles 48 to 68. Without the doubled drive, and with the supply held until 0.8 us, it was 83.94% over cycles 30 to 50 (487 s). The run from rest gives 83.98% over cycles 48 to 68 (703 s). All four runs are decks run by hand at tt, outside CI, on the working tree of this issue. The precharged start does not reach the state that the run from rest has at its window, so the pce run still starts from rest.
 
+Loop bench read an inverted loop as a margin
+   The limiter_loop bench kept the smallest margin of its operating points and started it at 180 deg. A loop that is inverted at DC crosses unity with its phase above 0 deg, which read as a margin of 211 to 310 deg and never lowered the figure, so the bench printed 180 deg at fast_wcs_cold and fast_wcs_hot and hid the 1 mA point behind the 48 mA point at fast_cold (make crossings on commit fd5cfa5). The bench now reads the loop gain at 1 kHz first, prints no margin where it is not positive and above unity, takes the margin as 180 deg less the phase at crossover in magnitude, and runs 1, 2, 5, 15 and 48 mA unloaded and 1 and 48 mA with 2 mA of load.
+
 Layout
 ------
 

@@ -323,3 +323,25 @@ def test_a_later_commit_with_the_same_circuit_is_not_a_change():
     text = record.provenance(state(), later, [])
     assert "circuit/ changed" not in text
     assert "circuit/ changed after the runs started." in record.provenance(state(), dict(later, digest="other"), [])
+
+
+def test_grid_record_has_a_line_a_corner_and_lists_misses(project):
+    run = project / "run"
+    make_run(run, [("bias_start", "slow_cold", 0.245), ("bias_start", "fast_hot_low", 1.8), ("rise_low", "tt", 1.61)],
+             ["bias_startup slow_cold: settle_us=0.245", "bias_startup fast_hot_low: settle_us=1.8",
+              "pgood tt: rise_low_v=1.61", "pgood slow_cold: ngspice: ERROR: timestep too small"])
+    text, misses = record.grid_record(project / "crossings.toml", [str(run)], state(), state(), project)
+    assert "tt            tt       typical   27 C         not run     1.61 met" in text
+    assert "slow_cold     ss       wcs       -20 C        0.245 met   no value, missed" in text
+    assert "fast_hot_low  ff       bcs       85 C         1.8 missed  not run" in text
+    assert misses == ["rise_low at slow_cold: no value (ngspice: ERROR: timestep too small).",
+                      "bias_start at fast_hot_low: 1.8 against at most 1 us."]
+    assert "rise_low_mismatch" not in text
+    assert "make limiter-grid" in text
+
+
+def test_grid_record_rejects_a_run_off_the_corners(project):
+    run = project / "run"
+    make_run(run, [("bias_start", "nokit_corner", 0.3)], ["bias_startup nokit_corner: settle_us=0.3"])
+    with pytest.raises(record.RecordError):
+        record.grid_record(project / "crossings.toml", [str(run)], state(), state(), project)

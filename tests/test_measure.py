@@ -210,6 +210,58 @@ def test_limit_bench_prints_the_clamp_levels(tmp_path, capsys):
     assert figure(out, "vrect_clamp_trough_v") == pytest.approx(2.40, abs=2e-3)
 
 
+def test_limit_bench_prints_the_spread_of_a_relaxing_clamp(tmp_path, capsys):
+    # cycle means swinging 0.2 V peak to peak at 4.5 MHz, as a clamp that lets go and arms again
+    vrect = 2.65 + 0.1 * numpy.sin(2 * numpy.pi * 4.5e6 * TIME) + 0.15 * numpy.cos(4 * numpy.pi * measure.CARRIER_HZ * TIME)
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3, vrect=vrect)
+    measure.bench_limit(tmp_path)
+    spread = figure(capsys.readouterr().out, "vrect_clamp_spread_v")
+    assert 0.15 < spread < 0.21
+
+
+def test_limit_bench_prints_no_spread_for_a_settled_ripple(tmp_path, capsys):
+    vrect = 2.65 + 0.15 * numpy.cos(4 * numpy.pi * measure.CARRIER_HZ * TIME)
+    write_limit(tmp_path, numpy.clip(TIME / 1e-6, 0, 1) * 10e-3, vrect=vrect)
+    measure.bench_limit(tmp_path)
+    assert figure(capsys.readouterr().out, "vrect_clamp_spread_v") == pytest.approx(0.0, abs=0.01)
+
+
+def write_clamp_range(path, relaxing=None):
+    for run in measure.CLAMP_RANGE_RUNS:
+        vrect = 2.6 + 0.1 * numpy.cos(4 * numpy.pi * measure.CARRIER_HZ * TIME)
+        if run == relaxing:
+            vrect = vrect + 0.2 * numpy.sin(2 * numpy.pi * 4.5e6 * TIME)
+        rows = "\n".join(f" {t:.6e} {v:.6f}" for t, v in zip(TIME, vrect))
+        (path / run).mkdir()
+        (path / run / "limit.dat").write_text(" time v(vrect)\n" + rows + "\n")
+
+
+def test_clamp_range_prints_the_worst_spread_in_any_run(tmp_path, capsys):
+    for relaxing in (measure.CLAMP_RANGE_RUNS[0], measure.CLAMP_RANGE_RUNS[-1]):
+        folder = tmp_path / relaxing
+        folder.mkdir()
+        write_clamp_range(folder, relaxing)
+        measure.bench_clamp_range(folder)
+        out = capsys.readouterr().out
+        assert 0.3 < figure(out, "clamp_range_spread_v") < 0.42
+        assert figure(out, "clamp_range_max_v") == pytest.approx(2.9, abs=0.01)
+
+
+def test_clamp_range_of_settled_runs(tmp_path, capsys):
+    write_clamp_range(tmp_path)
+    measure.bench_clamp_range(tmp_path)
+    out = capsys.readouterr().out
+    assert figure(out, "clamp_range_spread_v") == pytest.approx(0.0, abs=0.01)
+    assert figure(out, "clamp_range_max_v") == pytest.approx(2.7, abs=1e-3)
+
+
+def test_clamp_range_fails_without_a_run(tmp_path):
+    write_clamp_range(tmp_path)
+    (tmp_path / measure.CLAMP_RANGE_RUNS[1] / "limit.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_clamp_range(tmp_path)
+
+
 def test_limit_bench_rejects_a_stale_shunt_current(tmp_path):
     write_limit(tmp_path, constant(7.5e-3))
     with pytest.raises(measure.MeasureError):
