@@ -26,35 +26,39 @@ XCT sense tap cap_cmim w=29.2u l=29.2u $ 1.28 pF
 XCB tap vss cap_cmim w=31u l=31u $ 1.44 pF: same ratio as the resistors
 
 * error amplifier
-XMD y tap tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: weak inversion at 0.5 uA
-XMR vrect vref tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
+XMD y tap tail vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 16/1 um: wide, so the slope-boosted tail of an onset switches over within a few tens of mV of tap
+XMR mirror vref tail vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as XMD
 XRS tail vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: 0.5 uA of tail without the bias
 XNB ibias ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1 um: 250 nA at 0.62 V, like the other bias consumers
 XNT tail ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 250 nA more tail once the bias runs
-XNA tail armed vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/1 um: about 75 uA of tail while armed, none while idle
-XPD y y vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/0.5 um: mirror input
-XPM gate y vrect vrect sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 100 times XPD: a few mA, lifts 40 pF by 1 V within about 10 ns at onset
+XNA tail armed vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 um: about 17 uA of tail while armed, which sets the loop gain, none while idle
+XPD y y vrect vrect sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 5/0.5 um: mirror input
+XPM gate y vrect vrect sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 20 times XPD: the loop crosses near 5.5 MHz with 60 deg or more
 
-* mirror release
-* Bleed y while armed, so the pull-up stops within about 10 ns once the tap falls and no charge is
-* left on the gate. Tie y to vrect while disarmed, so XPM stays off at idle.
-XPS bleed hold vrect vrect sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um switch, small against XRY
-XRY bleed y vss rhigh w=1u l=13.6u b=0 $ 20 kohm: 30 uA of pair current before XPM conducts
-XPY y armed vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+* balance load
+* XMR's current is mirrored 1:1 onto y, so XPD carries only the pair's difference. The level is then
+* set by the tap against VREF and by the gate's DC current through XRG, not by the tail current, and
+* it stays above the arm detector's trip at every corner.
+XPR mirror mirror vrect vrect sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: stays saturated at XPD's drop
+XPO y mirror vrect vrect sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XPR
+XPY y armed vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um: holds XPM off while disarmed
 
 * slope boost
 * Mirror the displacement current of a small capacitor into both tails, so the amplifier and the
-* arm detector are fast while VRECT rises and draw nothing while it is flat.
+* arm detector are fast while VRECT rises and draw nothing while it is flat. The amplifier's share
+* flows only while armed, so a start-up ramp does not pay for it.
 XCE vrect slope cap_cmim w=14u l=14u $ 0.29 pF: 15 uA at 50 V/us
 XNC slope slope vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/1 um: mirror input
-XNE tail slope vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 16 times: 240 uA of tail at a 50 V/us onset
-XNE2 arm_tail slope vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 times: 60 uA
+XNE tail slope boost vss sg13_hv_nmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ 48 times: 0.7 mA of tail at a 50 V/us onset
+XNS boost armed vss vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20/0.6 um: passes the boost while armed
+XRN boost vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: holds the node at vss while disarmed, because left floating it stalls the time step
+XNE2 arm_tail slope vss vss sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 times: 90 uA, so a 5 V onset arms near 2.2 V
 
 * arm detector
 * A pair of its own compares the tap with VREF, because the amplifier's tail grows once armed and
 * would then hold the arm.
-XMA sensing tap arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
-XMB vrect vref arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMD
+XMA sensing tap arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/1 um: weak inversion at 0.5 uA
+XMB vrect vref arm_tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMA
 XRT2 arm_tail vss vss rhigh w=0.5u l=338u b=0 $ 1 Mohm: 0.5 uA
 XPB sensing sensing vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/0.5 um: mirror input
 XPA arm sensing vrect vrect sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 times: arms with the tap 30 to 50 mV below VREF

@@ -132,7 +132,7 @@ The figure column gives the result at the typical corner, from the runs named in
    * - 20
      - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
      - serious
-     - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 20 kohm bleed on the mirror node lets the gate go as soon as VRECT is back under its level, so no charge is held on the shunt gate after the first peak.
+     - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 1:1 mirror of the reference side's current pulls the mirror node up as soon as the tap is back under VREF, so no charge is held on the shunt gate after the first peak.
      - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
      - onset_startup_high 0.74 / 1.12 / 0.46 us, missed; lowest steady cycle mean 2.63 / 2.33 / 2.78 V (limit, CI run of 592cfed); at slow_cold the clamp collapses each half cycle (clamp_slow_cold, listed)
    * - 21
@@ -207,3 +207,9 @@ The figure column gives the result at the typical corner, from the runs named in
      - Not reproduced on the present netlist: the power-up deck and a 20 us run at that crossing ran to their end with KLU and with the sparse solver, and no singular matrix was warned (doc/failures.rst, Stop at ff and -20 C not reproduced). The netlist was not changed.
      - the whole-circuit power-up at the four crossings of ss and ff with -20 C and 85 C in make crossings, each run to its end
      - ran to its end at slow_cold, fast_hot, fast_cold and slow_hot (make crossings on fd5cfa5)
+   * - 33
+     - At ff with worst-case passives the level sat in the arm's trip band and the clamp relaxed (3.89 V at 5 V peak).
+     - serious
+     - A 1:1 mirror balances the pair, so the tail no longer sets the level.
+     - make limiter-grid
+     - -

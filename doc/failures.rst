@@ -173,6 +173,18 @@ One capacitor over the kit's area limit
 Clamp level above the plan
    The steady cycle mean at 5 V peak is 2.59 to 2.81 V and the peak 2.69 to 2.92 V over the three corners, against about 2.55 V and 2.7 V in the plan (limiter_block on the segmented high side before integration). The regulation point sits up to 80 mV of tap above VREF, from the bleed's dead zone, and the divider cannot be lowered further, because the arm detector would then arm at idle, where the tap is 72 mV below VREF at 2.4 V. The limiter also draws 4.5 uA at ff and 85 C at 2.4 V (1.8 uA at tt), because the arm node sits near the hold inverter's threshold there.
 
+Clamp relaxed with fast transistors and worst-case passives
+   At ff and 85 C with worst-case passives the clamp did not regulate at 5 V peak. VRECT peaked at 3.89 V, and its cycle mean swung from 2.47 V to 2.86 V at about 4.5 MHz (limit, fast_wcs_hot, outside CI). The amplifier's balance was set by XNA's armed tail, 70 to 100 uA with its gate at VRECT, against the 30 uA that the 20 kohm bleed of the mirror node took before XPM conducted. The level at 1 mA of shunt current therefore ran from 2.50 V at fast_wcs_hot to 2.72 V at fast_hot (limiter_loop), and at fast_wcs_hot, fast_wcs_cold and fast_cold it sat in the arm detector's trip band, 30 to 50 mV of tap below VREF. There the arm's analog path made the loop positive feedback, the arm let go, XMH grounded the shunt gate and VRECT climbed until the clamp armed again. The loop bench printed 180 deg at those crossings, because it started its smallest margin at 180 deg and a loop that is inverted at DC reads over 180 deg. The bleed is replaced by a 1:1 mirror of XMR's current onto the mirror node, so XPD carries only the pair's difference and the tail no longer sets the level, and the loop bench now rejects an inverted loop or one that never crosses unity. The amplifier's slope boost now flows only while armed, through a switch whose source node is held at vss by 1 Mohm, because a floating node there stopped the hold run at fast_hot on a time step too small at 0.41 us (hold_low, outside CI). The three attempts below led to the present sizes. Their figures come from the limiter_loop and limiter_step decks at the 27 combinations of process, passives and temperature and from the limit and startup decks at tt, slow_cold and fast_hot, all run by hand outside CI on the working tree of this change.
+
+Balanced mirror with the 100 times output (limiter, first attempt)
+   With the 1:1 mirror and XPM still 100 times XPD, the loop crossed at 10 to 20 MHz with 1 to 12 deg of margin (limiter_loop at tt, slow_cold, fast_hot, fast_cold and fast_wcs_hot), because the balanced pair doubled the gain and XPD's small standing current left a slow pole on the mirror node. XPD five times wider, for 20 times, gave 59 to 77 deg at all 27 combinations of process, passives and temperature, but the 5 V onset peak rose from 3.08 V to 3.18 V and the stress from 3.94 V to 4.06 V at tt (limit). The amplifier now acts only once the tap passes VREF, where the bleed had let the slope-boosted tail drive XPM while the tap was still 35 mV below it.
+
+Lower gate DC current (second attempt)
+   A 20 kohm gate resistor cut the gate's DC current, and the level came within 75 mV of the VREF point at every corner. With a 16/1 um pair, a 17 uA armed tail and a 48 times slope boost that flows only while armed, the onset peak fell to 3.07 V at tt and the stress to 3.90 V. But the gate then rode up on its coupling capacitors during a start-up ramp, before XMH has a supply, and the shunt drew 0.75 to 1.6 mA there against 25 to 48 uA (limiter_block). In the 2.4 V range at 3.0 V peak the clamp also took the overshoot's charge, VRECT sagged to 2.35 V and PGOOD came at 1.09 us against 0.69 us at fast_hot (startup), which put model_agreement at 37% there. The gate resistor stays at 5 kohm.
+
+Tap compensated for its load (third attempt)
+   The tap reads about 4% below the resistors' ratio at the carrier, because about 0.1 pF of gate and wire load hangs on it. A 1.38 pF top capacitor, which restores the ratio, brought the onset peak to 3.00 V at tt, but the clamp then caught the 3.0 V start-up's overshoot at fast_hot and PGOOD of the 2.4 V range came at 1.15 us. With 1.6 pF the cycle mean at 5 V peak fell to 2.45 V, because the amplifier then regulates the ripple's peaks. The top capacitor stays at 1.28 pF. The arm detector's slope boost was raised instead, from 4 to 6 times, so a 5 V onset arms near 2.2 V instead of 2.28 V and releases the shunt gate earlier. 8 times gave an onset peak of 3.02 V, but after the restart from 2.5 V at tt the first switch-over to the large PMOS segments pulled VRECT to 1.48 V, the arm let go, and the second switch-over left a stress of 4.05 V (limit restart run).
+
 Early bias
 ----------
 

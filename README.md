@@ -79,7 +79,8 @@ You need the `signoff` command on the PATH, with ngspice and the IHP SG13G2 kit 
 | `make test` | Builds the sizing tables and the detector's layout, runs the unit tests and the rule measurement on the layout, prints `signoff/pending` and runs `signoff run` whole on `signoff/patch_rectifier.toml` and `signoff/pgood.toml`. |
 | `make tables` | Writes the gm/ID, switch and active-diode delay tables to `build/sizing/`. |
 | `make layout` | Draws the detector into `build/layout/pgood.gds`. `make extracted` also extracts it with `signoff extract` and writes the whole-circuit netlist with the small couplings moved to ground, which every whole-circuit bench needs. `make layout-png` renews `doc/pgood_layout.png`. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges, and the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, and writes `doc/crossings.rst`. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges, the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, and the limit bench with the clamp at 3.3 V, 3.6 V and 4.2 V peak at the three fast crossings where the first limiter relaxed, and writes `doc/crossings.rst`. |
+| `make limiter-grid` | Runs the limiter's loop and stepped-clamp testbenches at the 27 combinations of process (tt, ss, ff), passives (bcs, typical, wcs) and temperature (-20, 27 and 85 C), and writes `doc/limiter_grid.rst`. It takes a few minutes. |
 | `make power-up-high` | Runs the 2.4 V range power-up at 3.0 V and 3.3 V peak with 2 mA at three corners and writes `doc/power_up_high.rst`. It takes about an hour. |
 | `make yield` | Measures the detector's offset and divider spreads from 20 mismatch samples each at three corners, draws 10^5 detectors and writes `doc/yield.rst` and `doc/yield.png`. |
 | `make bursts` | Runs the model bench with the active switches tabulated at three corners (`make model-run`), then a burst train of 10^4 bursts in each range on the tt parameters, and writes `doc/bursts.rst` and `doc/bursts.png`. |
@@ -103,7 +104,7 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 
 The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_active, a development bench that CI does not run). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
 
-The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.6 V, above the 2.4 V range's rising threshold. A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
+The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.7 V, above the 2.4 V range's rising threshold. The amplifier's input pair is balanced by a 1:1 mirror of its reference side, so the level is set by the divider tap against VREF and by the gate's DC current, not by the tail current, and it stays above the arm detector's trip. The loop keeps 60 deg or more from 1 mA to 48 mA of shunt current at every combination of process, passives and temperature (doc/limiter_grid.rst). A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
 
 The detector's comparator cannot follow a supply that collapses at 10 V/us, which is what 2 mA through the load switch does to the 200 pF storage once RF is removed. A brown-out path that needs no bias therefore pulls PGOOD low while VRECT is still above 1.2 V. It compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, so no divider lag enters. The two drops track, which puts its trip at 1.35 to 1.42 V over process and temperature, below the 1.516 V falling threshold. Its inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT falls through 1.2 V. The path costs about 3 uA.
 
@@ -116,13 +117,13 @@ The model integrates the averaged loop of the coil and the storage over a rectif
 | Folder | Content |
 |---|---|
 | circuit/ | one block a file (rectifier, active diode, early bias, bias, limiter, detector, load switch), and the top level `patch_rectifier.sp` |
-| bench/ | ngspice decks, the coil source network, the measurement script of the whole-circuit decks, the script that starts a bench's runs in parallel (`jobs.py`), and the configuration and record script of the runs outside CI |
+| bench/ | ngspice decks, the coil source network, the measurement script of the whole-circuit decks, the script that starts a bench's runs in parallel (`jobs.py`), and the configurations and record script of the runs outside CI (`crossings.toml`, and `limiter_grid.toml` with the 27 corners of the limiter grid) |
 | sizing/ | table generators (`make tables`) and the plot script of `doc/gmid_tt.png` and `doc/switch_tt.png` |
 | layout/ | the detector's layout script, the grounded-coupling netlist writer, the own rule measurement (LU.b, wide-metal spacing) and the layout picture |
 | signoff/ | the two sign-off configurations (`patch_rectifier.toml` of kind models, `pgood.toml` of kind analog), the specification's locked limits and the pending list |
 | model/ | the model: rectifier table at held hold offsets, passive gate hold, the IP's own capacitance at VRECT, detector thresholds and noise, detector timing, hand-over and release, averaged start-up loop, burst train, threshold yield, the model bench (`agree.py`) and the record writer |
 | tests/ | unit tests of the measurement, job, layout and model code with their cases, and the planted faults in `tests/faults/` |
-| doc/ | the datasheet, design review table, design failure notes, the crossings, 2.4 V range power-up, threshold yield and burst train records, and plots |
+| doc/ | the datasheet, design review table, design failure notes, the crossings, limiter grid, 2.4 V range power-up, threshold yield and burst train records, and plots |
 
 ## CPU time
 
