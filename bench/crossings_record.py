@@ -249,7 +249,7 @@ def provenance(state, now_state, runs):
     written = [path.stat().st_mtime for folder in runs for path in [Path(f"{folder}.log"), *Path(folder).rglob("*")] if path.is_file()]
     if state["started"] and written:
         minutes = (max(written) - state["started"]) / 60
-        lines.append(f"The runs took {minutes:.0f} minutes.")
+        lines.append(f"The runs took {minutes:.0f} minute{'' if round(minutes) == 1 else 's'}.")
     return " ".join(lines)
 
 

@@ -208,8 +208,8 @@ The figure column gives the result at the typical corner, from the runs named in
      - the whole-circuit power-up at the four crossings of ss and ff with -20 C and 85 C in make crossings, each run to its end
      - ran to its end at slow_cold, fast_hot, fast_cold and slow_hot (make crossings on fd5cfa5)
    * - 33
-     - At ff with worst-case passives the level sat in the arm's trip band and the clamp relaxed (3.89 V at 5 V peak).
+     - At ff with worst-case passives the level sat in the arm's trip band and the clamp relaxed to 3.89 V.
      - serious
      - A 1:1 mirror balances the pair, so the tail no longer sets the level.
      - make limiter-grid
-     - -
+     - 63 deg or more (a8c2c5e)
