@@ -263,7 +263,9 @@ def corner_text(corner):
             f"VRECT {corner['vdd']} V where the bench takes it")
 
 
-def crossings_record(config, runs, state, now_state, root):
+def read_runs(config, runs, root):
+    """Rows, corners and benches of a configuration, the values, figures and failures of its runs, and
+    the corners at which each bench ran, every one a corner of the configuration."""
     rows, corners, benches = load_config(config, root)
     corner_names = [corner["name"] for corner in corners]
     values, figures, failures = {}, {}, {}
@@ -274,12 +276,18 @@ def crossings_record(config, runs, state, now_state, root):
         figures.update(run_figures)
         failures.update(run_failures)
 
-    # Place each run under its crossing
+    # Place each run under its corner
     ran = {}
     for bench, where in list(figures) + list(failures):
         if where not in corner_names:
             raise RecordError(f"run {bench} {where} is not at a corner of {config}")
         ran.setdefault(bench, set()).add(where)
+    return rows, corners, benches, values, figures, failures, ran
+
+
+def crossings_record(config, runs, state, now_state, root):
+    rows, corners, benches, values, figures, failures, ran = read_runs(config, runs, root)
+    corner_names = [corner["name"] for corner in corners]
     columns = [name for name in corner_names if any(name in places for places in ran.values())]
 
     # Judge every row of the benches that ran
@@ -385,17 +393,7 @@ def crossings_record(config, runs, state, now_state, root):
 
 
 def grid_record(config, runs, state, now_state, root):
-    rows, corners, benches = load_config(config, root)
-    values, figures, failures = {}, {}, {}
-    for folder in runs:
-        print(f"record: reading {folder}")
-        values.update(read_values(folder))
-        run_figures, run_failures = read_log(f"{folder}.log", set(benches))
-        figures.update(run_figures)
-        failures.update(run_failures)
-    ran = {}
-    for bench, where in list(figures) + list(failures):
-        ran.setdefault(bench, set()).add(where)
+    rows, corners, benches, values, figures, failures, ran = read_runs(config, runs, root)
     judged = [row for row in rows if row["figure"].partition(".")[0] in ran
               and not row.get("samples") and not row.get("stretch")]
     if not judged:
@@ -403,9 +401,6 @@ def grid_record(config, runs, state, now_state, root):
 
     # One line a corner, in the order of the configuration
     places = set().union(*ran.values())
-    unknown = places - {corner["name"] for corner in corners}
-    if unknown:
-        raise RecordError(f"runs at {', '.join(sorted(unknown))} are not at a corner of {config}")
     lines, misses = [], []
     for corner in corners:
         if corner["name"] not in places:

@@ -1,4 +1,4 @@
-Limiter at 5 V peak, one onset
+Limiter clamp after an RF onset, one run
 .include ../circuit/patch_rectifier.sp
 .include coil_source.sp
 

@@ -1,7 +1,7 @@
 patch-rectifier datasheet
 =========================
 
-patch-rectifier turns the 13.56 MHz carrier of a patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT) on IHP SG13G2. It is built for a wearable patch that is woken in bursts, so it is designed around the time from RF onset to a clean PGOOD: 0.5 to 0.9 us at the lowest input of either range. Everything runs from VRECT, and no supply, clock or logic is needed from outside.
+patch-rectifier turns the 13.56 MHz carrier of a patch coil into a rectified supply (VRECT), a power-good flag (PGOOD) and a switched load supply (VOUT) on IHP SG13G2. It is built for a wearable patch that is woken in bursts, so it is designed around the time from RF onset to a clean PGOOD: 0.5 to 0.8 us at tt, and 0.4 to 1.1 us over the corners, at the lowest input of either range. Everything runs from VRECT, and no supply, clock or logic is needed from outside.
 
 You connect the coil and its series tuning capacitor to rf1 and rf2, a storage capacitor to vrect, the load to vout, and a 1.2 V reference to vref. You choose the power-good range with the range strap.
 
@@ -12,7 +12,7 @@ When RF arrives, the rectifier starts in its passive mode. Each PMOS switch is h
 
 The load switch connects VOUT to VRECT about 1.2 us after PGOOD rises (0.7 us at fast_hot, 1.8 us at slow_cold), and VOUT rises over about 1 us, so a 2 mA load is carried 1.2 to 2.8 us after RF onset (power_up, 1.6 V range at 3.0 V peak). When PGOOD falls, the load switch opens at once. When RF is removed under load, a detector that needs no bias pulls PGOOD low before VRECT has fallen to 1.2 V.
 
-Above about 2.65 V of VRECT the shunt limiter clamps the storage. A comparator that needs no bias arms it, so it also catches a 5 V peak onset. Once armed, the shunt's gate follows VRECT within the carrier cycle, and its error amplifier holds the cycle mean of VRECT near 2.6 V at 5 V peak, above the 2.4 V range's rising threshold. While the shunt conducts, the rectifier's large PMOS segments are driven as well.
+Above about 2.6 V of VRECT the shunt limiter clamps the storage. A comparator that needs no bias arms it, so it also catches a 5 V peak onset. Once armed, the shunt's gate follows VRECT within the carrier cycle, and its error amplifier holds the cycle mean of VRECT near 2.7 V at 5 V peak, above the 2.4 V range's rising threshold. The amplifier compares its divider tap with VREF on a balanced pair, so its level does not move with its bias, and its loop keeps 63 deg of phase margin or more from 1 mA to 48 mA of shunt current over process, passives and temperature (doc/limiter_grid.rst). While the shunt conducts, the rectifier's large PMOS segments are driven as well.
 
 Ports
 -----
@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit, and every figure comes from the CI run of commit c69d4cc. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit eb04522, but rise_low_extracted, which comes from the CI run of commit c69d4cc on the same detector. The run of eb04522 ended with every missed row on the pending list but one, vrect_max at slow_cold, which it met and which was still listed, so signoff stopped before the drawn detector's own sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -81,42 +81,42 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - Status
    * - startup_low
      - at most 10 us
-     - 0.523
-     - 0.676
-     - 0.396
+     - 0.522
+     - 0.674
+     - 0.395
      - extracted
      - met
    * - startup_high
      - at most 10 us
-     - 0.855
-     - 1.190
-     - 0.685
+     - 0.807
+     - 1.081
+     - 0.679
      - extracted
      - met
    * - function_typical
      - at least 1.6 V
-     - 1.886
+     - 1.842
      - -
      - -
      - extracted
      - met
    * - function
      - at least 1.6 V
-     - 1.886
-     - 1.840
-     - 1.847
+     - 1.842
+     - 1.848
+     - 1.863
      - extracted
      - met
    * - pce
      - at least 65 %
-     - 83.98
-     - 82.04
-     - 84.64
+     - 83.96
+     - 82.00
+     - 84.63
      - extracted
      - met
    * - pce_typical_stretch
      - at least 75 % (stretch)
-     - 83.98
+     - 83.96
      - -
      - -
      - extracted
@@ -165,21 +165,21 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - vrect_max
      - at most 3.5 V
-     - 3.078
-     - 3.549
-     - 3.057
+     - 3.053
+     - 3.092
+     - 2.993
      - extracted
-     - missed at slow_cold, listed
+     - met
    * - limiter_stability
      - at least 45 deg
-     - 81.71
-     - 80.33
-     - 87.83
+     - 72.50
+     - 73.69
+     - 72.55
      - schematic
      - met
    * - iq
      - at most 10 uA
-     - 8.653
+     - 8.696
      - -
      - -
      - extracted
@@ -193,16 +193,16 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - model_agreement
      - at most 15 %
-     - 15.93
-     - 23.36
-     - 13.31
+     - 15.66
+     - 23.15
+     - 8.06
      - model against extracted
      - missed at tt, slow_cold, listed
    * - pgood_fall_stretch
      - at most 2 us (stretch)
-     - 0.185
-     - 0.173
-     - 0.197
+     - 0.180
+     - 0.171
+     - 0.193
      - extracted
      - met
    * - passive_low (own)
@@ -221,9 +221,9 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - gate_stress (own)
      - at most 3.3 V
-     - 3.941
-     - 4.295
-     - 3.966
+     - 3.914
+     - 3.951
+     - 3.919
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
    * - shunt_leakage (own)
@@ -249,37 +249,37 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - gate_stress_startup (own)
      - at most 3.3 V
-     - 3.520
-     - 3.531
-     - 3.457
+     - 3.524
+     - 3.558
+     - 3.388
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
    * - vrect_envelope (own)
      - at most 0.1 V
-     - 0.00094
-     - 0.00071
-     - 0.00017
+     - 0.00098
+     - 0.00067
+     - 0.00012
      - extracted
      - met
    * - brownout (own)
      - at least 1.0 V
-     - 1.250
-     - 1.238
-     - 1.257
+     - 1.262
+     - 1.242
+     - 1.254
      - extracted
      - met
    * - onset_startup_high (own)
      - at most 0.6 us
-     - 0.738
-     - 1.124
-     - 0.459
+     - 0.691
+     - 0.932
+     - 0.476
      - extracted
      - missed at tt, slow_cold, listed
    * - vout_ready (own)
      - at most 3 us
-     - 1.750
-     - 2.742
-     - 1.166
+     - 1.748
+     - 2.666
+     - 1.162
      - extracted
      - met
    * - pgood_response (own)
@@ -297,12 +297,12 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - extracted, full
      - met
 
-The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.94 V at tt, 4.30 V at slow_cold and 3.97 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.46 V to 3.53 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. Keep that in mind if your coil can deliver much more than the 2.2 V and 3.0 V minimum amplitudes for long. The model's start-up in the 1.6 V range comes 15.9% early at tt and 23.4% early at slow_cold against the transistors, and agrees within 13.3% at fast_hot (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.74 us at tt, 1.12 us at slow_cold and 0.46 us at fast_hot against the 0.6 us of onset_startup_high, most of it at tt in the detector's response. vrect_max is missed at slow_cold, 3.55 V against 3.5 V, because the clamp does not hold there, as the next section describes. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
+The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.91 V at tt, 3.95 V at slow_cold and 3.92 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.39 V to 3.56 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. With 2 mA the rating is already exceeded in steady operation at the holding amplitudes, at 3.3 V peak in the 2.4 V range and, at slow_cold, at 2.5 V peak in the 1.6 V range. The model's start-up in the 1.6 V range comes 15.7% early at tt and 23.1% early at slow_cold against the transistors, and agrees within 8.1% at fast_hot (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.69 us at tt, 0.93 us at slow_cold and 0.48 us at fast_hot against the 0.6 us of onset_startup_high, most of it in the detector's response. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
 
 Limiter at 5 V peak
 -------------------
 
-At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.08 V at tt and 3.05 V at fast_hot, VRECT settles with a lowest cycle mean of 2.63 V and 2.78 V, troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. At slow_cold the clamp does not hold yet: from about 0.8 us after onset the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and its cycle mean sits near 2.3 V, below the 2.4 V range's rising threshold, with peaks up to 3.55 V, over the 3.5 V of vrect_max (signoff/pending, vrect_max and clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 15 to 18 mA on average, about 45 mW, and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA (limiter_onset, a development bench of the same circuits, outside CI). Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 27 uA to 48 uA during a start-up ramp (limiter_block).
+At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.05 V at tt and 2.99 V at fast_hot, VRECT settles with a lowest cycle mean of 2.70 V and 2.74 V, troughs of 2.55 V and 2.57 V and peaks of 2.82 V and 2.86 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. Below 5 V peak the clamp holds at ff and 85 C with worst-case passives, with the cycle means of VRECT within 0.021 V of each other at 3.3 V, 3.6 V and 4.2 V peak, but not yet at ff and -20 C. There, at 3.3 V peak, the cycle means wander by up to 0.21 V, and at 4.2 V peak, where the shunt's current sits near the clamp flag's trip, VRECT once collapsed to about 0.5 V and overshot to 3.99 V (doc/crossings.rst, signoff/pending clamp_fast_cold). Avoid holding a fast part near 4.2 V peak in the cold until this is mended. At slow_cold the clamp holds for about 4 us, and then the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.4 V in every half cycle, and its cycle mean sits near 2.5 V with peaks up to 2.90 V (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 16 to 18 mA on average, 44 to 49 mW, over the last 2 us of the limit bench's 0 degree onset run (read from its waveform), and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA. Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 25 uA to 47 uA during a start-up ramp (limiter_block).
 
 Start-up
 --------

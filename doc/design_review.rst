@@ -20,13 +20,13 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - A bias-free clamp path turns the shunt on within 3 ns and the error amplifier only trims the level. The shunt is sized for 40 mA at ss and -20 C.
      - limit bench from rest at 0 and 90 degrees and on restart from 2.5 V, every corner
-     - vrect_max_v 3.08 V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
+     - vrect_max_v 3.05 V; VRECT never passed 3.3 V, so no clamp delay is printed (limit)
    * - 2
      - The limiter loop was to be checked on a resistive plant. Seen from the shunt, the tank is 11.6 uH in series with the loop resistance, which resonates with 200 pF at 3.3 MHz.
      - serious
      - The loop bench feeds the limiter through that series L and R. The clamp gives at least 4 mS of in-cycle conductance from 1 to 30 MHz.
      - limiter_loop bench at 1 mA and 20 mA sink, every corner
-     - margin 81.7 deg, the smallest of 1 mA and 48 mA with no load and with 2 mA (limiter_loop)
+     - margin 72.5 deg, the smallest of 1 to 48 mA with no load and of 1 mA and 48 mA with 2 mA (limiter_loop)
    * - 3
      - Start-up was budgeted on a voltage envelope with a 0.47 us time constant. The series tank is a current source, so the storage fills in 0.1 to 0.3 us.
      - serious
@@ -50,13 +50,13 @@ The figure column gives the result at the typical corner, from the runs named in
      - moderate
      - The limiter regulates the peak with the clamp's in-cycle conductance. Ripple is budgeted at 39 V/A on 200 pF.
      - limit bench over a settled window of 5 us, every corner
-     - vrect_max_v 3.08 V (limit)
+     - vrect_max_v 3.05 V (limit)
    * - 7
      - sg13_hv gates are rated for 3.3 V only at L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and rf peaks above VRECT.
      - moderate
      - Every device uses at least those lengths. The whole-circuit benches print the largest gate voltage.
      - stress_v of the startup and limit benches, every corner
-     - stress_v 3.94 V (limit), 3.52 V (startup)
+     - stress_v 3.91 V (limit), 3.52 V (startup)
    * - 8
      - An NMOS-input amplifier cannot pull the shunt gate below about 0.68 V, which leaks about 0.18 mA at ff and 85 C.
      - moderate
@@ -86,7 +86,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Not fixed yet. The limiter now holds the peak of VRECT near 2.8 V at 5 V peak (case 22), and the rf node still passes VRECT by about 1 V at each commutation (case 17).
      - gate_stress row of the project's own (stress_v of the limit bench at most 3.3 V), every corner, pending
-     - stress_v 3.94 V against 3.3 V, missed (limit)
+     - stress_v 3.91 V against 3.3 V, missed (limit)
    * - B
      - In the 1.6 V range with 2 mA at VRECT 1.62 V, the plan's 1.7 V hand-over returns the diodes to passive mode while PGOOD is high, VRECT collapses and the load cycles.
      - serious
@@ -98,7 +98,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - The stress figure takes the largest \|Vgs\| and \|Vgd\| of every device on an rf node. Switches of about 8 ohm together, a faster turn-off path and four times the shunt's in-cycle conductance were tried and none met 3.3 V. The architecture then changed (case 17), which lowered the stress but not under 3.3 V. Open and listed.
      - gate_stress row on the limit bench and gate_stress_startup row on the startup bench, every corner
-     - stress_v 3.94 V (limit) and 3.52 V (startup) against 3.3 V, missed
+     - stress_v 3.91 V (limit) and 3.52 V (startup) against 3.3 V, missed
    * - 13
      - The whole circuit oscillates at the 3.1 MHz envelope resonance after the load is released at ff and 85 C.
      - serious
@@ -122,19 +122,19 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Rejected. The shunt stays on VRECT behind the rectifier.
      - vrect_max and gate_stress on the limit bench, limiter_stability at 1 and 48 mA with no load and with 2 mA, every corner
-     - vrect_max 3.08 V (limit), margin 81.7 deg (limiter_loop)
+     - vrect_max 3.05 V (limit), margin 72.5 deg (limiter_loop)
    * - 17
      - The first-cut rectifier cannot be brought under 3.3 V at 5 V peak. The off gate sits at VRECT, so the series-tuned source drives each rising rf node until its comparator fires, and the switch drops add to a VRECT peak of 3.1 V.
      - serious
      - The high side is segmented: a 160 um active PMOS for light load, a 2400 um segment driven only while the limiter's clamp flag is high, and a 320 um passive PMOS at the threshold-compensated hold beside them, on a 1000 um NMOS pair. A switched comparator sink moves the turn-off ahead while the large segment runs. The stress is still over 3.3 V: the turn-off comes 5 to 7 ns after the current zero at 70 mA (commutation), and the rising rf node then passes VRECT by about 1 V until the off-gated large segment conducts as a MOS diode. The passive PMOS does not bound this overshoot. Open and listed.
      - gate_stress and gate_stress_startup rows, the limit bench's 2.4 V range onset, pce, function and vrect_envelope at every corner; the commutation bench; the planted fault of the large segments wired to the small segments' gates, caught by passive_low
-     - stress_v 3.94 / 4.30 / 3.97 V (limit) and 3.52 / 3.53 / 3.46 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of 592cfed
+     - stress_v 3.91 / 3.95 / 3.92 V (limit) and 3.52 / 3.56 / 3.39 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of eb04522
    * - 20
      - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
      - serious
      - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 1:1 mirror of the reference side's current pulls the mirror node up as soon as the tap is back under VREF, so no charge is held on the shunt gate after the first peak.
      - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
-     - onset_startup_high 0.74 / 1.12 / 0.46 us, missed; lowest steady cycle mean 2.63 / 2.33 / 2.78 V (limit, CI run of 592cfed); at slow_cold the clamp collapses each half cycle (clamp_slow_cold, listed)
+     - onset_startup_high 0.69 / 0.93 / 0.48 us, missed at tt and slow_cold; lowest steady cycle mean 2.70 / 2.49 / 2.74 V (limit, CI run of eb04522); at slow_cold the clamp collapses each half cycle from about 4 us after onset (clamp_slow_cold, listed)
    * - 21
      - The passive devices cannot carry the 5 V overload, and the active switches came too late to, because their bias arrived about 0.5 us and their ready wait 1.7 us after the clamp fired.
      - serious
@@ -146,7 +146,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
      - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_onset bench (outside CI)
-     - vrect_max 3.08 / 3.55 / 3.06 V (limit), margin 81.7 / 80.3 / 87.8 deg (limiter_loop), CI run of 592cfed; missed at slow_cold, where the clamp collapses (vrect_max and clamp_slow_cold, listed after three attempts)
+     - vrect_max 3.05 / 3.09 / 2.99 V (limit), margin 72.5 / 73.7 / 72.6 deg (limiter_loop), CI run of eb04522; at slow_cold the clamp collapses from about 4 us after onset (clamp_slow_cold, listed)
    * - 23
      - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.
      - serious
@@ -158,13 +158,13 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Planned: both edges timed, the turn-off anticipated by the decision delay held as a time and tracked from the sign of rf - VRECT after each turn-off, per segment, and the turn-on pre-driven and gated on the opposite NMOS being off. Not built yet.
      - gate_stress, gate_stress_startup, vrect_max, onset_startup_high and clamp_slow_cold, listed; commutation rows of the project's own once the commutation bench becomes a row bench
-     - vrect_max 3.08 / 3.55 / 3.06 V, stress_v 3.94 / 4.30 / 3.97 V (limit, CI run of c69d4cc), missed
+     - vrect_max 3.05 / 3.09 / 2.99 V, stress_v 3.91 / 3.95 / 3.92 V (limit, CI run of eb04522), stress missed
    * - 25
      - The model's start-up came 19 to 20% early at every corner once the passive holds came, because the holds start at vss and lag VRECT by up to 0.9 V in the first 0.25 us, which a table measured with settled holds does not see.
      - serious
      - The hold is a state of the model, from block runs of the hold chain (replica current, node capacitance and coupling, the replica gate as a second state), and the rectifier table is measured at 0, 0.3 and 0.6 V below the hold, read at the hold's present lag. The IP's own capacitance at VRECT and the drivers' ready delay on a rising VRECT were added from block runs too.
      - model_agreement at every corner; tests/test_model_hold.py against a transistor run of the hold chain on a start-up ramp, within 10%
-     - startup error 15.93 / 23.36 / 13.31% (model, CI run of c69d4cc), missed at tt and slow_cold; hold test within 5.3% of the hold chain run
+     - startup error 15.66 / 23.15 / 8.06% (model, CI run of eb04522), missed at tt and slow_cold; hold test within 5.3% of the hold chain run
    * - 26
      - CI took 74 to 86 minutes, with one corner at about 13,000 CPU seconds summed over its runs, within 35 minutes of CI's 2-hour limit.
      - serious

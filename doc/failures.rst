@@ -185,6 +185,9 @@ Lower gate DC current (second attempt)
 Tap compensated for its load (third attempt)
    The tap reads about 4% below the resistors' ratio at the carrier, because about 0.1 pF of gate and wire load hangs on it. A 1.38 pF top capacitor, which restores the ratio, brought the onset peak to 3.00 V at tt, but the clamp then caught the 3.0 V start-up's overshoot at fast_hot and PGOOD of the 2.4 V range came at 1.15 us. With 1.6 pF the cycle mean at 5 V peak fell to 2.45 V, because the amplifier then regulates the ripple's peaks. The top capacitor stays at 1.28 pF. The arm detector's slope boost was raised instead, from 4 to 6 times, so a 5 V onset arms near 2.2 V instead of 2.28 V and releases the shunt gate earlier. 8 times gave an onset peak of 3.02 V, but after the restart from 2.5 V at tt the first switch-over to the large PMOS segments pulled VRECT to 1.48 V, the arm let go, and the second switch-over left a stress of 4.05 V (limit restart run).
 
+Clamp at light load and at the flag's trip, fast and cold (open)
+   The clamp_range runs of make crossings (commit eb04522) hold the clamp at ff and 85 C with worst-case passives, but not at ff and -20 C. At 3.3 V peak the shunt carries under 2 mA and VRECT sits at the limiter's level, the rectifier's envelope sags 20 to 50 mV under it, and the arm node, only about 1.5 V at that level at fast_wcs_cold, goes analog near the hold inverter's threshold, so the cycle means wander by 0.21 V. At 4.2 V peak the shunt's average sits near the clamp flag's 4 mA trip and the flag hovers at a mid level, which leaves the large segment's driver on through a reverse half cycle, and VRECT falls to about 0.5 V and overshoots to 3.99 V. A first attempt put a 600 kohm sink on the flag's sense node, switched by the flag. It kept VRECT within 2.58 V to 2.76 V at 4.2 V peak up to 1.3 us, but the flag drooped from 2.69 V to 1.35 V as the sink stays fully on until the flag is near its switch's threshold, so the feedback only acts at the bottom of the swing (limit deck run by hand at fast_wcs_cold, outside CI). It was not kept. A flag with a Schmitt input, and hysteresis on the arm, are the next steps.
+
 Early bias
 ----------
 

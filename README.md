@@ -27,47 +27,47 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit c69d4cc (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations), which ended after 45 minutes with SIGNOFF OPEN for `patch_rectifier.toml`, every failure on the pending list, and SIGNOFF PASS for `pgood.toml`. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it. Every figure is the same as in the CI run of commit 592cfed before it, but for model_agreement. The model's start-up comes 15.9% early in the 1.6 V range and 1.7% late in the 2.4 V range at tt, 23.4% and 0.02% early at slow_cold, and 5.5% and 13.3% early at fast_hot (0.440 us against 0.523 us in the 1.6 V range at tt), where the CI run of 592cfed gave 19.75 / 19.51 / 19.16%. It is met at fast_hot and missed at tt and slow_cold, where the 1.6 V range got closer at tt and further off at slow_cold (doc/failures.rst, Model).
+Every figure comes from the CI run of commit eb04522 (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on `patch_rectifier.toml`). That run ended with SIGNOFF FAIL for one reason alone: the pending list still held vrect_max, which the run met at every corner, so signoff asked for the row to be removed, and `pgood.toml` was not reached. Every other failure was on the pending list. The pending row was then removed, and the CI run of the next commit is the one that signs off. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone, and its figures are those of the CI run of commit c69d4cc, because the detector has not changed since. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it. Against the CI run of commit c69d4cc, the limiter's balanced amplifier moved the rows that see the clamp. vrect_max is now met at slow_cold (3.092 V against 3.549 V), gate_stress fell at every corner, onset_startup_high fell at tt and slow_cold and rose from 0.459 us to 0.476 us at fast_hot, and startup_high and model_agreement fell at every corner. gate_stress_startup rose from 3.531 V to 3.558 V at slow_cold and from 3.520 V to 3.524 V at tt, because the 2.4 V range's clamped plateau at 3.0 V peak now sits at the limiter's level (signoff/pending). limiter_stability is lower, 72.5 to 73.7 deg against 80.3 to 87.8 deg, and the loop now keeps 63 deg or more over process, passives and temperature (doc/limiter_grid.rst). function_typical moved from 1.886 V to 1.842 V and vout_ready from 2.742 us to 2.666 us at slow_cold, iq rose from 8.653 uA to 8.696 uA, and the other rows moved by less than 20 mV or 10 ns.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| startup_low | at most 10 us | 0.523 | 0.676 | 0.396 | startup | extracted | met |
-| startup_high | at most 10 us | 0.855 | 1.190 | 0.685 | startup | extracted | met |
-| function_typical | at least 1.6 V | 1.886 | - | - | power_up | extracted | met |
-| function | at least 1.6 V | 1.886 | 1.840 | 1.847 | power_up | extracted | met |
-| pce | at least 65 % | 83.98 | 82.04 | 84.64 | pce | extracted | met |
-| pce_typical_stretch | at least 75 % (stretch) | 83.98 | - | - | pce | extracted | met |
+| startup_low | at most 10 us | 0.522 | 0.674 | 0.395 | startup | extracted | met |
+| startup_high | at most 10 us | 0.807 | 1.081 | 0.679 | startup | extracted | met |
+| function_typical | at least 1.6 V | 1.842 | - | - | power_up | extracted | met |
+| function | at least 1.6 V | 1.842 | 1.848 | 1.863 | power_up | extracted | met |
+| pce | at least 65 % | 83.96 | 82.00 | 84.63 | pce | extracted | met |
+| pce_typical_stretch | at least 75 % (stretch) | 83.96 | - | - | pce | extracted | met |
 | rise_low | 1.536 to 1.664 V | 1.616 | 1.619 | 1.615 | pgood | extracted | met |
 | rise_high | 2.304 to 2.496 V | 2.417 | 2.416 | 2.416 | pgood | extracted | met |
 | rise_low_mismatch | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood | extracted | met |
 | rise_high_mismatch | 2.304 to 2.496 V | 2.407 to 2.428 | 2.407 to 2.428 | 2.407 to 2.427 | pgood | extracted | met |
 | hysteresis_low | 50 to 150 mV | 112.98 | 117.61 | 106.44 | pgood | extracted | met |
 | hysteresis_high | 50 to 150 mV | 129.18 | 127.88 | 127.74 | pgood | extracted | met |
-| vrect_max | at most 3.5 V | 3.078 | 3.549 | 3.057 | limit | extracted | missed at slow_cold, listed |
-| limiter_stability | at least 45 deg | 81.71 | 80.33 | 87.83 | limiter_loop | schematic | met |
-| iq | at most 10 uA | 8.653 | - | - | iq | extracted | met |
+| vrect_max | at most 3.5 V | 3.053 | 3.092 | 2.993 | limit | extracted | met |
+| limiter_stability | at least 45 deg | 72.50 | 73.69 | 72.55 | limiter_loop | schematic | met |
+| iq | at most 10 uA | 8.696 | - | - | iq | extracted | met |
 | bias_start | at most 1 us | 0.168 | 0.176 | 0.162 | bias_startup | schematic | met |
-| model_agreement | at most 15 % | 15.93 | 23.36 | 13.31 | model | model against extracted | missed at tt, slow_cold, listed |
-| pgood_fall_stretch | at most 2 us (stretch) | 0.185 | 0.173 | 0.197 | rf_removal | extracted | met |
+| model_agreement | at most 15 % | 15.66 | 23.15 | 8.06 | model | model against extracted | missed at tt, slow_cold, listed |
+| pgood_fall_stretch | at most 2 us (stretch) | 0.180 | 0.171 | 0.193 | rf_removal | extracted | met |
 | passive_low (own) | at least 1.7 V | 2.183 | 2.470 | 1.834 | rectifier_block | schematic | met |
 | passive_high (own) | at least 2.5 V | 2.890 | 3.124 | 2.669 | rectifier_block | schematic | met |
-| gate_stress (own) | at most 3.3 V | 3.941 | 4.295 | 3.966 | limit | extracted | missed at tt, slow_cold, fast_hot, listed |
+| gate_stress (own) | at most 3.3 V | 3.914 | 3.951 | 3.919 | limit | extracted | missed at tt, slow_cold, fast_hot, listed |
 | shunt_leakage (own) | at most 20 uA | 3.5e-05 | 6.6e-08 | 0.0083 | limiter_block | schematic | met |
 | load_switch_drop (own) | at most 50 mV | 18.92 | 20.56 | 18.41 | load_switch_block | schematic | met |
 | hold_low (own) | at most 1.6 V | 1.445 | 1.423 | 1.465 | hold_low | extracted | met |
-| gate_stress_startup (own) | at most 3.3 V | 3.520 | 3.531 | 3.457 | startup | extracted | missed at tt, slow_cold, fast_hot, listed |
-| vrect_envelope (own) | at most 0.1 V | 0.00094 | 0.00071 | 0.00017 | power_up | extracted | met |
-| brownout (own) | at least 1.0 V | 1.250 | 1.238 | 1.257 | rf_removal | extracted | met |
-| onset_startup_high (own) | at most 0.6 us | 0.738 | 1.124 | 0.459 | limit | extracted | missed at tt, slow_cold, listed |
-| vout_ready (own) | at most 3 us | 1.750 | 2.742 | 1.166 | power_up | extracted | met |
+| gate_stress_startup (own) | at most 3.3 V | 3.524 | 3.558 | 3.388 | startup | extracted | missed at tt, slow_cold, fast_hot, listed |
+| vrect_envelope (own) | at most 0.1 V | 0.00098 | 0.00067 | 0.00012 | power_up | extracted | met |
+| brownout (own) | at least 1.0 V | 1.262 | 1.242 | 1.254 | rf_removal | extracted | met |
+| onset_startup_high (own) | at most 0.6 us | 0.691 | 0.932 | 0.476 | limit | extracted | missed at tt, slow_cold, listed |
+| vout_ready (own) | at most 3 us | 1.748 | 2.666 | 1.162 | power_up | extracted | met |
 | pgood_response (own) | at most 0.1 us | 0.833 | 1.140 | 0.567 | pgood_response | extracted | missed at tt, slow_cold, fast_hot, listed |
 | rise_low_extracted | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood (`pgood.toml`) | extracted, full | met |
 
 The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit c69d4cc, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
-Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.63 V and 2.78 V over the last 2 us of the 0 degree onset run, with troughs of 2.47 V and 2.63 V and peaks of 2.75 V and 2.90 V (tt and fast_hot). At slow_cold the clamp does not hold: the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.3 V in every half cycle, and the same window gives a lowest cycle mean of 2.33 V, a trough of 1.41 V and a peak of 3.55 V, which misses vrect_max, with VRECT passing 3.3 V and the shunt on within 0.06 ns of it (vrect_max and clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.14 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block), and VOUT carries the load for good 1.75 / 2.74 / 1.17 us after RF onset (vout_ready). signoff notes that the operating point of the rectifier_block deck converged only by ngspice's transient fallback; that deck starts from rest, and its passive figures are the same as before the solver change. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5.9 and 6.8 ns after the current zero (signoff sim of the same circuits outside CI, on commit 16172fb). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
+Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.70 V and 2.74 V over the last 2 us of the 0 degree onset run, with troughs of 2.55 V and 2.57 V, peaks of 2.82 V and 2.86 V and cycle means spread over 0.022 V and 0.024 V (tt and fast_hot). At slow_cold the clamp holds for about 4 us, and then the large PMOS segment turns off after its current has reversed and VRECT falls to about 1.4 V in every half cycle, so the same window gives a lowest cycle mean of 2.49 V, a trough of 1.38 V, a peak of 2.90 V and a spread of 0.22 V (clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.14 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block), and VOUT carries the load for good 1.75 / 2.74 / 1.17 us after RF onset (vout_ready). signoff notes that the operating point of the rectifier_block deck converged only by ngspice's transient fallback; that deck starts from rest, and its passive figures are the same as before the solver change. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5.9 and 6.8 ns after the current zero (signoff sim of the same circuits outside CI, on commit 16172fb). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
 
-The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at eight crossings of process, passives, temperature and supply, and the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, each run to its end), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. The crossings record was renewed on commit fd5cfa5, whose circuit is that of the CI run, and it finds the quiescent current over 10 uA at the hot crossings (iq_crossings in signoff/pending). The other records were made on the circuit before the segmented high side and the shorter load switch release (commits ff50b3b and da94f9c) and have not been renewed for them. The detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
+The runs outside CI are recorded in `doc/crossings.rst` (every block's shortest testbench at the crossings of process, passives, temperature and supply, the limiter's loop and stepped clamp at every crossing, the whole-circuit power-up into 2 mA at the four crossings of ss and ff with -20 C and 85 C, each run to its end, and the limit bench with the clamp at 3.3 V to 5 V peak at the fast crossings), `doc/limiter_grid.rst` (the limiter's loop and stepped clamp at the 27 combinations of process, passives and temperature), `doc/power_up_high.rst` (the 2.4 V range with 2 mA), `doc/yield.rst` and `doc/bursts.rst`. The crossings record was renewed on commit eb04522, whose circuit is that of the CI run. It finds the quiescent current over 10 uA at the hot crossings (iq_crossings in signoff/pending), and the clamp at 3.3 V and 4.2 V peak wandering or collapsing at ff and -20 C (clamp_fast_cold in signoff/pending), while it holds at ff and 85 C with worst-case passives. The other records were made on the circuit before the segmented high side and the shorter load switch release (commits ff50b3b and da94f9c) and have not been renewed for them. The detector's yield record still applies, because the detector has not changed. Every open row is listed, with its figure and reason, in `signoff/pending`.
 
 ## Commands
 
@@ -104,7 +104,7 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 
 The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_active, a development bench that CI does not run). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
 
-The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.7 V, above the 2.4 V range's rising threshold. The amplifier's input pair is balanced by a 1:1 mirror of its reference side, so the level is set by the divider tap against VREF and by the gate's DC current, not by the tail current, and it stays above the arm detector's trip. The loop keeps 60 deg or more from 1 mA to 48 mA of shunt current at every combination of process, passives and temperature (doc/limiter_grid.rst). A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
+The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.7 V, above the 2.4 V range's rising threshold. The amplifier's input pair is balanced by a 1:1 mirror of its reference side, so the level is set by the divider tap against VREF and by the gate's DC current, not by the tail current, and it stays above the arm detector's trip in the loop and stepped-clamp testbenches at every corner. The loop keeps 63 deg or more from 1 mA to 48 mA of shunt current at every combination of process, passives and temperature (doc/limiter_grid.rst). A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
 
 The detector's comparator cannot follow a supply that collapses at 10 V/us, which is what 2 mA through the load switch does to the 200 pF storage once RF is removed. A brown-out path that needs no bias therefore pulls PGOOD low while VRECT is still above 1.2 V. It compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, so no divider lag enters. The two drops track, which puts its trip at 1.35 to 1.42 V over process and temperature, below the 1.516 V falling threshold. Its inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT falls through 1.2 V. The path costs about 3 uA.
 
