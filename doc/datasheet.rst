@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit, and every figure comes from the CI run of commit eb04522, but rise_low_extracted, which comes from the CI run of commit c69d4cc on the same detector. The run of eb04522 ended with every missed row on the pending list but one, vrect_max at slow_cold, which it met and which was still listed, so signoff stopped before the drawn detector's own sign-off.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit 7c092a1. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
 
 .. list-table::
    :header-rows: 1
@@ -351,4 +351,4 @@ The model
 
 The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT, with the passive gates held at 0, 0.3 and 0.6 V below their holds. Each passive gate's hold is a state of the model, charged by its replica into the hold capacitance as block runs of the hold chain give them, and the loop reads the table at the hold's present lag. The storage is filled beside the IP's own capacitance and start-up current at VRECT, also from a block run. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The switches follow the passive table until VRECT passes the hand-over level, and the active table from the drivers' ready delay on, as the early bias sequences them. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
 
-Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which the hold state now carries. The model still comes early in the 1.6 V range, by 15.9% at tt and 23.4% at slow_cold, and agrees within 13.3% at fast_hot (model bench of the CI run of commit c69d4cc). In the second to fourth carrier cycles its table gives about 1.5 times the charge that reaches the storage in the transistors. This row is listed in signoff/pending.
+Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which the hold state now carries. The model still comes early in the 1.6 V range, by 15.7% at tt and 23.1% at slow_cold, and agrees within 8.1% at fast_hot (model bench of the CI run of commit 7c092a1). In the second to fourth carrier cycles its table gives about 1.5 times the charge that reaches the storage in the transistors. This row is listed in signoff/pending.

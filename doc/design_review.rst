@@ -128,13 +128,13 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - The high side is segmented: a 160 um active PMOS for light load, a 2400 um segment driven only while the limiter's clamp flag is high, and a 320 um passive PMOS at the threshold-compensated hold beside them, on a 1000 um NMOS pair. A switched comparator sink moves the turn-off ahead while the large segment runs. The stress is still over 3.3 V: the turn-off comes 5 to 7 ns after the current zero at 70 mA (commutation), and the rising rf node then passes VRECT by about 1 V until the off-gated large segment conducts as a MOS diode. The passive PMOS does not bound this overshoot. Open and listed.
      - gate_stress and gate_stress_startup rows, the limit bench's 2.4 V range onset, pce, function and vrect_envelope at every corner; the commutation bench; the planted fault of the large segments wired to the small segments' gates, caught by passive_low
-     - stress_v 3.91 / 3.95 / 3.92 V (limit) and 3.52 / 3.56 / 3.39 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of eb04522
+     - stress_v 3.91 / 3.95 / 3.92 V (limit) and 3.52 / 3.56 / 3.39 V (startup), missed; pce 84.0 / 82.0 / 84.6% (pce), CI run of 7c092a1
    * - 20
      - At a 5 V onset the clamp overshoots and then holds the storage down: VRECT peaked at 3.04 V and its cycle mean fell to 1.49 V with the shunt still sinking, so the 2.4 V range's PGOOD waited for the recovery.
      - serious
      - The shunt gate is held at vss until a comparator that needs no bias arms it. Once armed, a 1:1 mirror of the reference side's current pulls the mirror node up as soon as the tap is back under VREF, so no charge is held on the shunt gate after the first peak.
      - onset_startup_high row (2.4 V range onset of the limit bench, at most 0.6 us), every corner; the clamp's cycle mean and trough printed by the limit bench
-     - onset_startup_high 0.69 / 0.93 / 0.48 us, missed at tt and slow_cold; lowest steady cycle mean 2.70 / 2.49 / 2.74 V (limit, CI run of eb04522); at slow_cold the clamp collapses each half cycle from about 4 us after onset (clamp_slow_cold, listed)
+     - onset_startup_high 0.69 / 0.93 / 0.48 us, missed at tt and slow_cold; lowest steady cycle mean 2.70 / 2.49 / 2.74 V (limit, CI run of 7c092a1); at slow_cold the clamp collapses each half cycle from about 4 us after onset (clamp_slow_cold, listed)
    * - 21
      - The passive devices cannot carry the 5 V overload, and the active switches came too late to, because their bias arrived about 0.5 us and their ready wait 1.7 us after the clamp fired.
      - serious
@@ -146,7 +146,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - A 4000 um shunt whose gate follows VRECT through 35 pF of cap_cmim once armed, and is held at vss while not, so the start-up ramp draws at most 27 to 48 uA. The loop bench runs at 1 mA and 48 mA with R' of 31 ohm. The high side carries only 15 to 18 mA of shunt current in steady clamp, so the 80 mA point of the plan was checked on a DC sweep only (74 mA at Vgs 1.1 V, ss and -20 C).
      - vrect_max and limiter_stability at every corner, the limit bench's clamp levels, passive_low and startup (shunt dead during start-up), the limiter_onset bench (outside CI)
-     - vrect_max 3.05 / 3.09 / 2.99 V (limit), margin 72.5 / 73.7 / 72.6 deg (limiter_loop), CI run of eb04522; at slow_cold the clamp collapses from about 4 us after onset (clamp_slow_cold, listed)
+     - vrect_max 3.05 / 3.09 / 2.99 V (limit), margin 72.5 / 73.7 / 72.6 deg (limiter_loop), CI run of 7c092a1; at slow_cold the clamp collapses from about 4 us after onset (clamp_slow_cold, listed)
    * - 23
      - The 2.4 V range's start-up rested on its passive plateau, because its active diodes were enabled only by PGOOD or the clamp.
      - serious
@@ -158,25 +158,25 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Planned: both edges timed, the turn-off anticipated by the decision delay held as a time and tracked from the sign of rf - VRECT after each turn-off, per segment, and the turn-on pre-driven and gated on the opposite NMOS being off. Not built yet.
      - gate_stress, gate_stress_startup, vrect_max, onset_startup_high and clamp_slow_cold, listed; commutation rows of the project's own once the commutation bench becomes a row bench
-     - vrect_max 3.05 / 3.09 / 2.99 V, stress_v 3.91 / 3.95 / 3.92 V (limit, CI run of eb04522), stress missed
+     - vrect_max 3.05 / 3.09 / 2.99 V, stress_v 3.91 / 3.95 / 3.92 V (limit, CI run of 7c092a1), stress missed
    * - 25
      - The model's start-up came 19 to 20% early at every corner once the passive holds came, because the holds start at vss and lag VRECT by up to 0.9 V in the first 0.25 us, which a table measured with settled holds does not see.
      - serious
      - The hold is a state of the model, from block runs of the hold chain (replica current, node capacitance and coupling, the replica gate as a second state), and the rectifier table is measured at 0, 0.3 and 0.6 V below the hold, read at the hold's present lag. The IP's own capacitance at VRECT and the drivers' ready delay on a rising VRECT were added from block runs too.
      - model_agreement at every corner; tests/test_model_hold.py against a transistor run of the hold chain on a start-up ramp, within 10%
-     - startup error 15.66 / 23.15 / 8.06% (model, CI run of eb04522), missed at tt and slow_cold; hold test within 5.3% of the hold chain run
+     - startup error 15.66 / 23.15 / 8.06% (model, CI run of 7c092a1), missed at tt and slow_cold; hold test within 5.3% of the hold chain run
    * - 26
      - CI took 74 to 86 minutes, with one corner at about 13,000 CPU seconds summed over its runs, within 35 minutes of CI's 2-hour limit.
      - serious
      - The model's table from seven shorter runs, one per VRECT level with every hold offset, the limit bench's 90 degree and restart runs ended once their onset peaks have passed, the power-up run ended once PGOOD is low after the removal, the start-up runs ended 0.3 us after PGOOD has held through the hand-over; every bench prints its CPU seconds.
      - the README's CPU table from each issue's CI run; ci_time on the pending list while CI takes over 30 minutes
-     - 45 minutes, 4915 / 5284 / 4443 CPU s a corner (CI run of c69d4cc), ci_time listed
+     - 23 minutes, 2278 / 2551 / 2072 CPU s a corner (CI run of 7c092a1); pce at slow_cold 449 s against 400 s
    * - 27
      - The records outside CI (crossings, 2.4 V range power-up, burst train, model curves) describe the circuit before the segmented high side.
      - moderate
      - Each record is renewed by its make target once the circuit of case 24 holds. The crossings record was renewed on the present circuit.
      - the records, each naming its commit; records_renewal, listed
-     - crossings renewed on fd5cfa5; the other records still on da94f9c and ff50b3b
+     - crossings renewed on eb04522; the other records still on da94f9c and ff50b3b
    * - 28
      - A turn-off offset held as a voltage and moved in fixed steps needs about 2 us to acquire after a 5 V onset, while the onset's current reaches 46 mA within 0.5 us, so the stress stays near 3.7 V in the onset window.
      - serious
@@ -206,7 +206,7 @@ The figure column gives the result at the typical corner, from the runs named in
      - moderate
      - Not reproduced on the present netlist: the power-up deck and a 20 us run at that crossing ran to their end with KLU and with the sparse solver, and no singular matrix was warned (doc/failures.rst, Stop at ff and -20 C not reproduced). The netlist was not changed.
      - the whole-circuit power-up at the four crossings of ss and ff with -20 C and 85 C in make crossings, each run to its end
-     - ran to its end at slow_cold, fast_hot, fast_cold and slow_hot (make crossings on fd5cfa5)
+     - ran to its end at slow_cold, fast_hot, fast_cold and slow_hot (make crossings on eb04522)
    * - 33
      - At ff with worst-case passives the level sat in the arm's trip band and the clamp relaxed to 3.89 V.
      - serious

@@ -27,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, describes the IP for its user: operation, po
 
 Each row of the specification and of the project's own configuration (own), with its figure at each corner (tt: 27 C; slow_cold: ss, -20 C, wcs passives; fast_hot: ff, 85 C, bcs passives). A range is the spread over the 20 fixed-seed mismatch samples of that corner.
 
-Every figure comes from the CI run of commit eb04522 (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on `patch_rectifier.toml`). That run ended with SIGNOFF FAIL for one reason alone: the pending list still held vrect_max, which the run met at every corner, so signoff asked for the row to be removed, and `pgood.toml` was not reached. Every other failure was on the pending list. The pending row was then removed, and the CI run of the next commit is the one that signs off. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone, and its figures are those of the CI run of commit c69d4cc, because the detector has not changed since. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it. Against the CI run of commit c69d4cc, the limiter's balanced amplifier moved the rows that see the clamp. vrect_max is now met at slow_cold (3.092 V against 3.549 V), gate_stress fell at every corner, onset_startup_high fell at tt and slow_cold and rose from 0.459 us to 0.476 us at fast_hot, and startup_high and model_agreement fell at every corner. gate_stress_startup rose from 3.531 V to 3.558 V at slow_cold and from 3.520 V to 3.524 V at tt, because the 2.4 V range's clamped plateau at 3.0 V peak now sits at the limiter's level (signoff/pending). limiter_stability is lower, 72.5 to 73.7 deg against 80.3 to 87.8 deg, and the loop now keeps 63 deg or more over process, passives and temperature (doc/limiter_grid.rst). function_typical moved from 1.886 V to 1.842 V and vout_ready from 2.742 us to 2.666 us at slow_cold, iq rose from 8.653 uA to 8.696 uA, and the other rows moved by less than 20 mV or 10 ns.
+Every figure comes from the CI run of commit 7c092a1 (`.ci/run` with an empty HOME on a clean clone, which ran `make tables`, the unit tests and `signoff run` whole on both configurations), which ended after 23 minutes with SIGNOFF OPEN for `patch_rectifier.toml`, every failure on the pending list, and SIGNOFF PASS for `pgood.toml`. The CI run of commit eb04522 before it, on the same circuits and benches, gave the same figure on every row of `patch_rectifier.toml`, and stopped with SIGNOFF FAIL only because the pending list still held vrect_max, which it met at every corner. The benches marked extracted simulate the power-good detector extracted from its layout, with each coupling under 1 fF moved to ground, and every other block on its schematic with estimated wire loads. rise_low_extracted is judged on Magic's full extraction of the detector alone. The block benches marked schematic do not contain the detector. signoff prints the rows of `patch_rectifier.toml` as met "on the schematic", because blocks other than the detector are schematics there. The model bench compares the model's start-up with the transistor start-up of both ranges, and reads those transistor runs from the startup bench, which runs them once for both benches. The power_up and rf_removal benches read one run, up to the removal of the carrier and from it. Against the CI run of commit c69d4cc, the limiter's balanced amplifier moved the rows that see the clamp. vrect_max is now met at slow_cold (3.092 V against 3.549 V), gate_stress fell at every corner, onset_startup_high fell at tt and slow_cold and rose from 0.459 us to 0.476 us at fast_hot, and startup_high and model_agreement fell at every corner. gate_stress_startup rose from 3.531 V to 3.558 V at slow_cold and from 3.520 V to 3.524 V at tt, because the 2.4 V range's clamped plateau at 3.0 V peak now sits at the limiter's level (signoff/pending). limiter_stability is lower, 72.5 to 73.7 deg against 80.3 to 87.8 deg, and the loop now keeps 63 deg or more over process, passives and temperature (doc/limiter_grid.rst). function_typical moved from 1.886 V to 1.842 V and vout_ready from 2.742 us to 2.666 us at slow_cold, iq rose from 8.653 uA to 8.696 uA, and the other rows moved by less than 20 mV or 10 ns.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure comes from the CI run of commit eb04522 (`.ci/run` with an empty HO
 | pgood_response (own) | at most 0.1 us | 0.833 | 1.140 | 0.567 | pgood_response | extracted | missed at tt, slow_cold, fast_hot, listed |
 | rise_low_extracted | 1.536 to 1.664 V | 1.610 to 1.622 | 1.612 to 1.625 | 1.608 to 1.620 | pgood (`pgood.toml`) | extracted, full | met |
 
-The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit c69d4cc, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
+The drawn detector passes the kit's KLayout DRC with no error, matches its schematic in LVS (89 devices, 6 ports) and measures 448 um by 66 um (29747 um2), in the CI run of commit 7c092a1, and its layout has not changed since commit ff50b3b. The project's own measurement of LU.b and the wide-metal spacing rules finds no violation on it (`layout/rules.py`, same run). Four faults are planted, and the same run caught each: the large PMOS segments wired to the small segments' gate nets fail passive_low (1.26 to 1.30 V, rectifier_block), the wrong bias mirror ratio fails bias_start (13.7 to 21.8 us), the 2.4 V range's rising tap moved onto its falling tap fails hysteresis_high (29.6 to 33.4 mV), and the input pair's dummies wired to the pair's nets fail LVS (`pgood.toml`). The tap fault also moved the model's rise_high figure from 2.417 V to 2.320 V at tt (the detector model measured on a patched copy, outside CI).
 
 Other figures printed by the CI run. At 5 V peak the limit bench's clamp holds a lowest cycle mean of VRECT of 2.70 V and 2.74 V over the last 2 us of the 0 degree onset run, with troughs of 2.55 V and 2.57 V, peaks of 2.82 V and 2.86 V and cycle means spread over 0.022 V and 0.024 V (tt and fast_hot). At slow_cold the clamp holds for about 4 us, and then the large PMOS segment turns off after its current has reversed and VRECT falls to about 1.4 V in every half cycle, so the same window gives a lowest cycle mean of 2.49 V, a trough of 1.38 V, a peak of 2.90 V and a spread of 0.22 V (clamp_slow_cold in signoff/pending, doc/failures.rst). pgood_edges is 1 in power_up at every corner, and iload_ma is 2.00 mA in pce at every corner. The load switch releases 1.14 / 1.80 / 0.67 us after PGOOD at tt / slow_cold / fast_hot (load_switch_block), and VOUT carries the load for good 1.75 / 2.74 / 1.17 us after RF onset (vout_ready). signoff notes that the operating point of the rectifier_block deck converged only by ngspice's transient fallback; that deck starts from rest, and its passive figures are the same as before the solver change. The commutation bench (70 mA driven into the rf nodes, VRECT held at 2.7 V) gives a largest rf swing of 4.00 V at tt and 4.11 V at slow_cold and a turn-off 5.9 and 6.8 ns after the current zero (signoff sim of the same circuits outside CI, on commit 16172fb). The active-diode turn-off comes 6.85 ns after the current zero at VRECT 2.4 V tt against the 2 ns sizing point, and 7.90 ns at the 1.7 V hand-over level slow and cold against 4 ns (delay table of `make tables` in the CI run of commit 25aaefb), missed and listed.
 
@@ -127,21 +127,21 @@ The model integrates the averaged loop of the coil and the storage over a rectif
 
 ## CPU time
 
-Elapsed time and CPU seconds of each bench at each corner in the CI run of commit c69d4cc. The elapsed time is read from the time stamps of the bench's run folders. The CPU seconds are summed over the bench's ngspice runs, which each bench prints as cpu_s (the model bench as block_cpu_s for its own block runs), and the CPU budget is that of the architecture for one corner. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and up to three ngspice runs of their own, so at times more runs than cores shared the 8 cores. The whole CI run took 2682 s (45 minutes) from the start of `.ci/run` to its end, of which `make tables` took about 4 minutes, the rows of `patch_rectifier.toml` 2035 s and its faults 384 s by signoff's count, against the specification's aim of 30 minutes (signoff/pending, ci_time). The rows ended with hold_low at fast_hot, which signoff starts only after the benches of the specification's rows.
+Elapsed time and CPU seconds of each bench at each corner in the CI run of commit 7c092a1. The elapsed time is read from the time stamps of the bench's run folders. The CPU seconds are summed over the bench's ngspice runs, which each bench prints as cpu_s (the model bench as block_cpu_s for its own block runs), and the CPU budget is that of the architecture for one corner. signoff runs up to eight benches at once, and the startup, limit and model benches start two, four and up to three ngspice runs of their own, so at times more runs than cores shared the 8 cores. The whole CI run took 1362 s (23 minutes) from the start of `.ci/run` to its end, within the specification's aim of 30 minutes, of which `make tables` took about 2 minutes, the rows of `patch_rectifier.toml` 980 s and its faults 233 s by signoff's count. The same decks that did not change took about half the CPU seconds of the CI run of commit c69d4cc (pce 368 s against 810 s at tt), and the limit bench took 679 s against 1549 s, so the drop from that run's 45 minutes is mostly the machine's.
 
 | Bench | Budget | tt elapsed | tt CPU | slow_cold elapsed | slow_cold CPU | fast_hot elapsed | fast_hot CPU |
 |---|---|---|---|---|---|---|---|
-| startup (two ranges in parallel, read by the model bench too) | 600 s | 163 s | 216 s | 231 s | 282 s | 133 s | 173 s |
-| power_up (one run, read by rf_removal too) | 600 s | 874 s | 690 s | 1078 s | 810 s | 748 s | 584 s |
-| pce (one run) | 400 s | 1077 s | 810 s | 1230 s | 999 s | 963 s | 743 s |
-| limit (four runs in parallel) | 2000 s | 1166 s | 1549 s | 966 s | 1354 s | 928 s | 1365 s |
-| hold_low | 600 s | 738 s | 734 s | 687 s | 685 s | 715 s | 712 s |
-| model (block runs, one at a time beside the start-up runs) | 600 s | 552 s | 514 s | 735 s | 710 s | 488 s | 465 s |
-| rectifier_block | 700 s | 192 s | 191 s | 230 s | 228 s | 196 s | 194 s |
-| limiter_block | 700 s | 66 s | 66 s | 80 s | 80 s | 93 s | 92 s |
-| pgood (nominal and 20 samples) | | 100 s | 95 s | 106 s | 101 s | 98 s | 92 s |
-| pgood_response, iq, limiter_loop, bias_startup, load_switch_block | | 24 s or less each | 50 s | 23 s or less each | 35 s | 17 s or less each | 23 s |
+| startup (two ranges in parallel, read by the model bench too) | 600 s | 69 s | 92 s | 86 s | 115 s | 55 s | 72 s |
+| power_up (one run, read by rf_removal too) | 600 s | 411 s | 312 s | 474 s | 371 s | 346 s | 269 s |
+| pce (one run) | 400 s | 477 s | 368 s | 578 s | 449 s | 410 s | 321 s |
+| limit (four runs in parallel) | 2000 s | 499 s | 679 s | 495 s | 685 s | 430 s | 624 s |
+| hold_low | 600 s | 322 s | 319 s | 315 s | 315 s | 312 s | 311 s |
+| model (block runs, one at a time beside the start-up runs) | 600 s | 763 s | 270 s | 863 s | 369 s | 745 s | 251 s |
+| rectifier_block | 700 s | 111 s | 111 s | 122 s | 123 s | 103 s | 103 s |
+| limiter_block | 700 s | 40 s | 40 s | 39 s | 39 s | 44 s | 44 s |
+| pgood (nominal and 20 samples) | | 42 s | 56 s | 68 s | 57 s | 95 s | 55 s |
+| pgood_response, iq, limiter_loop, bias_startup, load_switch_block | | 20 s or less each | 31 s | 25 s or less each | 29 s | 17 s or less each | 23 s |
 | rf_removal (reads the power_up run) | | 1 s | | 1 s | | 1 s | |
-| Sum of the corner | | | 4915 s | | 5284 s | | 4443 s |
+| Sum of the corner | | | 2278 s | | 2551 s | | 2072 s |
 
-pce (all three corners), hold_low (all three), power_up (tt and slow_cold) and the model bench (slow_cold) are over their budgets. The pce run cannot start from a precharged storage without moving its figure, and the hold run's fall cannot start earlier without moving its figure at fast_hot (doc/failures.rst, Benches).
+The model bench's elapsed time includes its wait for the shared start-up runs. Only pce at slow_cold is over its budget (449 s against 400 s). Its run cannot start from a precharged storage without moving its figure (doc/failures.rst, Benches), so it still runs from rest.
