@@ -68,6 +68,7 @@ FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,s
 PROCESS_TEMPERATURE_CROSSINGS := slow_cold,fast_hot,fast_cold,slow_hot
 LIMITER_CROSSINGS := $(FIXED_CROSSINGS),fast_cold,slow_hot
 CLAMP_CROSSINGS := fast_wcs_hot,fast_wcs_cold,fast_cold
+SWEEP_CORNERS := tt,slow_cold,fast_hot,fast_cold,fast_wcs_cold
 
 crossings: extracted
 	mkdir -p $(RECORDS)
@@ -76,8 +77,9 @@ crossings: extracted
 	signoff sim $(CROSSINGS) pgood rectifier_block limiter_block iq --corner $(FIXED_CROSSINGS) --samples 0 -j 2 --out $(RECORDS)/crossings_fixed 2>&1 | tee $(RECORDS)/crossings_fixed.log
 	signoff sim $(CROSSINGS) limiter_loop limiter_step --corner $(LIMITER_CROSSINGS) --samples 0 -j 4 --out $(RECORDS)/crossings_limiter 2>&1 | tee $(RECORDS)/crossings_limiter.log
 	signoff sim $(CROSSINGS) power_up rf_removal --corner $(PROCESS_TEMPERATURE_CROSSINGS) -j 4 --out $(RECORDS)/crossings_power_up 2>&1 | tee $(RECORDS)/crossings_power_up.log
-	signoff sim $(CROSSINGS) limit clamp_range --corner $(CLAMP_CROSSINGS) -j 2 --out $(RECORDS)/crossings_clamp 2>&1 | tee $(RECORDS)/crossings_clamp.log
-	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_limiter --run $(RECORDS)/crossings_power_up --run $(RECORDS)/crossings_clamp --output doc/crossings.rst
+	signoff sim $(CROSSINGS) limit clamp_light clamp_trip --corner $(CLAMP_CROSSINGS) -j 2 --out $(RECORDS)/crossings_clamp 2>&1 | tee $(RECORDS)/crossings_clamp.log
+	signoff sim $(CROSSINGS) clamp_sweep --corner $(SWEEP_CORNERS) -j 1 --out $(RECORDS)/crossings_sweep 2>&1 | tee $(RECORDS)/crossings_sweep.log
+	$(PYTHON) bench/crossings_record.py crossings --config $(CROSSINGS) --state $(RECORDS)/crossings.state --run $(RECORDS)/crossings_supply --run $(RECORDS)/crossings_fixed --run $(RECORDS)/crossings_limiter --run $(RECORDS)/crossings_power_up --run $(RECORDS)/crossings_clamp --run $(RECORDS)/crossings_sweep --output doc/crossings.rst
 
 # The limiter's loop and stepped clamp at every combination of process, passives and temperature
 LIMITER_GRID := bench/limiter_grid.toml

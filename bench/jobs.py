@@ -45,14 +45,26 @@ JOBS = {
                            "strap_high": 1, "held_rate": "1u"},
         },
     },
-    # Steady clamp below 5 V peak, from the lightest clamp at 3.3 V up, each read over its last 2 us
-    "clamp_range": {
+    # Steady clamp at the lightest clamp current in each range
+    "clamp_light": {
         "deck": "bench/limit.sp",
         "runs": {
-            "clamp_3v3": {"amplitude": 3.3, "stop_time": "3.5u"},
-            "clamp_3v6_high": {"amplitude": 3.6, "stop_time": "3.5u", "strap_high": 1},
-            "clamp_4v2": {"amplitude": 4.2, "stop_time": "3.5u"},
+            "clamp_3v3": {"amplitude": 3.3, "stop_time": "3u"},
+            "clamp_3v6_high": {"amplitude": 3.6, "stop_time": "3u", "strap_high": 1},
         },
+    },
+    # Steady clamp at the clamp flag's trip in each range
+    "clamp_trip": {
+        "deck": "bench/limit.sp",
+        "runs": {
+            "clamp_4v2": {"amplitude": 4.2, "stop_time": "3u"},
+            "clamp_4v2_high": {"amplitude": 4.2, "stop_time": "3u", "strap_high": 1},
+        },
+    },
+    # The clamp flag's trip in 0.1 V steps from 4.0 V to 4.6 V peak, 1.6 V range
+    "clamp_sweep": {
+        "deck": "bench/limit.sp",
+        "runs": {f"clamp_4v{tenth}": {"amplitude": 4 + tenth / 10, "stop_time": "3u"} for tenth in range(7)},
     },
 }
 

@@ -352,7 +352,12 @@ def clamp_delay(time, vrect, shunt_current, level=CLAMP_LEVEL_V, on_current=CLAM
 CLAMP_WINDOW_S = 2e-6
 LIMIT_ONSET_S = 10e-9
 LIMIT_RUNS = ("onset0", "onset90", "restart", "high")
-CLAMP_RANGE_RUNS = ("clamp_3v3", "clamp_3v6_high", "clamp_4v2")
+# Runs of the clamp benches, as in bench/jobs.py
+CLAMP_RUNS = {
+    "clamp_light": ("clamp_3v3", "clamp_3v6_high"),
+    "clamp_trip": ("clamp_4v2", "clamp_4v2_high"),
+    "clamp_sweep": tuple(f"clamp_4v{tenth}" for tenth in range(7)),
+}
 
 
 def clamp_levels(time, vrect, window=CLAMP_WINDOW_S):
@@ -393,17 +398,34 @@ def bench_limit(folder):
         print("note: clamp_delay_ns not printed, VRECT stayed below 3.3 V in every run")
 
 
-def bench_clamp_range(folder):
-    spreads, peaks = [], []
-    for run in CLAMP_RANGE_RUNS:
+def pgood_falls(time, pgood, vrect):
+    """PGOOD falls after its first rise, or None if PGOOD never rose."""
+    states = logic_states(pgood, vrect)
+    high = numpy.nonzero(states == 1)[0]
+    if len(high) == 0:
+        return None
+    decided = states[high[0]:]
+    decided = decided[decided >= 0]
+    return int(numpy.count_nonzero((decided[:-1] == 1) & (decided[1:] == 0)))
+
+
+def bench_clamp(folder, bench):
+    spreads, peaks, falls = [], [], []
+    for run in CLAMP_RUNS[bench]:
         waves = load(folder / run / "limit.dat")
         time, vrect = waves["time"], waves["vrect"]
         spread = envelope_swing(time, vrect, CLAMP_WINDOW_S)
-        print(f"{run}: cycle means of VRECT spread over {spread:.4f} V, peak {numpy.max(vrect):.4f} V")
+        fell = pgood_falls(time, waves["pgood"], vrect)
+        if fell is None:
+            raise MeasureError(f"{run}: PGOOD never rose")
+        print(f"{run}: cycle means of VRECT spread over {spread:.4f} V, peak {numpy.max(vrect):.4f} V, "
+              f"{fell} PGOOD falls", flush=True)
         spreads.append(spread)
         peaks.append(float(numpy.max(vrect)))
-    report("clamp_range_spread_v", max(spreads))
-    report("clamp_range_max_v", max(peaks))
+        falls.append(fell)
+    report("spread_v", max(spreads))
+    report("vrect_max_v", max(peaks))
+    report("pgood_falls", max(falls))
 
 
 BENCHES = {
@@ -412,7 +434,9 @@ BENCHES = {
     "rf_removal": bench_rf_removal,
     "hold_low": bench_hold_low,
     "limit": bench_limit,
-    "clamp_range": bench_clamp_range,
+    "clamp_light": lambda folder: bench_clamp(folder, "clamp_light"),
+    "clamp_trip": lambda folder: bench_clamp(folder, "clamp_trip"),
+    "clamp_sweep": lambda folder: bench_clamp(folder, "clamp_sweep"),
 }
 
 

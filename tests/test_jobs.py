@@ -135,3 +135,8 @@ def test_a_missing_or_garbled_cpu_time_fails(tmp_path):
     (tmp_path / "startup_high" / jobs.CPU_FILE).write_text("three\n")
     with pytest.raises(jobs.JobError):
         jobs.cpu_seconds("startup", tmp_path)
+
+
+def test_clamp_benches_measure_the_runs_that_they_start():
+    for bench, runs in measure.CLAMP_RUNS.items():
+        assert tuple(jobs.JOBS[bench]["runs"]) == runs

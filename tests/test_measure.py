@@ -226,40 +226,71 @@ def test_limit_bench_prints_no_spread_for_a_settled_ripple(tmp_path, capsys):
     assert figure(capsys.readouterr().out, "vrect_clamp_spread_v") == pytest.approx(0.0, abs=0.01)
 
 
-def write_clamp_range(path, relaxing=None):
-    for run in measure.CLAMP_RANGE_RUNS:
+def write_clamp_runs(path, bench, relaxing=None, falling=None):
+    for run in measure.CLAMP_RUNS[bench]:
         vrect = 2.6 + 0.1 * numpy.cos(4 * numpy.pi * measure.CARRIER_HZ * TIME)
         if run == relaxing:
             vrect = vrect + 0.2 * numpy.sin(2 * numpy.pi * 4.5e6 * TIME)
-        rows = "\n".join(f" {t:.6e} {v:.6f}" for t, v in zip(TIME, vrect))
+        pgood = numpy.where(TIME > 0.3e-6, vrect, 0.0)
+        if run == falling:
+            pgood[(TIME > 5e-6) & (TIME < 5.1e-6)] = 0.0
+        rows = "\n".join(f" {t:.6e} {v:.6f} {p:.6f}" for t, v, p in zip(TIME, vrect, pgood))
         (path / run).mkdir()
-        (path / run / "limit.dat").write_text(" time v(vrect)\n" + rows + "\n")
+        (path / run / "limit.dat").write_text(" time v(vrect) v(pgood)\n" + rows + "\n")
 
 
-def test_clamp_range_prints_the_worst_spread_in_any_run(tmp_path, capsys):
-    for relaxing in (measure.CLAMP_RANGE_RUNS[0], measure.CLAMP_RANGE_RUNS[-1]):
+@pytest.mark.parametrize("bench", sorted(measure.CLAMP_RUNS))
+def test_clamp_bench_prints_the_worst_spread_in_any_run(tmp_path, capsys, bench):
+    for relaxing in (measure.CLAMP_RUNS[bench][0], measure.CLAMP_RUNS[bench][-1]):
         folder = tmp_path / relaxing
         folder.mkdir()
-        write_clamp_range(folder, relaxing)
-        measure.bench_clamp_range(folder)
+        write_clamp_runs(folder, bench, relaxing)
+        measure.BENCHES[bench](folder)
         out = capsys.readouterr().out
-        assert 0.3 < figure(out, "clamp_range_spread_v") < 0.42
-        assert figure(out, "clamp_range_max_v") == pytest.approx(2.9, abs=0.01)
+        assert 0.3 < figure(out, "spread_v") < 0.42
+        assert figure(out, "vrect_max_v") == pytest.approx(2.9, abs=0.01)
+        assert figure(out, "pgood_falls") == 0
 
 
-def test_clamp_range_of_settled_runs(tmp_path, capsys):
-    write_clamp_range(tmp_path)
-    measure.bench_clamp_range(tmp_path)
+def test_clamp_trip_of_settled_runs(tmp_path, capsys):
+    write_clamp_runs(tmp_path, "clamp_trip")
+    measure.BENCHES["clamp_trip"](tmp_path)
     out = capsys.readouterr().out
-    assert figure(out, "clamp_range_spread_v") == pytest.approx(0.0, abs=0.01)
-    assert figure(out, "clamp_range_max_v") == pytest.approx(2.7, abs=1e-3)
+    assert figure(out, "spread_v") == pytest.approx(0.0, abs=0.01)
+    assert figure(out, "vrect_max_v") == pytest.approx(2.7, abs=1e-3)
+    assert figure(out, "pgood_falls") == 0
 
 
-def test_clamp_range_fails_without_a_run(tmp_path):
-    write_clamp_range(tmp_path)
-    (tmp_path / measure.CLAMP_RANGE_RUNS[1] / "limit.dat").unlink()
+def test_clamp_trip_counts_a_pgood_fall_in_one_run(tmp_path, capsys):
+    write_clamp_runs(tmp_path, "clamp_trip", falling=measure.CLAMP_RUNS["clamp_trip"][1])
+    measure.BENCHES["clamp_trip"](tmp_path)
+    assert figure(capsys.readouterr().out, "pgood_falls") == 1
+
+
+def test_pgood_falls_ignore_the_rise_and_an_undecided_level():
+    vrect = numpy.full_like(TIME, 2.7)
+    pgood = step(1e-6, 0.0, 2.7)
+    pgood[(TIME > 4e-6) & (TIME < 4.1e-6)] = 1.35
+    assert measure.pgood_falls(TIME, pgood, vrect) == 0
+    pgood[(TIME > 6e-6) & (TIME < 6.1e-6)] = 0.2
+    assert measure.pgood_falls(TIME, pgood, vrect) == 1
+    assert measure.pgood_falls(TIME, numpy.zeros_like(TIME), vrect) is None
+
+
+def test_clamp_trip_fails_without_a_run(tmp_path):
+    write_clamp_runs(tmp_path, "clamp_trip")
+    (tmp_path / measure.CLAMP_RUNS["clamp_trip"][1] / "limit.dat").unlink()
     with pytest.raises(measure.MeasureError):
-        measure.bench_clamp_range(tmp_path)
+        measure.BENCHES["clamp_trip"](tmp_path)
+
+
+def test_clamp_trip_fails_when_pgood_never_rises(tmp_path):
+    write_clamp_runs(tmp_path, "clamp_trip")
+    path = tmp_path / measure.CLAMP_RUNS["clamp_trip"][0] / "limit.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [" ".join(line.split()[:2] + ["0.0"]) for line in lines[1:]]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.BENCHES["clamp_trip"](tmp_path)
 
 
 def test_limit_bench_rejects_a_stale_shunt_current(tmp_path):
