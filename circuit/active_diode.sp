@@ -65,12 +65,20 @@ XMN16 ready settleb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2
 XMP17 readyb ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN17 readyb ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Large segment enable, lgon = ready and large
+* Take the clamp flag only while the switch is off
+* A flag edge in mid conduction switched the large segment in part way through a half cycle, past its
+* turn-on blanking, and it then turned off after the current had reversed. The 24 fF holds the flag
+* through one half cycle. Minimum 1 um pass gate.
+XMN23 large off large_held vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP23 large on large_held vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCL large_held vss cap_cmim w=4u l=4u
+
+* Large segment enable, lgon = ready and large_held
 * minimum 1 um, logic
 XMP18A lgonb ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP18B lgonb large vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP18B lgonb large_held vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN18A lgonb ready x18 vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN18B x18 large vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN18B x18 large_held vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP19 lgon lgonb vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN19 lgon lgonb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -72,11 +72,22 @@ XRH vrect hold vss rhigh w=0.5u l=68u b=0 $ 200 kohm: keeps the hold at VRECT wh
 
 * clamp output
 * A replica at 1/670 of the shunt pulls the sense node down. It is released through 200 kohm and
-* 1 pF over about three carrier cycles, so the output does not follow the ripple.
-XMC sensed gate vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 um: trips near 4 mA of shunt current, 6.5 uA into 200 kohm
+* 1 pF over about three carrier cycles, so the output does not follow the ripple. The ripple still
+* leaves about 0.25 V on the sense node, so the output stage is a Schmitt trigger with 0.65 V of
+* hysteresis, buffered by two inverters. A plain inverter there hovered at mid level near the trip
+* and switched the active diodes' large segments within half cycles.
+XMC sensed gate vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 um: 6.5 uA into 200 kohm near 4 mA of shunt current
 XRC vrect sensed vss rhigh w=0.5u l=68u b=0 $ 200 kohm
 XCK vrect sensed cap_cmim w=26u l=26u $ 1 pF to vrect, so a rising VRECT carries the node with it
-XPK clamp sensed vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um: 20 fF of active diode inputs within 1 ns
-XNK clamp sensed vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+XPK1 flag_p sensed vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/0.5 um against 0.4/0.6 um: trips at 1.27 V at tt, as the inverter it replaced
+XPK2 flag sensed flag_p vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPKF flag_p flag vss vrect sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNK1 flag sensed flag_n vss sg13_hv_nmos w=0.4u l=0.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ narrow, so the sense node carries little more gate than before
+XNK2 flag_n sensed vss vss sg13_hv_nmos w=0.4u l=0.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNKF flag_n flag vrect vss sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 um: releases at 1.93 V, near 2.3 mA of shunt current
+XPF1 flag_b flag vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+XNF1 flag_b flag vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
+XPF2 clamp flag_b vrect vrect sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um: 20 fF of active diode inputs within 1 ns
+XNF2 clamp flag_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum 1 um, logic
 
 .ends

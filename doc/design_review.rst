@@ -213,3 +213,9 @@ The figure column gives the result at the typical corner, from the runs named in
      - A 1:1 mirror balances the pair, so the tail no longer sets the level.
      - make limiter-grid
      - 63 deg or more (a8c2c5e)
+   * - 34
+     - Near 4.2 V peak the clamp flag hovered at its trip and the clamp collapsed (4.08 V, tt).
+     - serious
+     - Schmitt flag, taken by each active diode only between half cycles.
+     - clamp_trip, clamp_sweep
+     - held

@@ -185,8 +185,11 @@ Lower gate DC current (second attempt)
 Tap compensated for its load (third attempt)
    The tap reads about 4% below the resistors' ratio at the carrier, because about 0.1 pF of gate and wire load hangs on it. A 1.38 pF top capacitor, which restores the ratio, brought the onset peak to 3.00 V at tt, but the clamp then caught the 3.0 V start-up's overshoot at fast_hot and PGOOD of the 2.4 V range came at 1.15 us. With 1.6 pF the cycle mean at 5 V peak fell to 2.45 V, because the amplifier then regulates the ripple's peaks. The top capacitor stays at 1.28 pF. The arm detector's slope boost was raised instead, from 4 to 6 times, so a 5 V onset arms near 2.2 V instead of 2.28 V and releases the shunt gate earlier. 8 times gave an onset peak of 3.02 V, but after the restart from 2.5 V at tt the first switch-over to the large PMOS segments pulled VRECT to 1.48 V, the arm let go, and the second switch-over left a stress of 4.05 V (limit restart run).
 
-Clamp at light load and at the flag's trip, fast and cold (open)
-   The clamp_range runs of make crossings (commit eb04522) hold the clamp at ff and 85 C with worst-case passives, but not at ff and -20 C. At 3.3 V peak the shunt carries under 2 mA and VRECT sits at the limiter's level, the rectifier's envelope sags 20 to 50 mV under it, and the arm node, only about 1.5 V at that level at fast_wcs_cold, goes analog near the hold inverter's threshold, so the cycle means wander by 0.21 V. At 4.2 V peak the shunt's average sits near the clamp flag's 4 mA trip and the flag hovers at a mid level, which leaves the large segment's driver on through a reverse half cycle, and VRECT falls to about 0.5 V and overshoots to 3.99 V. A first attempt put a 600 kohm sink on the flag's sense node, switched by the flag. It kept VRECT within 2.58 V to 2.76 V at 4.2 V peak up to 1.3 us, but the flag drooped from 2.69 V to 1.35 V as the sink stays fully on until the flag is near its switch's threshold, so the feedback only acts at the bottom of the swing (limit deck run by hand at fast_wcs_cold, outside CI). It was not kept. A flag with a Schmitt input, and hysteresis on the arm, are the next steps.
+Clamp flag hovering at its trip
+   Between about 4.0 V and 4.5 V peak the shunt's average current sits near the clamp flag's trip of about 4 mA. The flag's sense node keeps about 0.25 V of ripple, and its plain inverter then hovered at mid level and switched within half cycles. The active diodes' large segments turned on in mid conduction and conducted through reverse half cycles, VRECT fell to about 1.2 V and overshot to 4.08 V, and PGOOD fell 24 times in 3 us at 4.2 V peak at tt (clamp_trip, signoff sim on commit defa334, outside CI). fast_cold and fast_wcs_cold did the same (make crossings on commit eb04522). A first attempt put a 600 kohm sink on the sense node, switched by the flag. It held the flag up but let it droop through the mid level, because the sink stays fully on until the flag is near its switch's threshold (limit deck by hand at fast_wcs_cold, outside CI). The flag's output stage is now a Schmitt trigger, buffered by two inverters. It trips at 1.22 V to 1.33 V on the sense node (1.27 V at tt), near 4 mA of shunt current as the inverter did, and releases at 1.93 V to 1.95 V, near 2.3 mA, so its hysteresis exceeds the ripple (DC sweeps of the stage alone on a 2.7 V supply at tt, slow_cold, fast_hot and fast_cold, by hand). With the Schmitt trigger alone, the flag's first rise in the limit bench's restart run (5 V peak from a 2.5 V precharge) came in mid conduction at tt. The large segment was switched in part way through a half cycle, past its turn-on blanking, and turned off only after its current had reversed, so VRECT fell to 1.45 V and the stress rose from 3.87 V to 3.95 V with 6 um PMOS devices in the trigger and to 3.98 V with the present ones (signoff run and signoff sim at tt on the working tree, outside CI). Before the change the same edge switched the large segment in for only about 5 ns there, and VRECT dipped to 2.28 V. Each active diode now takes the flag through a pass gate that conducts only while its switch is off, with 24 fF to hold it through a half cycle, so the large segment is switched in or out only between half cycles. The restart's stress is then 3.87 V and its dip 2.45 V (the same runs). The trigger matches the old trip at tt and loads the sense node with 4.8 um of gate, against 14 um in the first cut and 3 um in the inverter. Every cut put PGOOD of the 1.6 V range's start-up at tt 0.15 to 0.19 ns later, with VRECT within 30 ps of the old run up to 1.5 V, which moves model_agreement by 0.02 to 0.03 points. The limit deck run by hand on the 6 um cut for 3 us held 4.0, 4.2, 4.3, 4.4 and 4.5 V peak at tt, 4.2 V peak in the 2.4 V range at tt, 4.2 V peak at slow_cold, fast_cold and fast_wcs_cold, 4.5 V peak at fast_cold and 4.6 V peak at fast_hot, with the cycle means within 0.041 V of each other and no PGOOD fall. At fast_cold the flag then toggled about once a microsecond at 4.2 V peak, because there the shunt's current falls below the release while the large segments run and rises past the trip while they do not, but each toggle is a clean edge and VRECT holds.
+
+Light clamp wander (open)
+   At 3.3 V peak in the 1.6 V range the shunt carries only 0.1 to 0.4 mA, and the cycle means of VRECT wander at about 3 MHz, the envelope's resonance, by 0.14 V at tt and 0.22 V at fast_hot (clamp_light, signoff sim on commit defa334, outside CI) and by 0.21 V at fast_wcs_cold (make crossings on commit eb04522). The shunt conducts in bursts at the ripple's peaks, with its gate swinging between 0.2 V and 0.6 V, and between bursts VRECT sags below the level with the shunt off. At fast_wcs_cold the arm node also sat near its inverter's threshold. An arm mirror twice as wide (XPA 20 times XPB) held the arm high there, but the wander stayed at 0.215 V (limit deck by hand at fast_wcs_cold, outside CI), so it was not kept. With the coupling capacitors taken off the shunt gate, as a diagnostic only, the spread at tt fell to 0.084 V, so the in-cycle drive takes part in the wander. That drive is what catches a 5 V onset and damps the envelope under heavy clamp, so it stays. The envelope is not yet damped at a shunt current below the ripple's swing.
 
 Early bias
 ----------

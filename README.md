@@ -102,9 +102,9 @@ CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and 
 
 ## Design
 
-The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_active, a development bench that CI does not run). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
+The rectifier is a gate cross-coupled NMOS pair (1000 um each) with a segmented active PMOS on each high side: a 160 um segment for light load and a 2400 um segment that is driven only while the limiter's clamp flag is high, so its gate charge is spent only in overload. Each active diode takes a change of the flag only while its switch is off, so the large segment is never switched in or out part way through a half cycle. Beside them a 320 um passive PMOS is gated at all times by a threshold-compensated hold, one replica PMOS drop less about 0.2 V below VRECT, so it conducts forward with a small drop and no bias. Until its active diode is enabled, the small segment sits at the same hold. This passive mode carries VRECT past the hand-over level of 1.7 V. The active diodes take their bias from the early bias, a current of about 0.5 uA referenced to VREF through rppd, which is valid about 60 ns after VRECT passes 1.2 V, because VREF is present before RF onset. The early bias enables both active diodes once VRECT passes 1.7 V (1.62 V falling), and also while PGOOD or the clamp flag is high, in both ranges. Each active diode is ready 55 to 85 ns after its enable (rectifier_active, a development bench that CI does not run). Its comparator turns the switch on while the rf node is above VRECT and off as the current falls. It trips a few tens of mV early by design, which is less than the small segment's drop at light load, so it never cuts the switch off in mid-conduction. While the large segment runs, a switched sink moves the trip further ahead, because otherwise the large segment turns off after the current reverses and the reverse current pulls VRECT down every half cycle. The turn-off still comes 5 to 8 ns late at 70 mA, which is what overstresses the rf devices at 5 V peak (gate_stress). A latch allows one turn-on per half cycle.
 
-The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.7 V, above the 2.4 V range's rising threshold. The amplifier's input pair is balanced by a 1:1 mirror of its reference side, so the level is set by the divider tap against VREF and by the gate's DC current, not by the tail current, and it stays above the arm detector's trip in the loop and stepped-clamp testbenches at every corner. The loop keeps 63 deg or more from 1 mA to 48 mA of shunt current at every combination of process, passives and temperature (doc/limiter_grid.rst). A 1/670 replica of the shunt sets the clamp flag, which holds for about three carrier cycles. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
+The bias is a beta multiplier with a capacitive start-up kick, 250 nA for the limiter and for the detector. The limiter is a 4000 um NMOS shunt on VRECT. Its gate follows VRECT within the carrier cycle through 35 pF of cap_cmim once the clamp is armed, and is held at vss while it is not, so the shunt is dead during start-up. A comparator that needs no bias arms it, and an error amplifier trims the level against VREF, so the cycle mean of VRECT at 5 V peak sits near 2.7 V, above the 2.4 V range's rising threshold. The amplifier's input pair is balanced by a 1:1 mirror of its reference side, so the level is set by the divider tap against VREF and by the gate's DC current, not by the tail current, and it stays above the arm detector's trip in the loop and stepped-clamp testbenches at every corner. The loop keeps 63 deg or more from 1 mA to 48 mA of shunt current at every combination of process, passives and temperature (doc/limiter_grid.rst). A 1/670 replica of the shunt sets the clamp flag through a Schmitt trigger, which trips near 4 mA of shunt current and releases near 2.3 mA, so the flag never rests at mid level when the shunt's current sits at its trip with the carrier's ripple on it. The detector compares a tap of a 48-unit rhigh divider with VREF and switches to the falling tap once PGOOD is high. The load switch releases VOUT through an RC delay of about 1.2 us after PGOOD rises and opens at once when PGOOD falls.
 
 The detector's comparator cannot follow a supply that collapses at 10 V/us, which is what 2 mA through the load switch does to the 200 pF storage once RF is removed. A brown-out path that needs no bias therefore pulls PGOOD low while VRECT is still above 1.2 V. It compares VRECT itself with VREF, plus a PMOS drop less an NMOS drop, so no divider lag enters. The two drops track, which puts its trip at 1.35 to 1.42 V over process and temperature, below the 1.516 V falling threshold. Its inverter runs from VRECT filtered over about 80 ns, so it still switches hard while VRECT falls through 1.2 V. The path costs about 3 uA.
 
