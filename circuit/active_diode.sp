@@ -72,6 +72,8 @@ XMN17 readyb ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.
 XMN23 large off large_held vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP23 large on large_held vrect sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCL large_held vss cap_cmim w=4u l=4u
+* 0.3/2 um: clears the held flag while not ready, so the node has a DC path with the pass gate off, not from a table
+XMN24 large_held readyb vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Large segment enable, lgon = ready and large_held
 * minimum 1 um, logic
