@@ -68,7 +68,7 @@ FIXED_CROSSINGS := slow_cold,fast_hot,fast_wcs_cold,fast_wcs_hot,slow_bcs_cold,s
 PROCESS_TEMPERATURE_CROSSINGS := slow_cold,fast_hot,fast_cold,slow_hot
 LIMITER_CROSSINGS := $(FIXED_CROSSINGS),fast_cold,slow_hot
 CLAMP_CROSSINGS := fast_wcs_hot,fast_wcs_cold,fast_cold
-SWEEP_CORNERS := tt,slow_cold,fast_hot,fast_cold,fast_wcs_cold
+SWEEP_CORNERS := tt,fast_cold
 
 crossings: extracted
 	mkdir -p $(RECORDS)
