@@ -30,9 +30,10 @@ Cclamp clamp 0 20f
 
 * Start every operating point armed, with the clamp flag low. The arm logic has hysteresis, and a
 * light clamp below the arm level exists only on the armed branch, which the transient reaches
-* through the onset. The flag's Schmitt trigger is bistable between 2.3 mA and 4 mA of shunt current,
-* and without a start there the search's operating points fell back to a transient at slow_cold.
-.nodeset v(xlim.arm)=2.4 v(xlim.hold)=0 v(xlim.clamp)=0 v(xlim.sensed)=2.0 v(xlim.flag_p)=2.6 v(xlim.flag_n)=0
+* through the onset. The flag's Schmitt trigger is bistable between about 2.3 mA and 4 mA of shunt
+* current, and a start that was not one of its states made the search miss the loaded 48 mA point
+* at slow_cold.
+.nodeset v(xlim.arm)=2.4 v(xlim.hold)=0 v(xlim.sensed)=2.6 v(xlim.flag)=0 v(xlim.flag_b)=2.6 v(xlim.clamp)=0 v(xlim.flag_p)=0.5 v(xlim.flag_n)=0
 
 .control
 set num_threads=1
