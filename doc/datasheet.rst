@@ -66,7 +66,7 @@ Results
 
 The table gives every row of the specification and of the project's own configuration (own) at each corner: tt at 27 C, slow_cold (ss, -20 C, worst-case passives) and fast_hot (ff, 85 C, best-case passives). A range is the spread over 20 fixed-seed mismatch samples. The netlist column says what the figure comes from. Extracted means the whole circuit with the power-good detector extracted from its layout (each coupling under 1 fF moved to ground) and every other block on its schematic with estimated wire loads. Schematic means a block testbench without the detector. Model means the Python model of the next sections.
 
-Each figure is in the unit of its limit, and every figure comes from the CI run of commit 7c092a1. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
+Each figure is in the unit of its limit, and every figure comes from the CI run of commit b580ad8. That run ended with every missed row on the pending list, and the drawn detector signed off alone.
 
 .. list-table::
    :header-rows: 1
@@ -88,35 +88,35 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - startup_high
      - at most 10 us
-     - 0.807
+     - 0.804
      - 1.081
      - 0.679
      - extracted
      - met
    * - function_typical
      - at least 1.6 V
-     - 1.842
+     - 1.865
      - -
      - -
      - extracted
      - met
    * - function
      - at least 1.6 V
-     - 1.842
-     - 1.848
-     - 1.863
+     - 1.865
+     - 1.847
+     - 1.864
      - extracted
      - met
    * - pce
      - at least 65 %
-     - 83.96
-     - 82.00
-     - 84.63
+     - 83.93
+     - 81.97
+     - 84.61
      - extracted
      - met
    * - pce_typical_stretch
      - at least 75 % (stretch)
-     - 83.96
+     - 83.93
      - -
      - -
      - extracted
@@ -193,16 +193,16 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - model_agreement
      - at most 15 %
-     - 15.66
-     - 23.15
-     - 8.06
+     - 15.35
+     - 22.34
+     - 8.09
      - model against extracted
      - missed at tt, slow_cold, listed
    * - pgood_fall_stretch
      - at most 2 us (stretch)
-     - 0.180
-     - 0.171
-     - 0.193
+     - 0.189
+     - 0.170
+     - 0.192
      - extracted
      - met
    * - passive_low (own)
@@ -221,9 +221,9 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - gate_stress (own)
      - at most 3.3 V
-     - 3.914
+     - 3.913
      - 3.951
-     - 3.919
+     - 3.901
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
    * - shunt_leakage (own)
@@ -242,42 +242,42 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - met
    * - hold_low (own)
      - at most 1.6 V
-     - 1.445
-     - 1.423
-     - 1.465
+     - 554 s
+     - 463 s
+     - 532 s
      - extracted
-     - met
+     - 457 s
    * - gate_stress_startup (own)
      - at most 3.3 V
-     - 3.524
-     - 3.558
+     - 3.523
+     - 3.559
      - 3.388
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
    * - vrect_envelope (own)
      - at most 0.1 V
-     - 0.00098
-     - 0.00067
-     - 0.00012
+     - 0.00101
+     - 0.00058
+     - 0.00014
      - extracted
      - met
    * - brownout (own)
      - at least 1.0 V
-     - 1.262
-     - 1.242
-     - 1.254
+     - 1.261
+     - 1.243
+     - 1.245
      - extracted
      - met
    * - onset_startup_high (own)
      - at most 0.6 us
      - 0.691
      - 0.932
-     - 0.476
+     - 0.477
      - extracted
      - missed at tt, slow_cold, listed
    * - vout_ready (own)
      - at most 3 us
-     - 1.748
+     - 1.683
      - 2.666
      - 1.162
      - extracted
@@ -289,6 +289,48 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - 0.567
      - extracted
      - missed at tt, slow_cold, fast_hot, listed
+   * - clamp_light_spread (own)
+     - at most 0.1 V
+     - 0.146
+     - 0.022
+     - 0.172
+     - extracted
+     - missed at tt, fast_hot, listed
+   * - clamp_light_vrect_max (own)
+     - at most 3.5 V
+     - 3.018
+     - 3.044
+     - 2.946
+     - extracted
+     - met
+   * - clamp_light_pgood (own)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - clamp_trip_spread (own)
+     - at most 0.1 V
+     - 0.028
+     - 0.019
+     - 0.040
+     - extracted
+     - met
+   * - clamp_trip_vrect_max (own)
+     - at most 3.5 V
+     - 2.895
+     - 2.990
+     - 2.889
+     - extracted
+     - met
+   * - clamp_trip_pgood (own)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
    * - rise_low_extracted
      - 1.536 to 1.664 V
      - 1.610 to 1.622
@@ -297,12 +339,12 @@ Each figure is in the unit of its limit, and every figure comes from the CI run 
      - extracted, full
      - met
 
-The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.91 V at tt, 3.95 V at slow_cold and 3.92 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.39 V to 3.56 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. With 2 mA the rating is already exceeded in steady operation at the holding amplitudes, at 3.3 V peak in the 2.4 V range and, at slow_cold, at 2.5 V peak in the 1.6 V range. The model's start-up in the 1.6 V range comes 15.7% early at tt and 23.1% early at slow_cold against the transistors, and agrees within 8.1% at fast_hot (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.69 us at tt, 0.93 us at slow_cold and 0.48 us at fast_hot against the 0.6 us of onset_startup_high, most of it in the detector's response. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
+The rows marked listed are not met and stand in signoff/pending with their reasons. At 5 V peak the largest gate-drain voltage of the rf devices is 3.91 V at tt, 3.95 V at slow_cold and 3.90 V at fast_hot against the 3.3 V rating of sg13_hv devices (gate_stress), and 3.39 V to 3.56 V during start-up (gate_stress_startup). The cause is the active diode's turn-off, which comes 5 to 7 ns after the current zero, so at each commutation the rising rf node passes VRECT by about 1 V. With 2 mA the rating is already exceeded in steady operation at the holding amplitudes, at 3.3 V peak in the 2.4 V range and, at slow_cold, at 2.5 V peak in the 1.6 V range. The model's start-up in the 1.6 V range comes 15.3% early at tt and 22.3% early at slow_cold against the transistors, and agrees within 8.1% at fast_hot (model_agreement). The 2.4 V range's PGOOD after a 5 V onset takes 0.69 us at tt, 0.93 us at slow_cold and 0.48 us at fast_hot against the 0.6 us of onset_startup_high, most of it in the detector's response. PGOOD answers 0.40 to 1.14 us after VRECT crosses its rising threshold on a start-up towards a plateau 50 mV above it (pgood_response), against the 0.1 us that the product's start-up time needs.
 
 Limiter at 5 V peak
 -------------------
 
-At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.05 V at tt and 2.99 V at fast_hot, VRECT settles with a lowest cycle mean of 2.70 V and 2.74 V, troughs of 2.55 V and 2.57 V and peaks of 2.82 V and 2.86 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. Below 5 V peak the clamp holds at ff and 85 C with worst-case passives, with the cycle means of VRECT within 0.021 V of each other at 3.3 V, 3.6 V and 4.2 V peak, but not yet at ff and -20 C. There, at 3.3 V peak, the cycle means wander by up to 0.21 V, and at 4.2 V peak, where the shunt's current sits near the clamp flag's trip, VRECT once collapsed to about 0.5 V and overshot to 3.99 V (doc/crossings.rst, signoff/pending clamp_fast_cold). Avoid holding a fast part near 4.2 V peak in the cold until this is mended. At slow_cold the clamp holds for about 4 us, and then the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.4 V in every half cycle, and its cycle mean sits near 2.5 V with peaks up to 2.90 V (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 16 to 18 mA on average, 44 to 49 mW, over the last 2 us of the limit bench's 0 degree onset run (read from its waveform), and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA. Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 25 uA to 47 uA during a start-up ramp (limiter_block).
+At 5 V peak the rectifier delivers more than any load draws, and the shunt limiter takes the rest. After the onset peak of 3.05 V at tt and 2.99 V at fast_hot, VRECT settles with a lowest cycle mean of 2.70 V and 2.74 V, troughs of 2.55 V and 2.57 V and peaks of 2.82 V and 2.86 V (tt and fast_hot, limit bench of the CI run), so PGOOD of either range holds. Below 5 V peak the clamp holds across the clamp flag's trip, which lies near 4 mA of shunt current, between about 4.0 V and 4.6 V peak. At 4.2 V peak in either range the cycle means of VRECT stay within 0.028 V, 0.019 V and 0.040 V of each other at tt, slow_cold and fast_hot, VRECT peaks at 2.99 V at most and PGOOD never falls (clamp_trip of the CI run of commit b580ad8). From 4.0 V to 4.6 V peak the clamp_sweep testbench of ``make crossings`` steps the input by 0.1 V at tt and fast_cold, and clamp_light and clamp_trip run at the fast crossings there too, but that record has not yet been made on this circuit (signoff/pending records_renewal). At the lightest clamp, 3.3 V peak in the 1.6 V range, the shunt carries well under 1 mA and the cycle means of VRECT wander at about 3 MHz by 0.146 V at tt and 0.172 V at fast_hot (0.020 V at slow_cold), while VRECT peaks at 2.92 V at most and PGOOD stays high (clamp_light of the same run, signoff/pending clamp_light_spread). At 3.6 V peak in the 2.4 V range the cycle means hold within 0.040 V. At slow_cold the clamp holds for about 4 us, and then the large PMOS segment turns off after its current has reversed, VRECT falls to about 1.4 V in every half cycle, and its cycle mean sits near 2.5 V with peaks up to 2.90 V (signoff/pending, clamp_slow_cold). Do not rely on the 2.4 V range's PGOOD at 5 V peak in a slow and cold part. In steady clamp the shunt sinks 16 to 18 mA on average, 44 to 49 mW, over the last 2 us of the limit bench's 0 degree onset run (read from its waveform), and the coil current, pi/2 times the rectified current, peaks near 25 to 30 mA. Size the coil's supply for that overload current, and route the shunt's vss return for it. The clamp needs no bias, so it acts from the first carrier cycles, and it stays off while VRECT is below its level, so it draws only 25 uA to 47 uA during a start-up ramp (limiter_block).
 
 Start-up
 --------
@@ -351,4 +393,4 @@ The model
 
 The model is Python in model/, with its parameters taken from block runs at the same corner. Its rectifier is a table of the input fundamental (in phase with the loop current and in quadrature) and the DC output against VRECT and loop current, measured through the coil network at a held VRECT, with the passive gates held at 0, 0.3 and 0.6 V below their holds. Each passive gate's hold is a state of the model, charged by its replica into the hold capacitance as block runs of the hold chain give them, and the loop reads the table at the hold's present lag. The storage is filled beside the IP's own capacitance and start-up current at VRECT, also from a block run. Its start-up integrates the averaged loop, 2L dI/dt = A - Rcoil I - V1 and C dVRECT/dt = Idc - Iload, with the loop current as a phasor against the source. The switches follow the passive table until VRECT passes the hand-over level, and the active table from the drivers' ready delay on, as the early bias sequences them. The detector is its four thresholds, the lag of its divider and the comparator's delay against overdrive, all from block runs, plus the offset and noise used by the yield and the burst train. The model bench (``python3 -m model.agree``) runs these block runs and the transistor start-up of both ranges at each corner, and prints the start-up error.
 
-Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which the hold state now carries. The model still comes early in the 1.6 V range, by 15.7% at tt and 23.1% at slow_cold, and agrees within 8.1% at fast_hot (model bench of the CI run of commit 7c092a1). In the second to fourth carrier cycles its table gives about 1.5 times the charge that reaches the storage in the transistors. This row is listed in signoff/pending.
+Note that the model's passive level is right only up to the power-good decision. The passive switch's gate settles over microseconds, which a table cannot hold, so after about 1 us the model's VRECT keeps rising on a passive input where the transistors level off (doc/failures.rst, Model). On the circuit before the segmented high side the start-up time agreed within 8.3% at every corner. On the present circuit the passive gate holds lag VRECT by up to 0.9 V in the first 0.25 us, which the hold state now carries. The model still comes early in the 1.6 V range, by 15.3% at tt and 22.3% at slow_cold, and agrees within 8.1% at fast_hot (model bench of the CI run of commit b580ad8). In the second to fourth carrier cycles its table gives about 1.5 times the charge that reaches the storage in the transistors. This row is listed in signoff/pending.

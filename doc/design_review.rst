@@ -218,4 +218,4 @@ The figure column gives the result at the typical corner, from the runs named in
      - serious
      - Schmitt flag, taken by each active diode only between half cycles.
      - clamp_trip, clamp_sweep
-     - held
+     - held (b580ad8)

@@ -95,6 +95,9 @@ Switched early trip of 4 um (vrect_max, second attempt)
 Faster comparator branch for the large segment (vrect_max, third attempt)
    In the CI run of commit 16172fb the clamp's collapse at slow_cold gave a VRECT peak of 3.549 V 2.8 us into the 0 degree onset run, over the specification's 3.5 V, so the 3.494 V of the CI run of b5f0f03 had met the row by chance. The commutation bench at slow_cold, with the switch nodes saved (deck of commit 16172fb run by hand), shows where the 6.75 ns go: rf1 passes VRECT 0.4 ns before the current zero, but n2 has to fall about 1.1 V from its level during conduction to the trip of the drop inverter, which takes until about 4.4 ns after the zero, and the drop inverter, the on and off latch, the large predriver and the 160 um driver take about 2.8 ns more. A sense PMOS four times the size (16 um) with a sink four times the size, both switched on with the large segment, was meant to slew n2 five times faster. With the early-trip share scaled with it (40 um sink) the large segment turned off 22 ns before the current zero at tt and at slow_cold, in mid-conduction, for an overshoot of 1.38 V and 1.44 V, and without that share (32 um) the same, because the rf kick through the larger sense gate moved the common-gate node. With that node's hold capacitor grown from 15 um to 33 um square, the turn-off came 5.35 ns late at tt and 6.52 ns at slow_cold, against 5.86 ns and 6.75 ns without the branch (commutation, tt and slow_cold, signoff sim on a copy of the project). Not taken. The late turn-off is set by the swing that n2 must make and by the logic after it, so a faster branch of the same comparator does not mend it; a comparator whose trip sits close to its node's level during conduction, or a sensed switch current, is the next step.
 
+Held clamp flag without a DC path
+   The pass gate that lets each active diode take the clamp flag only while its switch is off left the held node on a capacitor alone while the switch was on. The model bench's DC sweep of the hold chain, which runs one active diode disabled, then lost its operating point at slow_cold ("trouble with node xad1.enb", CI run of commit 38c2e84, stopped by hand once the failure was seen). A 0.3/2 um pull-down gated by readyb clears the held flag while the diode is not ready, where lgon is low in any case, and the sweep runs to its end at tt, slow_cold, fast_hot and slow_hot (the deck run by hand). At fast_cold it stops at the thirteenth of its sixteen levels, with or without the pass gate, and that corner is not one of the model's.
+
 Bias
 ----
 
@@ -238,6 +241,9 @@ Hold run cut off by its stop time
 
 Looser solver tolerances for CI time
    The first 3 us of the power-up run at tt took 350 s at reltol 1e-4 with 28753 time points, most of them steps of 10 to 50 ps at the active diodes' edges, and about 80% of the time went to device evaluation. trtol 50 stopped at 1.77 us on a time step too small at the source node, trtol 20 ran 1.19 times faster, chgtol 1e-13 1.30 times faster and the KLU solver about 1.1 times faster, with VRECT within 1 mV (the same deck run by hand with each option). None of them was worth its risk to the comparator timing, so the runs were shortened instead.
+
+Limiter loop search against a bistable flag
+   With the clamp flag's Schmitt trigger in the limiter, the loop deck's bisection for the shunt current missed points at slow_cold: 1.88 mA for 2 mA and 2.68 mA for 1 mA loaded with no start for the trigger (signoff run on the working tree with the trigger's first cut), and 51.0 mA for 48 mA loaded with a start whose inner node was inconsistent with its output (CI run of commit 8afae82). The deck now starts each operating point in the trigger's low state, and gives 73.7, 72.5 and 72.6 deg at slow_cold, tt and fast_hot (run by hand).
 
 Sparse fill-in at slow_cold
    The whole-circuit runs at slow_cold took about three times as long per simulated microsecond as at tt. Run by hand with ngspice's statistics (power_up deck of commit 7901309), the power-up run at slow_cold took 2728 s against 966 s at tt with only 1.2 times the Newton iterations: ngspice's default sparse solver had ordered the slow_cold matrix of 2860 equations with 18026 fill-in non-zeroes against 2715 at tt, so factoring took 1453 s against 113 s. With the KLU solver the first 1.5 us of the same run took 231 s at slow_cold against 572 s with the sparse solver, and 233 s against 247 s at tt, with the same time points within 0.1% and VRECT, VOUT and PGOOD within 0.4 mV of the sparse solver's at both corners. The configurations now solve with KLU. ngspice's .noise does not run on KLU ("Noise simulation is not (yet) supported with 'option KLU'", model bench of the first CI run with KLU, on commit 16172fb), so the model's detector noise decks select the sparse solver.
