@@ -243,7 +243,7 @@ Looser solver tolerances for CI time
    The first 3 us of the power-up run at tt took 350 s at reltol 1e-4 with 28753 time points, most of them steps of 10 to 50 ps at the active diodes' edges, and about 80% of the time went to device evaluation. trtol 50 stopped at 1.77 us on a time step too small at the source node, trtol 20 ran 1.19 times faster, chgtol 1e-13 1.30 times faster and the KLU solver about 1.1 times faster, with VRECT within 1 mV (the same deck run by hand with each option). None of them was worth its risk to the comparator timing, so the runs were shortened instead.
 
 Limiter loop search against a bistable flag
-   With the clamp flag's Schmitt trigger in the limiter, the loop deck's bisection for the shunt current missed points at slow_cold: 1.88 mA for 2 mA and 2.68 mA for 1 mA loaded with no start for the trigger (signoff run on the working tree with the trigger's first cut), and 51.0 mA for 48 mA loaded with a start whose inner node was inconsistent with its output (CI run of commit 8afae82). The deck now starts each operating point in the trigger's low state, and gives 73.7, 72.5 and 72.6 deg at slow_cold, tt and fast_hot (run by hand).
+   With the clamp flag's Schmitt trigger in the limiter, the loop deck's bisection for the shunt current missed points at slow_cold: 1.88 mA for 2 mA and 2.68 mA for 1 mA loaded with no start for the trigger (signoff run on the working tree with the trigger's first cut), and 51.0 mA for 48 mA loaded with a start whose inner node was inconsistent with its output (CI run of commit 8afae82). The deck now starts each operating point in the trigger's low state, and gives 73.7, 72.5 and 72.6 deg at slow_cold, tt and fast_hot (run by hand). make limiter-grid on commit b580ad8 still missed the 48 mA points at typical_bcs_cold, and a start in the high state missed at fast_cold, so the search itself must be made to hold the trigger's state (open, signoff/pending records_renewal).
 
 Sparse fill-in at slow_cold
    The whole-circuit runs at slow_cold took about three times as long per simulated microsecond as at tt. Run by hand with ngspice's statistics (power_up deck of commit 7901309), the power-up run at slow_cold took 2728 s against 966 s at tt with only 1.2 times the Newton iterations: ngspice's default sparse solver had ordered the slow_cold matrix of 2860 equations with 18026 fill-in non-zeroes against 2715 at tt, so factoring took 1453 s against 113 s. With the KLU solver the first 1.5 us of the same run took 231 s at slow_cold against 572 s with the sparse solver, and 233 s against 247 s at tt, with the same time points within 0.1% and VRECT, VOUT and PGOOD within 0.4 mV of the sparse solver's at both corners. The configurations now solve with KLU. ngspice's .noise does not run on KLU ("Noise simulation is not (yet) supported with 'option KLU'", model bench of the first CI run with KLU, on commit 16172fb), so the model's detector noise decks select the sparse solver.
